@@ -1,0 +1,89 @@
+# ==============================================================================
+# test_bitcell.py : bitcell netlist against its connection table
+# ==============================================================================
+
+import pathlib
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+NETLIST = ROOT / "build" / "xschem" / "bitcell.spice"
+
+# drain, gate, source of each device, state Q = 0 holds QB = S0 = 1, S1 = 0
+TABLE = {
+    "P1": ("QB", "Q", "VDDA"),
+    "P2": ("Q", "QB", "VDDA"),
+    "P3": ("S0", "Q", "VDDA"),
+    "P4": ("S1", "QB", "VDDA"),
+    "N1": ("S1", "S0", "VSS"),
+    "N2": ("S0", "S1", "VSS"),
+    "N3": ("QB", "S1", "VSS"),
+    "N4": ("Q", "S0", "VSS"),
+    "N5": ("S0", "WL", "BLB"),
+    "N6": ("S1", "WL", "BL"),
+    "N7": ("QB", "WL", "BLB"),
+    "N8": ("Q", "WL", "BL"),
+}
+
+
+def parse(text):
+    devices = {}
+    ports = None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt":
+            ports = words[2:]
+        elif words[0][0] in "Xx":
+            params = dict(w.split("=", 1) for w in words[6:] if "=" in w)
+            devices[words[0][1:]] = {"nets": tuple(words[1:5]), "model": words[5], **params}
+        elif not words[0].startswith("."):
+            raise ValueError(f"unparsed line: {line}")
+    if ports is None:
+        raise ValueError("no .subckt line")
+    return ports, devices
+
+
+def um(value):
+    assert value.endswith("u"), value
+    return float(value[:-1])
+
+
+@pytest.fixture(scope="module")
+def cell():
+    subprocess.run(["make", "-C", str(ROOT), "build/xschem/bitcell.spice"], check=True)
+    return parse(NETLIST.read_text())
+
+
+def test_ports(cell):
+    ports, _ = cell
+    assert ports == ["WL", "BL", "BLB", "VDDA", "VSS"]
+
+
+def test_connections(cell):
+    _, devices = cell
+    assert set(devices) == set(TABLE)
+    for name, (drain, gate, source) in TABLE.items():
+        nets = devices[name]["nets"]
+        kind = "pmos" if name[0] == "P" else "nmos"
+        bulk = "VDDA" if kind == "pmos" else "VSS"
+        assert devices[name]["model"] == f"sg13_lv_{kind}"
+        # a MOS is symmetric, so drain and source may swap
+        assert nets[1] == gate and {nets[0], nets[2]} == {drain, source} and nets[3] == bulk, name
+
+
+def test_sizing_relations(cell):
+    _, devices = cell
+    w = {name: um(d["w"]) / um(d["l"]) for name, d in devices.items()}
+    for access in ("N5", "N6", "N7", "N8"):
+        assert min(w["N1"], w["N2"], w["N3"], w["N4"]) > w[access]
+        assert w[access] > max(w["P1"], w["P2"], w["P3"], w["P4"])
+
+
+def test_parser_rejects_garbage():
+    with pytest.raises(ValueError):
+        parse("XN1 a b c d sg13_lv_nmos w=1u l=0.13u\n")
+    with pytest.raises(ValueError):
+        parse(".subckt bitcell A\nR1 a b 1k\n.ends\n")
