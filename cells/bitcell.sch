@@ -6,6 +6,7 @@ S {}
 E {}
 T {bitcell.sch : RHIRS-12T soft-error-hardened cell} 0 -300 0 0 0.5 0.5 {}
 T {NMOS at minimum length: longer NMOS leak more on this kit} 0 -260 0 0 0.3 0.3 {}
+T {NMOS sources on VSSA, bodies on VSS, so retention bias adds body effect} 0 -230 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=P1
 l=0.13u
 w=0.15u
@@ -68,7 +69,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 20 270 2 0 {name=l17 sig_type=std_logic lab=S1}
 C {lab_pin.sym} -20 300 0 1 {name=l18 sig_type=std_logic lab=S0}
-C {lab_pin.sym} 20 330 2 0 {name=l19 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 330 2 0 {name=l19 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 20 300 2 0 {name=l20 sig_type=std_logic lab=VSS}
 T {S clamp, 2.0u holds a struck S1 low at sf_hot, 1.5u flipped} -40 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=N2
@@ -81,7 +82,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 420 270 2 0 {name=l21 sig_type=std_logic lab=S0}
 C {lab_pin.sym} 380 300 0 1 {name=l22 sig_type=std_logic lab=S1}
-C {lab_pin.sym} 420 330 2 0 {name=l23 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 330 2 0 {name=l23 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 420 300 2 0 {name=l24 sig_type=std_logic lab=VSS}
 T {S clamp, 2.0u holds a struck S0 low at sf_hot, 1.5u flipped} 360 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=N3
@@ -94,7 +95,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 820 270 2 0 {name=l25 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 780 300 0 1 {name=l26 sig_type=std_logic lab=S1}
-C {lab_pin.sym} 820 330 2 0 {name=l27 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 330 2 0 {name=l27 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 820 300 2 0 {name=l28 sig_type=std_logic lab=VSS}
 T {Q pull-down, narrow so a clamped S1 cannot pull QB} 760 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=N4
@@ -107,7 +108,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1220 270 2 0 {name=l29 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 1180 300 0 1 {name=l30 sig_type=std_logic lab=S0}
-C {lab_pin.sym} 1220 330 2 0 {name=l31 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 330 2 0 {name=l31 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 1220 300 2 0 {name=l32 sig_type=std_logic lab=VSS}
 T {Q pull-down, narrow so a clamped S0 cannot pull Q} 1160 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=N5
@@ -166,4 +167,5 @@ C {iopin.sym} -300 0 0 0 {name=p1 lab=WL}
 C {iopin.sym} -300 40 0 0 {name=p2 lab=BL}
 C {iopin.sym} -300 80 0 0 {name=p3 lab=BLB}
 C {iopin.sym} -300 120 0 0 {name=p4 lab=VDDA}
-C {iopin.sym} -300 160 0 0 {name=p5 lab=VSS}
+C {iopin.sym} -300 160 0 0 {name=p5 lab=VSSA}
+C {iopin.sym} -300 200 0 0 {name=p6 lab=VSS}

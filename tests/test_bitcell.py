@@ -11,15 +11,16 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "xschem" / "bitcell.spice"
 
 # drain, gate, source of each device, state Q = 0 holds QB = S0 = 1, S1 = 0
+# NMOS sources on VSSA, bodies on VSS
 TABLE = {
     "P1": ("QB", "Q", "VDDA"),
     "P2": ("Q", "QB", "VDDA"),
     "P3": ("S0", "Q", "VDDA"),
     "P4": ("S1", "QB", "VDDA"),
-    "N1": ("S1", "S0", "VSS"),
-    "N2": ("S0", "S1", "VSS"),
-    "N3": ("QB", "S1", "VSS"),
-    "N4": ("Q", "S0", "VSS"),
+    "N1": ("S1", "S0", "VSSA"),
+    "N2": ("S0", "S1", "VSSA"),
+    "N3": ("QB", "S1", "VSSA"),
+    "N4": ("Q", "S0", "VSSA"),
     "N5": ("S0", "WL", "BLB"),
     "N6": ("S1", "WL", "BL"),
     "N7": ("QB", "WL", "BLB"),
@@ -59,7 +60,7 @@ def cell():
 
 def test_ports(cell):
     ports, _ = cell
-    assert ports == ["WL", "BL", "BLB", "VDDA", "VSS"]
+    assert ports == ["WL", "BL", "BLB", "VDDA", "VSSA", "VSS"]
 
 
 def test_connections(cell):

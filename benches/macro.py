@@ -1,0 +1,418 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# macro.py : whole-macro function benches, patterns and figures
+# ==============================================================================
+"""Whole-macro transistor benches: the checkerboard function run and the
+unique-data run.
+
+Each run is split into independent parts that ngspice simulates side by side.
+A part writes and reads back its own words, starting from cell states that
+hold the opposite data, so a failed write still shows. Every read is placed so
+that it must move DOUT: a read that never happens leaves DOUT at the previous
+value, which is wrong in every bit.
+
+Usage, from the project root as a sign-off command bench:
+    python3 benches/macro.py function
+    python3 benches/macro.py unique
+"""
+
+import concurrent.futures
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+PERIOD_NS = 10.0
+EDGE_NS = 0.1
+WORDS = 32
+BITS = 8
+ROWS = 16
+READ_LEVEL = 0.2          # a read bit must lie within 20% of its rail
+SAMPLE_NS = 9.0           # DOUT is sampled this long after the read's edge
+
+
+class BenchError(Exception):
+    """The bench could not run or its output can't be read: never a pass."""
+
+
+# ------------------------------------------------------------------------------
+# Data patterns
+# ------------------------------------------------------------------------------
+
+def location(word):
+    """Row and column of bit 0 of a word, and the columns of all its bits."""
+    row, select = word >> 1, word & 1
+    return row, [2 * bit + select for bit in range(BITS)]
+
+
+def checkerboard(word, inverse=False):
+    """Cell (row, column) holds (row + column) mod 2, so a word is 0x00 or 0xFF."""
+    row, columns = location(word)
+    value = sum((((row + column) % 2) ^ inverse) << bit for bit, column in enumerate(columns))
+    return value
+
+
+def unique_data():
+    """32 distinct bytes as 16 complementary pairs, word 2k holding x and word 2k+1 its complement.
+
+    Bits 0 to 3 of x count k, bits 4 to 6 are parities of neighbouring count
+    bits and bit 7 is 0, so every data bit has a sequence over the words that
+    no other bit has, and no word equals another.
+    """
+    data = []
+    for pair in range(WORDS // 2):
+        bits = [(pair >> n) & 1 for n in range(4)]
+        bits += [bits[0] ^ bits[1], bits[1] ^ bits[2], bits[2] ^ bits[3], 0]
+        value = sum(bit << n for n, bit in enumerate(bits))
+        data += [value, value ^ 0xFF]
+    return data
+
+
+def access(write, word, data=0):
+    return {"write": write, "word": word, "data": data}
+
+
+def checkerboard_part(first, count=8):
+    """Write and read back the checkerboard, then its inverse, on words first .. first + count - 1.
+
+    A first read of the word first (which holds the inverse from the start)
+    sets DOUT to the complement of the first checkerboard read. Reads go in
+    the order 0, 1, 3, 2, 4, 5, 7, 6 for the checkerboard and 1, 0, 2, 3, 5,
+    4, 6, 7 for its inverse, so every read moves every bit of DOUT.
+    """
+    words = list(range(first, first + count))
+    forward = [first + (offset ^ (offset >> 1 & 1)) for offset in range(count)]
+    backward = [first + (offset ^ (~offset >> 1 & 1)) for offset in range(count)]
+    steps = [access(False, first, checkerboard(first, True))]
+    steps += [access(True, word, checkerboard(word)) for word in words]
+    steps += [access(False, word, checkerboard(word)) for word in forward]
+    steps += [access(True, word, checkerboard(word, True)) for word in words]
+    steps += [access(False, word, checkerboard(word, True)) for word in backward]
+    initial = {word: checkerboard(word, True) for word in range(WORDS)}
+    return steps, initial
+
+
+def wake_part():
+    """Read all 32 words of the checkerboard after waking from retention.
+
+    The read of word 31 sets DOUT to 0x00, and the order 1, 0, 2, 3, 5, 4, 6,
+    7 and so on then moves every bit on every read.
+    """
+    order = [offset ^ (~offset >> 1 & 1) for offset in range(WORDS)]
+    steps = [access(False, WORDS - 1, checkerboard(WORDS - 1))]
+    steps += [access(False, word, checkerboard(word)) for word in order]
+    return steps, {word: checkerboard(word) for word in range(WORDS)}
+
+
+def unique_part(first, count=16):
+    """Write the unique bytes to words first .. first + count - 1 and read them back.
+
+    Each pair is read complement, value, complement, so the second and third
+    reads of a pair move every bit of DOUT.
+    """
+    data = unique_data()
+    words = list(range(first, first + count))
+    steps = [access(True, word, data[word]) for word in words]
+    for even in words[::2]:
+        steps += [access(False, even + 1, data[even + 1]), access(False, even, data[even]), access(False, even + 1, data[even + 1])]
+    return steps, {word: data[word] ^ 0xFF for word in range(WORDS)}
+
+
+def parts(bench):
+    if bench == "function":
+        found = [("pattern%d" % n, *checkerboard_part(8 * n), False) for n in range(4)]
+        return found + [("wake", *wake_part(), True)]
+    if bench == "unique":
+        return [("unique%d" % n, *unique_part(16 * n), False) for n in range(2)]
+    raise BenchError(f"no bench named {bench}")
+
+
+def observable(steps, start=None):
+    """The reads whose expected value differs from the read before it (all of them, for a good pattern)."""
+    reads = [step["data"] for step in steps if not step["write"]]
+    previous = [start] + reads[:-1]
+    return [now != before for now, before in zip(reads, previous)]
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+class Timing:
+    """Edge k of CLK is at (k + 1) periods. Inputs move half a period before their edge."""
+
+    lead = 2  # idle cycles before the first access
+
+    def __init__(self, steps, sleep_cycles=0):
+        self.steps = steps
+        self.sleep = sleep_cycles
+        self.first = self.lead + sleep_cycles
+        self.cycles = self.first + len(steps) + 1
+
+    def edge(self, cycle):
+        return (cycle + 1) * PERIOD_NS
+
+    def stop(self):
+        return self.edge(self.cycles - 1) + PERIOD_NS / 2
+
+    def access_edges(self):
+        return [self.edge(self.first + n) for n in range(len(self.steps))]
+
+
+def pwl(levels, timing, high):
+    """A PWL that moves at the mid-cycle instant before each edge. levels[k] holds from edge k - 1/2."""
+    points, level = [(0.0, levels[0])], levels[0]
+    for cycle, value in enumerate(levels):
+        if value != level:
+            start = timing.edge(cycle) - PERIOD_NS / 2
+            points += [(start, level), (start + EDGE_NS, value)]
+            level = value
+    text = " ".join(f"{time:.3f}n {{{high}*{value}}}" for time, value in points)
+    return f"PWL({text})"
+
+
+def stimulus(timing, sleep_start):
+    """Per-cycle input levels: RST_N, EN, SLEEP, WE, ADDR0..4, DIN0..7."""
+    cycles = timing.cycles
+    levels = {"RST_N": [0] + [1] * (cycles - 1), "EN": [0] * cycles, "SLEEP": [0] * cycles, "WE": [0] * cycles}
+    levels |= {f"ADDR{n}": [0] * cycles for n in range(5)} | {f"DIN{n}": [0] * cycles for n in range(BITS)}
+    if sleep_start:
+        levels["SLEEP"] = [1] * (timing.first - 1) + [0] * (cycles - timing.first + 1)
+    for n, step in enumerate(timing.steps):
+        cycle = timing.first + n
+        levels["EN"][cycle] = 1
+        levels["WE"][cycle] = int(step["write"])
+        for bit in range(5):
+            levels[f"ADDR{bit}"][cycle] = step["word"] >> bit & 1
+        if step["write"]:
+            for bit in range(BITS):
+                levels[f"DIN{bit}"][cycle] = step["data"] >> bit & 1
+        # Hold address and data after the access so that nothing moves needlessly
+        for name in levels:
+            if name not in ("RST_N", "EN", "SLEEP") and cycle + 1 < cycles:
+                levels[name][cycle + 1] = levels[name][cycle]
+    return levels
+
+
+def clock(timing):
+    points = ["0n 0"]
+    for cycle in range(timing.cycles):
+        rise = timing.edge(cycle)
+        points += [f"{rise:.3f}n 0", f"{rise + EDGE_NS:.3f}n {{vdd}}", f"{rise + PERIOD_NS / 2:.3f}n {{vdd}}",
+                   f"{rise + PERIOD_NS / 2 + EDGE_NS:.3f}n 0"]
+    return "PWL(" + " ".join(points) + ")"
+
+
+def cell_states(initial):
+    """Q, QB, S0, S1 of every cell for the stored words, as fractions of VDDA. State Q = 0 holds QB = S0 = 1, S1 = 0."""
+    states = {}
+    for word, value in initial.items():
+        row, columns = location(word)
+        for bit, column in enumerate(columns):
+            q = value >> bit & 1
+            states[(row, column)] = {"q": q, "qb": 1 - q, "s0": 1 - q, "s1": q}
+    return states
+
+
+def deck(name, steps, initial, retention, header, netlist, folder):
+    timing = Timing(steps, sleep_cycles=2 if retention else 0)
+    levels = stimulus(timing, retention)
+    sources = [f"V{pin.lower()}_src {pin.lower()}_src 0 {pwl(value, timing, 'vdd')}" for pin, value in levels.items()]
+    buffers = [f"Xdrive_{pin.lower()} {pin} {pin.lower()}_src vbench 0 sg13g2_buf_1" for pin in ["CLK", *levels]]
+    pins = "CLK RST_N EN SLEEP WE " + " ".join(f"ADDR{n}" for n in range(5)) + " " + " ".join(f"DIN{n}" for n in range(BITS))
+    outputs = " ".join(f"DOUT{n}" for n in range(BITS))
+    loads = []
+    for bit in range(BITS):
+        loads += [f"Xload{bit} load_q{bit} 0 DOUT{bit} vbench vbench 0 sg13g2_dfrbpq_1", f"Cload{bit} DOUT{bit} 0 10f"]
+    states = cell_states(initial)
+    card = ".nodeset" if retention else ".ic"
+    conditions = [f"{card} " + " ".join(f"v(xdut.xarray.xcell_{row}_{column}.{node})={{{value}*vdda}}"
+                                        for node, value in state.items()) for (row, column), state in sorted(states.items())]
+    probes = " ".join(f"v(DOUT{bit})" for bit in range(BITS)) + " i(vvdd) i(vvdda) v(xdut.vssa)"
+    control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
+    if retention:
+        cells = " ".join(f"v(xdut.xarray.xcell_{row}_{column}.{node})" for (row, column) in sorted(states) for node in ("q", "qb", "s0", "s1"))
+        control += ["op", f"wrdata {name}_op.txt v(xdut.vssa) {cells}"]
+    control += [f"tran 0.2n {timing.stop():.3f}n", f"wrdata {name}.txt {probes}", "rusage time tranpoints", "quit"]
+    lines = [f"* simgard {name}", f".include {header}", f".include {netlist}"]
+    lines += [f".include {ROOT}/blocks/{block}.sp" for block in ("array", "decoder", "column", "simgard")]
+    lines += [f".include {ROOT}/build/sequencer/sequencer.spice", f".include {os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]
+    lines += ["", "* supplies", "Vvdd vdd 0 {vdd}", "Vvdda vdda 0 {vdda}", "Vbench vbench 0 {vdd}"]
+    lines += ["", "* inputs through kit buffers on the bench supply", f"Vclk_src clk_src 0 {clock(timing)}", *sources, *buffers]
+    lines += ["", "* macro", f"Xdut {pins} {outputs} vdd vdda 0 simgard"]
+    lines += ["", "* output loads: a kit register input and 10 fF", *loads]
+    lines += ["", "* cell states", *conditions]
+    lines += ["", ".control", *control, ".endc", ".end"]
+    path = pathlib.Path(folder) / f"{name}.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path, timing
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by lower-case name."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise BenchError(f"{path.name} was not written")
+    rows = path.read_text().split("\n")
+    names = [name.lower() for name in rows[0].split()]
+    if len(names) < 2:
+        raise BenchError(f"{path.name} has no header")
+    columns = [[] for _ in names]
+    for number, row in enumerate(rows[1:], 2):
+        if not row.strip():
+            continue
+        words = row.split()
+        if len(words) != len(names):
+            raise BenchError(f"{path.name} line {number}: {len(words)} values for {len(names)} columns")
+        try:
+            for column, word in zip(columns, words):
+                column.append(float(word))
+        except ValueError:
+            raise BenchError(f"{path.name} line {number}: not a number: {row.strip()[:60]}") from None
+    if not columns[0]:
+        raise BenchError(f"{path.name} holds no points")
+    return dict(zip(names, columns))
+
+
+def value_at(times, values, time):
+    """Linear interpolation; a time outside the run can't be read."""
+    if not times or time < times[0] or time > times[-1]:
+        raise BenchError(f"no simulated point at {time * 1e9:.3f} ns")
+    low, high = 0, len(times) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if times[middle] <= time:
+            low = middle
+        else:
+            high = middle
+    if times[high] == times[low]:
+        return values[low]
+    share = (time - times[low]) / (times[high] - times[low])
+    return values[low] + share * (values[high] - values[low])
+
+
+def read_errors(table, steps, edges, vdd):
+    """Wrong bits over every read: a bit counts as right only within READ_LEVEL of its expected rail."""
+    errors, wrong = 0, []
+    for step, edge in zip(steps, edges):
+        if step["write"]:
+            continue
+        when = (edge + SAMPLE_NS) * 1e-9
+        for bit in range(BITS):
+            level = value_at(table["time"], table[f"v(dout{bit})"], when) / vdd
+            expected = step["data"] >> bit & 1
+            if abs(level - expected) > READ_LEVEL:
+                errors += 1
+                wrong.append((step["word"], bit))
+    return errors, wrong
+
+
+def energy(table, start_ns, stop_ns, vdd, vdda):
+    """Energy in joules drawn from VDD and VDDA between two times, by the trapezoid rule."""
+    times = table["time"]
+    start, stop = start_ns * 1e-9, stop_ns * 1e-9
+    if start < times[0] or stop > times[-1] or stop <= start:
+        raise BenchError(f"energy window {start_ns}..{stop_ns} ns lies outside the run")
+    power = [-(vdd * a + vdda * b) for a, b in zip(table["i(vvdd)"], table["i(vvdda)"])]
+    total = 0.0
+    for n in range(1, len(times)):
+        left, right = max(times[n - 1], start), min(times[n], stop)
+        if right <= left:
+            continue
+        total += (right - left) * (value_at(times, power, left) + value_at(times, power, right)) / 2
+    return total
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+FAILED = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|unable to open|undefined parameter|"
+                    r"too (few|many) parameters|no such (vector|command)|could not find", re.I | re.M)
+
+
+def simulate(path, minutes):
+    log = path.with_suffix(".log")
+    with open(log, "w") as output:
+        try:
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=output, stderr=subprocess.STDOUT,
+                                  timeout=minutes * 60)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"{path.name} ran past {minutes} minutes") from None
+    text = log.read_text(errors="replace")
+    found = FAILED.search(text)
+    if done.returncode or found:
+        raise BenchError(f"{path.name} failed: {found[0].strip() if found else f'exit code {done.returncode}'} (see {log})")
+    return text
+
+
+def check_retention(table, initial, vdda):
+    """The operating point must hold the stored states with VSSA at its bias."""
+    vssa = table["v(xdut.vssa)"][0]
+    for (row, column), state in cell_states(initial).items():
+        for node, value in state.items():
+            level = table[f"v(xdut.xarray.xcell_{row}_{column}.{node})"][0]
+            rail = vdda if value else vssa
+            if abs(level - rail) > 0.1 * (vdda - vssa):
+                raise BenchError(f"the retention operating point has cell {row},{column} node {node} at {level:.3f} V")
+    return vssa
+
+
+def run_part(name, steps, initial, retention, folder, minutes):
+    vdd, vdda = float(os.environ["SIGNOFF_VDD"]), float(os.environ.get("SIGNOFF_VDDA", os.environ["SIGNOFF_VDD"]))
+    path, timing = deck(name, steps, initial, retention, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder)
+    text = simulate(path, minutes)
+    table = read_table(folder / f"{name}.txt")
+    edges = timing.access_edges()
+    if table["time"][-1] < timing.stop() * 1e-9 * 0.999:
+        raise BenchError(f"{name} stopped at {table['time'][-1] * 1e9:.1f} ns")
+    result = {"name": name, "reads": sum(not step["write"] for step in steps) * BITS}
+    result["errors"], result["wrong"] = read_errors(table, steps, edges, vdd)
+    if retention:
+        if "transient op" in text.lower():
+            raise BenchError(f"{name}: the retention operating point did not converge")
+        result["vssa_mv"] = 1e3 * check_retention(read_table(folder / f"{name}_op.txt"), initial, vdda)
+    else:
+        # the pattern proper starts after the first read, which only sets DOUT
+        result["energy"] = energy(table, edges[1], edges[-1] + PERIOD_NS, vdd, vdda)
+        result["accesses"] = len(steps) - 1
+    cpu = re.search(r"Total analysis time \(seconds\) = (\S+)", text)
+    points = re.search(r"Transient timepoints = (\d+)", text) or re.search(r"timepoints\s*=?\s*(\d+)", text)
+    result["cpu_s"] = float(cpu[1]) if cpu else math.nan
+    result["points"] = int(points[1]) if points else 0
+    return result
+
+
+def main(bench):
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    minutes = float(os.environ.get("MACRO_MINUTES", "100"))
+    jobs = parts(bench)
+    with concurrent.futures.ThreadPoolExecutor(len(jobs)) as pool:
+        results = list(pool.map(lambda job: run_part(*job, folder, minutes), jobs))
+    for result in results:
+        print(f"part {result['name']}: {result['errors']} wrong of {result['reads']} bits, "
+              f"{result['cpu_s']:.0f} s CPU, {result['points']} points" + "".join(f", {word}.{bit}" for word, bit in result["wrong"][:16]))
+    print(f"errors = {sum(result['errors'] for result in results)}")
+    print(f"reads = {sum(result['reads'] for result in results)}")
+    patterned = [result for result in results if "energy" in result]
+    if bench == "function":
+        accesses = sum(result["accesses"] for result in patterned)
+        print(f"energy_pj = {1e12 * sum(result['energy'] for result in patterned) / accesses:.4f}")
+        print(f"wake_errors = {sum(result['errors'] for result in results if 'vssa_mv' in result)}")
+        print(f"wake_vssa_mv = {results[-1]['vssa_mv']:.1f}")
+    print(f"cpu_minutes = {sum(result['cpu_s'] for result in results) / 60:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1] if len(sys.argv) > 1 else "")
+    except (BenchError, KeyError) as error:
+        print(f"macro bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

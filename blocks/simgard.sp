@@ -1,0 +1,59 @@
+* ==============================================================================
+* simgard.sp : Simgard macro top level
+* ==============================================================================
+
+.subckt simgard CLK RST_N EN SLEEP WE ADDR0 ADDR1 ADDR2 ADDR3 ADDR4
++ DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7
++ DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 VDD VDDA VSS
+
+* sequencer
+Xsequencer CLK RST_N EN SLEEP WE ADDR0 ADDR1 ADDR2 ADDR3 ADDR4
++ DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 WLR PCH_N WLEN WDEN SAE SLEEP_N
++ A0 A1 A2 A3 SEL0 SEL1 D0 D1 D2 D3 D4 D5 D6 D7 VDD VSS sequencer
+
+* row decoder
+Xdecoder A0 A1 A2 A3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11
++ WL12 WL13 WL14 WL15 WLR VDD VSS decoder
+
+* cell array
+Xarray WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
++ BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
++ VDDA VSSA VSS array
+
+* column periphery
+Xcolumn PCH_N WDEN SAE SEL0 SEL1 D0 D1 D2 D3 D4 D5 D6 D7
++ BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
++ BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
++ DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 VDD VDDA VSS column
+
+* retention switch
+Xretention SLEEP_N VSSA VDDA VSS retention_switch
+
+* control wires across the array width, 80 um at 0.2 fF/um
+Cpch_n  PCH_N  VSS 16f
+Csae    SAE    VSS 16f
+Cwden   WDEN   VSS 16f
+Csel0   SEL0   VSS 16f
+Csel1   SEL1   VSS 16f
+Csleep  SLEEP_N VSS 16f
+
+* decoder inputs along the array height, 80 um
+Ca0     A0     VSS 16f
+Ca1     A1     VSS 16f
+Ca2     A2     VSS 16f
+Ca3     A3     VSS 16f
+Cwlen   WLEN   VSS 16f
+Cwlr    WLR    VSS 16f
+
+* write data, 40 um from the sequencer to each write driver
+Cd0     D0     VSS 8f
+Cd1     D1     VSS 8f
+Cd2     D2     VSS 8f
+Cd3     D3     VSS 8f
+Cd4     D4     VSS 8f
+Cd5     D5     VSS 8f
+Cd6     D6     VSS 8f
+Cd7     D7     VSS 8f
+
+.ends simgard
