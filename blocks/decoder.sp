@@ -1,0 +1,132 @@
+* ==============================================================================
+* decoder.sp : row decoder with replica wordline
+* ==============================================================================
+* Floorplan assumed for the wire estimates: the decoder is a column beside the
+* array, one row every 5 um, with the predecoders at its foot next to the
+* sequencer. A line PREAi_N reaches rows i, i+4, i+8 and i+12 and runs the full
+* 80 um; a line PREBj_N reaches rows 4j to 4j+3 and runs 20(j+1) um. Wire is
+* 0.2 fF/um. WLEN is the late input of every predecode NAND3, so an address
+* that settles while WLEN is low cannot glitch a wordline.
+
+.subckt decoder A0 A1 A2 A3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11
++ WL12 WL13 WL14 WL15 WLR VDD VSS
+
+* address complements
+Xinv_a0 A0 A0_N VDD VSS dec_inv
+Xinv_a1 A1 A1_N VDD VSS dec_inv
+Xinv_a2 A2 A2_N VDD VSS dec_inv
+Xinv_a3 A3 A3_N VDD VSS dec_inv
+
+* predecoder on A1..A0, gated by WLEN
+Xprea0 A0_N A1_N WLEN PREA0_N VDD VSS dec_nand3
+Xprea1 A0   A1_N WLEN PREA1_N VDD VSS dec_nand3
+Xprea2 A0_N A1   WLEN PREA2_N VDD VSS dec_nand3
+Xprea3 A0   A1   WLEN PREA3_N VDD VSS dec_nand3
+
+* predecoder on A3..A2, gated by WLEN
+Xpreb0 A2_N A3_N WLEN PREB0_N VDD VSS dec_nand3
+Xpreb1 A2   A3_N WLEN PREB1_N VDD VSS dec_nand3
+Xpreb2 A2_N A3   WLEN PREB2_N VDD VSS dec_nand3
+Xpreb3 A2   A3   WLEN PREB3_N VDD VSS dec_nand3
+
+* row select
+Xrow0  PREA0_N PREB0_N ROW0  VDD VSS dec_nor2
+Xrow1  PREA1_N PREB0_N ROW1  VDD VSS dec_nor2
+Xrow2  PREA2_N PREB0_N ROW2  VDD VSS dec_nor2
+Xrow3  PREA3_N PREB0_N ROW3  VDD VSS dec_nor2
+Xrow4  PREA0_N PREB1_N ROW4  VDD VSS dec_nor2
+Xrow5  PREA1_N PREB1_N ROW5  VDD VSS dec_nor2
+Xrow6  PREA2_N PREB1_N ROW6  VDD VSS dec_nor2
+Xrow7  PREA3_N PREB1_N ROW7  VDD VSS dec_nor2
+Xrow8  PREA0_N PREB2_N ROW8  VDD VSS dec_nor2
+Xrow9  PREA1_N PREB2_N ROW9  VDD VSS dec_nor2
+Xrow10 PREA2_N PREB2_N ROW10 VDD VSS dec_nor2
+Xrow11 PREA3_N PREB2_N ROW11 VDD VSS dec_nor2
+Xrow12 PREA0_N PREB3_N ROW12 VDD VSS dec_nor2
+Xrow13 PREA1_N PREB3_N ROW13 VDD VSS dec_nor2
+Xrow14 PREA2_N PREB3_N ROW14 VDD VSS dec_nor2
+Xrow15 PREA3_N PREB3_N ROW15 VDD VSS dec_nor2
+
+* wordline drivers
+Xdrv0  ROW0  WL0  VDD VSS dec_wldriver
+Xdrv1  ROW1  WL1  VDD VSS dec_wldriver
+Xdrv2  ROW2  WL2  VDD VSS dec_wldriver
+Xdrv3  ROW3  WL3  VDD VSS dec_wldriver
+Xdrv4  ROW4  WL4  VDD VSS dec_wldriver
+Xdrv5  ROW5  WL5  VDD VSS dec_wldriver
+Xdrv6  ROW6  WL6  VDD VSS dec_wldriver
+Xdrv7  ROW7  WL7  VDD VSS dec_wldriver
+Xdrv8  ROW8  WL8  VDD VSS dec_wldriver
+Xdrv9  ROW9  WL9  VDD VSS dec_wldriver
+Xdrv10 ROW10 WL10 VDD VSS dec_wldriver
+Xdrv11 ROW11 WL11 VDD VSS dec_wldriver
+Xdrv12 ROW12 WL12 VDD VSS dec_wldriver
+Xdrv13 ROW13 WL13 VDD VSS dec_wldriver
+Xdrv14 ROW14 WL14 VDD VSS dec_wldriver
+Xdrv15 ROW15 WL15 VDD VSS dec_wldriver
+
+* replica row, selected by WLEN alone
+* REPL_N carries four NOR2 inputs as a real predecode line does: the replica
+* row's two and two held like half-selected rows. It has no long wire, so the
+* WLR buffer makes up the delay of the real predecode wire and WLR arrives
+* just after the real far-end wordline.
+Xrepl_pre   VDD VDD WLEN REPL_N VDD VSS dec_nand3
+Xrepl_row   REPL_N REPL_N REPL_ROW VDD VSS dec_nor2
+Xrepl_half1 REPL_N VDD REPL_OFF1 VDD VSS dec_nor2
+Xrepl_half2 REPL_N VDD REPL_OFF2 VDD VSS dec_nor2
+Xrepl_drv   REPL_ROW RWL0 VDD VSS dec_wldriver
+
+* replica wordline, four 20 um segments of Metal1 0.16 um wide at 0.11 ohm/sq
+Rrwl1 RWL0 RWL1 14
+Rrwl2 RWL1 RWL2 14
+Rrwl3 RWL2 RWL3 14
+Rrwl4 RWL3 RWL4 14
+Crwl1 RWL1 VSS 4f
+Crwl2 RWL2 VSS 4f
+Crwl3 RWL3 VSS 4f
+Crwl4 RWL4 VSS 4f
+
+* replica cell loads, four a segment
+Xrload0  RWL1 VSS dec_rload
+Xrload1  RWL1 VSS dec_rload
+Xrload2  RWL1 VSS dec_rload
+Xrload3  RWL1 VSS dec_rload
+Xrload4  RWL2 VSS dec_rload
+Xrload5  RWL2 VSS dec_rload
+Xrload6  RWL2 VSS dec_rload
+Xrload7  RWL2 VSS dec_rload
+Xrload8  RWL3 VSS dec_rload
+Xrload9  RWL3 VSS dec_rload
+Xrload10 RWL3 VSS dec_rload
+Xrload11 RWL3 VSS dec_rload
+Xrload12 RWL4 VSS dec_rload
+Xrload13 RWL4 VSS dec_rload
+Xrload14 RWL4 VSS dec_rload
+Xrload15 RWL4 VSS dec_rload
+
+* WLR buffer at the far end of the replica wordline
+Xrbuf1 RWL4  WLR_N VDD VSS dec_inv
+Xrbuf2 WLR_N WLR   VDD VSS dec_inv
+
+* predecode wire, 80 um for A lines, 20(j+1) um for B lines
+Cprea0 PREA0_N VSS 16f
+Cprea1 PREA1_N VSS 16f
+Cprea2 PREA2_N VSS 16f
+Cprea3 PREA3_N VSS 16f
+Cpreb0 PREB0_N VSS 4f
+Cpreb1 PREB1_N VSS 8f
+Cpreb2 PREB2_N VSS 12f
+Cpreb3 PREB3_N VSS 16f
+
+* input wire, 20 um each across the predecoders
+Cwlen  WLEN VSS 4f
+Ca0    A0   VSS 4f
+Ca1    A1   VSS 4f
+Ca2    A2   VSS 4f
+Ca3    A3   VSS 4f
+Ca0_n  A0_N VSS 4f
+Ca1_n  A1_N VSS 4f
+Ca2_n  A2_N VSS 4f
+Ca3_n  A3_N VSS 4f
+
+.ends decoder
