@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists test signoff clean
 
-all: netlists
+all: netlists build/sequencer/sequencer.spice
 
 netlists: $(NETLISTS)
 
@@ -19,6 +19,16 @@ build/xschem/%.spice: cells/%.sch
 	cd $(@D) && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	    --tcl 'set undo_type memory; set top_is_subckt 1' -o . $(CURDIR)/$< >/dev/null
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+# sequencer: Yosys on sg13g2_stdcell, kit pin order and supplies restored after write_spice
+KIT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+build/sequencer/sequencer.spice: rtl/sequencer.sv syn/sequencer.tcl syn/kit_cells.py
+	@mkdir -p $(@D)
+	python3 syn/kit_cells.py stubs --spice $(KIT)/spice/sg13g2_stdcell.spice \
+	    --liberty $(KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib --out $(@D)/kit_cells.v
+	TMPDIR=/tmp PDK_ROOT=$(PDK_ROOT) yosys -q -c syn/sequencer.tcl -l $(@D)/yosys.log >/dev/null
+	python3 syn/kit_cells.py supplies --spice $(KIT)/spice/sg13g2_stdcell.spice \
+	    --raw $(@D)/sequencer_raw.spice --rtl rtl/sequencer.sv --out $@
 
 test:
 	python3 -m pytest -q tests
