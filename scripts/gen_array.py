@@ -7,6 +7,7 @@ import pathlib
 import sys
 
 ROWS = 16
+CELL = "bitcell_lean"
 COLUMNS = 16
 WIRE_FF = 16  # 80 um of wire at 0.2 fF/um
 
@@ -29,7 +30,7 @@ def netlist():
     for row in range(ROWS):
         lines += ["", f"* row {row}"]
         for column in range(COLUMNS):
-            lines.append(f"Xcell_{row}_{column:<2} WL{row:<2} BL{column:<2} BLB{column:<2} VDDA VSSA VSS bitcell")
+            lines.append(f"Xcell_{row}_{column:<2} WL{row:<2} BL{column:<2} BLB{column:<2} VDDA VSSA VSS {CELL}")
     lines += ["", "* wordline wire"]
     lines += [f"Cwl{row:<2}  WL{row:<2}  VSS {WIRE_FF}f" for row in range(ROWS)]
     lines += ["", "* bitline wire"]
