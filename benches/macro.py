@@ -14,6 +14,7 @@ value, which is wrong in every bit.
 Usage, from the project root as a sign-off command bench:
     python3 benches/macro.py function
     python3 benches/macro.py unique
+    python3 benches/macro.py retention
 """
 
 import concurrent.futures
@@ -158,6 +159,10 @@ class Timing:
     def stop(self):
         return self.edge(self.cycles - 1) + PERIOD_NS / 2
 
+    def sleep_fall(self):
+        """SLEEP falls at the mid-cycle instant before the last edge of the sleep cycles."""
+        return self.edge(self.first - 1) - PERIOD_NS / 2
+
     def access_edges(self):
         return [self.edge(self.first + n) for n in range(len(self.steps))]
 
@@ -207,7 +212,7 @@ def clock(timing):
 
 
 def cell_states(initial):
-    """Q, QB, S0, S1 of every cell for the stored words, as fractions of VDDA. State Q = 0 holds QB = S0 = 1, S1 = 0."""
+    """Q, QB, S0, S1 of every cell for the stored words, 1 or 0. State Q = 0 holds QB = S0 = 1, S1 = 0."""
     states = {}
     for word, value in initial.items():
         row, columns = location(word)
@@ -217,38 +222,123 @@ def cell_states(initial):
     return states
 
 
-def deck(name, steps, initial, retention, header, netlist, folder):
+def cell_node(row, column, node, prefix="xdut."):
+    return f"{prefix}xarray.xcell_{row}_{column}.{node}"
+
+
+# The MIM capacitor on S0 (XC0) and S1 (XC1) has an internal node behind its
+# series resistor that an initial condition on S0 or S1 does not reach.
+CAPACITOR = {"s0": "xc0.1", "s1": "xc1.1"}
+
+
+def initial_conditions(levels):
+    """.ic cards from {(row, column): {node: volts or expression}}, MIM internal nodes included."""
+    cards = []
+    for (row, column), state in sorted(levels.items()):
+        items = dict(state) | {CAPACITOR[node]: state[node] for node in CAPACITOR}
+        cards.append(".ic " + " ".join(f"v({cell_node(row, column, node)})={value}" for node, value in items.items()))
+    return cards
+
+
+def header_lines(name, header, netlist, blocks):
+    lines = [f"* simgard {name}", f".include {header}", f".include {netlist}"]
+    return lines + [f".include {ROOT}/blocks/{block}.sp" for block in blocks]
+
+
+def retention_deck(name, initial, header, netlist, folder):
+    """The array and the retention switch in retention: WL low, bitlines held at VDDA by the precharge, SLEEP_N low.
+
+    The operating point with the states given by .nodeset is the settled
+    retention state, which no transient of reasonable length reaches.
+    """
+    lines = header_lines(name, header, netlist, ["array"])
+    lines += ["", "* supplies, precharged bitlines, wordlines low, footer off", "Vvdda vdda 0 {vdda}", "Vsleep_n sleep_n 0 0"]
+    lines += [f"Vbl{column} bl{column} 0 {{vdda}}" for column in range(16)] + [f"Vblb{column} blb{column} 0 {{vdda}}" for column in range(16)]
+    lines += [f"Vwl{row} wl{row} 0 0" for row in range(ROWS)]
+    lines += ["Xarray " + " ".join(f"wl{row}" for row in range(ROWS)) + " " + " ".join(f"bl{column}" for column in range(16)),
+              "+ " + " ".join(f"blb{column}" for column in range(16)) + " vdda vssa 0 array",
+              "Xretention sleep_n vssa vdda 0 retention_switch", ""]
+    for (row, column), state in sorted(cell_states(initial).items()):
+        lines.append(".nodeset " + " ".join(f"v({cell_node(row, column, node, '')})={{{value}*vdda}}" for node, value in state.items()))
+    lines += ["", ".control", "op", f"print all > {name}.txt", ".endc", ".end"]
+    path = pathlib.Path(folder) / f"{name}.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def read_points(path):
+    """'name = value' lines of ngspice's print all, by lower-case name."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise BenchError(f"{path.name} was not written")
+    found = {}
+    for number, line in enumerate(path.read_text().split("\n"), 1):
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
+        if not match:
+            raise BenchError(f"{path.name} line {number}: not 'name = value': {line.strip()[:60]}")
+        try:
+            found[match[1].lower()] = float(match[2])
+        except ValueError:
+            raise BenchError(f"{path.name} line {number}: not a number: {match[2][:30]}") from None
+    if not found:
+        raise BenchError(f"{path.name} holds no values")
+    return found
+
+
+def retention_levels(points, initial, vdda):
+    """Node voltages of every cell from the retention operating point, checked against the stored states."""
+    if "vssa" not in points:
+        raise BenchError("the retention operating point has no VSSA")
+    vssa, levels = points["vssa"], {}
+    for (row, column), state in cell_states(initial).items():
+        levels[(row, column)] = {}
+        for node, value in state.items():
+            key = cell_node(row, column, node, "")
+            if key not in points:
+                raise BenchError(f"the retention operating point has no {key}")
+            rail = vdda if value else vssa
+            if abs(points[key] - rail) > 0.1 * (vdda - vssa):
+                raise BenchError(f"the retention operating point has cell {row},{column} node {node} at {points[key]:.3f} V")
+            levels[(row, column)][node] = f"{points[key]:.6g}"
+    return vssa, levels
+
+
+def deck(name, steps, initial, levels, vssa, header, netlist, folder):
+    """The whole macro from initial conditions: levels give every cell node, vssa the array source."""
+    retention = vssa is not None
     timing = Timing(steps, sleep_cycles=2 if retention else 0)
-    levels = stimulus(timing, retention)
-    sources = [f"V{pin.lower()}_src {pin.lower()}_src 0 {pwl(value, timing, 'vdd')}" for pin, value in levels.items()]
-    buffers = [f"Xdrive_{pin.lower()} {pin} {pin.lower()}_src vbench 0 sg13g2_buf_1" for pin in ["CLK", *levels]]
+    inputs = stimulus(timing, retention)
+    sources = [f"V{pin.lower()}_src {pin.lower()}_src 0 {pwl(value, timing, 'vdd')}" for pin, value in inputs.items()]
+    buffers = [f"Xdrive_{pin.lower()} {pin} {pin.lower()}_src vbench 0 sg13g2_buf_1" for pin in ["CLK", *inputs]]
     pins = "CLK RST_N EN SLEEP WE " + " ".join(f"ADDR{n}" for n in range(5)) + " " + " ".join(f"DIN{n}" for n in range(BITS))
     outputs = " ".join(f"DOUT{n}" for n in range(BITS))
     loads = []
     for bit in range(BITS):
         loads += [f"Xload{bit} load_q{bit} 0 DOUT{bit} vbench vbench 0 sg13g2_dfrbpq_1", f"Cload{bit} DOUT{bit} 0 10f"]
-    states = cell_states(initial)
-    card = ".nodeset" if retention else ".ic"
-    conditions = [f"{card} " + " ".join(f"v(xdut.xarray.xcell_{row}_{column}.{node})={{{value}*vdda}}"
-                                        for node, value in state.items()) for (row, column), state in sorted(states.items())]
+    bitlines = ".ic " + " ".join(f"v(xdut.{line}{column})={{vdda}}" for line in ("bl", "blb") for column in range(16))
+    source = [f".ic v(xdut.vssa)={vssa:.6g}"] if retention else []
+    states = [f"v({cell_node(row, column, 'q')})" for (row, column) in sorted(levels)]
     probes = " ".join(f"v(DOUT{bit})" for bit in range(BITS)) + " i(vvdd) i(vvdda) v(xdut.vssa)"
-    control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
-    if retention:
-        cells = " ".join(f"v(xdut.xarray.xcell_{row}_{column}.{node})" for (row, column) in sorted(states) for node in ("q", "qb", "s0", "s1"))
-        control += ["op", f"wrdata {name}_op.txt v(xdut.vssa) {cells}"]
-    control += [f"tran 0.2n {timing.stop():.3f}n", f"wrdata {name}.txt {probes}", "rusage time tranpoints", "quit"]
-    lines = [f"* simgard {name}", f".include {header}", f".include {netlist}"]
-    lines += [f".include {ROOT}/blocks/{block}.sp" for block in ("array", "decoder", "column", "simgard")]
+    control = ["save " + probes + " " + " ".join(states), f"tran 1n {timing.stop():.3f}n uic",
+               "set wr_singlescale", "set wr_vecnames", "option numdgt=7", f"wrdata {name}.txt {probes}",
+               f"wrdata {name}_cells.txt " + " ".join(states), "rusage time tranpoints traniter", "quit"]
+    lines = header_lines(name, header, netlist, ["array", "decoder", "column", "simgard"])
     lines += [f".include {ROOT}/build/sequencer/sequencer.spice", f".include {os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]
     lines += ["", "* supplies", "Vvdd vdd 0 {vdd}", "Vvdda vdda 0 {vdda}", "Vbench vbench 0 {vdd}"]
     lines += ["", "* inputs through kit buffers on the bench supply", f"Vclk_src clk_src 0 {clock(timing)}", *sources, *buffers]
     lines += ["", "* macro", f"Xdut {pins} {outputs} vdd vdda 0 simgard"]
     lines += ["", "* output loads: a kit register input and 10 fF", *loads]
-    lines += ["", "* cell states", *conditions]
+    lines += ["", "* cell states, precharged bitlines and the array source", *initial_conditions(levels), bitlines, *source]
     lines += ["", ".control", *control, ".endc", ".end"]
     path = pathlib.Path(folder) / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")
     return path, timing
+
+
+def awake_levels(initial):
+    return {cell: {node: "{vdda}" if value else "0" for node, value in state.items()} for cell, state in cell_states(initial).items()}
 
 
 # ------------------------------------------------------------------------------
@@ -353,45 +443,72 @@ def simulate(path, minutes):
     return text
 
 
-def check_retention(table, initial, vdda):
-    """The operating point must hold the stored states with VSSA at its bias."""
-    vssa = table["v(xdut.vssa)"][0]
+def check_states(table, initial, time, vdda, vssa):
+    """Every cell must still hold its initial state at the given time (before the first access)."""
     for (row, column), state in cell_states(initial).items():
-        for node, value in state.items():
-            level = table[f"v(xdut.xarray.xcell_{row}_{column}.{node})"][0]
-            rail = vdda if value else vssa
-            if abs(level - rail) > 0.1 * (vdda - vssa):
-                raise BenchError(f"the retention operating point has cell {row},{column} node {node} at {level:.3f} V")
-    return vssa
+        name = f"v({cell_node(row, column, 'q')})"
+        if name not in table:
+            raise BenchError(f"no waveform of {name}")
+        level = value_at(table["time"], table[name], time)
+        rail = vdda if state["q"] else vssa
+        if abs(level - rail) > 0.1 * (vdda - vssa):
+            raise BenchError(f"cell {row},{column} lost its initial state before the first access ({level:.3f} V)")
 
 
 def run_part(name, steps, initial, retention, folder, minutes):
     vdd, vdda = float(os.environ["SIGNOFF_VDD"]), float(os.environ.get("SIGNOFF_VDDA", os.environ["SIGNOFF_VDD"]))
-    path, timing = deck(name, steps, initial, retention, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder)
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    result = {"name": name, "reads": sum(not step["write"] for step in steps) * BITS}
+    vssa, levels = None, awake_levels(initial)
+    if retention:
+        simulate(retention_deck(f"{name}_op", initial, header, netlist, folder), minutes)
+        vssa, levels = retention_levels(read_points(folder / f"{name}_op.txt"), initial, vdda)
+        result["vssa_mv"] = 1e3 * vssa
+    path, timing = deck(name, steps, initial, levels, vssa, header, netlist, folder)
     text = simulate(path, minutes)
     table = read_table(folder / f"{name}.txt")
     edges = timing.access_edges()
     if table["time"][-1] < timing.stop() * 1e-9 * 0.999:
         raise BenchError(f"{name} stopped at {table['time'][-1] * 1e9:.1f} ns")
-    result = {"name": name, "reads": sum(not step["write"] for step in steps) * BITS}
+    # in retention the states are checked before SLEEP falls, awake before the first access
+    checked = timing.sleep_fall() if retention else edges[0]
+    check_states(read_table(folder / f"{name}_cells.txt"), initial, (checked - 1) * 1e-9, vdda, vssa or 0.0)
     result["errors"], result["wrong"] = read_errors(table, steps, edges, vdd)
-    if retention:
-        if "transient op" in text.lower():
-            raise BenchError(f"{name}: the retention operating point did not converge")
-        result["vssa_mv"] = 1e3 * check_retention(read_table(folder / f"{name}_op.txt"), initial, vdda)
-    else:
+    if not retention:
         # the pattern proper starts after the first read, which only sets DOUT
         result["energy"] = energy(table, edges[1], edges[-1] + PERIOD_NS, vdd, vdda)
         result["accesses"] = len(steps) - 1
     cpu = re.search(r"Total analysis time \(seconds\) = (\S+)", text)
-    points = re.search(r"Transient timepoints = (\d+)", text) or re.search(r"timepoints\s*=?\s*(\d+)", text)
+    points = re.search(r"Transient timepoints = (\d+)", text)
     result["cpu_s"] = float(cpu[1]) if cpu else math.nan
     result["points"] = int(points[1]) if points else 0
     return result
 
 
+def array_leakage(points):
+    """Current per bit drawn from VDDA and the precharged bitlines, in amperes."""
+    names = ["vvdda#branch"] + [f"v{line}{column}#branch" for line in ("bl", "blb") for column in range(16)]
+    if missing := [name for name in names if name not in points]:
+        raise BenchError(f"the retention operating point has no {missing[0]}")
+    return -sum(points[name] for name in names) / (ROWS * 16)
+
+
+def retention(folder, minutes):
+    """The settled retention state of the array holding the checkerboard: VSSA, the cell voltage and the leakage."""
+    vdda = float(os.environ.get("SIGNOFF_VDDA", os.environ["SIGNOFF_VDD"]))
+    initial = {word: checkerboard(word) for word in range(WORDS)}
+    simulate(retention_deck("retention", initial, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder), minutes)
+    points = read_points(folder / "retention.txt")
+    vssa, _ = retention_levels(points, initial, vdda)
+    print(f"vssa_mv = {1e3 * vssa:.2f}")
+    print(f"vret_mv = {1e3 * (vdda - vssa):.2f}")
+    print(f"array_leak_na_per_bit = {1e9 * array_leakage(points):.4f}")
+
+
 def main(bench):
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    if bench == "retention":
+        return retention(folder, 10)
     minutes = float(os.environ.get("MACRO_MINUTES", "100"))
     jobs = parts(bench)
     with concurrent.futures.ThreadPoolExecutor(len(jobs)) as pool:

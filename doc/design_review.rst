@@ -2,7 +2,7 @@
 Simgard design review
 =====================
 
-The plan was read against the specification and the locked rows, with no simulation, and each fault below was fixed in the plan. The table gives the failing case, its severity, the fix and the test or run that covers it. A run named here that does not exist yet is marked as not built.
+The plan was read against the specification and the locked rows, with no simulation, and each fault below was fixed in the plan. DR11 to DR21 come from a second reading after the first cell runs, which also used lone-device operating points and lone-cell probes. The table gives the failing case, its severity, the fix and the test or run that covers it. A run named here that does not exist yet is marked as not built.
 
 +------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
 | ID   | Severity | Failing case                               | Fix                                        | Test or run                                   |
@@ -36,4 +36,47 @@ The plan was read against the specification and the locked rows, with no simulat
 +------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
 | DR10 | minor    | A cell fault on a row that fails anyway    | The fault becomes an S-latch NMOS at the   | Planted fault, not built                      |
 |      |          | cannot turn a pass into a fail.            | access width, planted once the row passes. |                                               |
++------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
+| DR11 | major    | Strikes on the S0 and S1 drains together   | Sensitive pairs derived from the strike    | Spacing bench on the drawn cell, not built    |
+|      |          | flip the cell for good, and the spacing    | polarities, S0-S1 among them.              |                                               |
+|      |          | rows measured only Q-side to S-side pairs. |                                            |                                               |
++------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
+| DR12 | major    | All checkerboard words are 0x00 or 0xFF,   | A unique-data run: 32 different bytes,     | Unique bench (row unique_tt); decoder logic   |
+|      |          | so aliased rows or swapped data bits pass  | each data bit with its own sequence.       | test over all 16 addresses; column wiring     |
+|      |          | every read.                                |                                            | test                                          |
++------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
+| DR13 | major    | Ten samples cannot see a three-sigma       | margin_mv subtracts six offset sigmas; an  | Sense and offset benches, not built           |
+|      |          | amplifier offset, so about 2% of macros    | offset row holds the sigma to 15 mV.       |                                               |
+|      |          | could misread.                             |                                            |                                               |
++------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
+| DR14 | major    | A write pulse sized from the Q/QB crossing | Write pulse twice the slower of the Q/QB   | Commit bench, not built; function bench       |
+|      |          | can end while S0 still holds the old       | and S0/S1 crossings; a commit bench under  | writes at every corner                        |
+|      |          | value, and the cell undoes the write.      | mismatch.                                  |                                               |
++------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
+| DR15 | critical | The first-cut cell leaks 28.3 nA per bit   | Retention mode: NMOS sources on VSSA,      | Cell hold row (cell_hold), retention row      |
+|      |          | at ff_hot against 3 nA, and sizing alone   | footer and bias, MIM on the S nodes.       | (retention_voltage); macro hold bench not     |
+|      |          | cannot fix it.                             |                                            | built                                         |
++------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
+| DR16 | critical | Bitlines leak through one off device each, | Two off devices per bitline while WDEN is  | Column block bench (off stack 0.16 nA a       |
+|      |          | and a wide footer's own off current holds  | low; footer off current checked at the     | slice); retention bench prints VSSA; macro    |
+|      |          | VSSA down.                                 | bias.                                      | hold bench not built                          |
++------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
+| DR17 | major    | Ten samples see about the -2 sigma cell,   | margin_mv also subtracts 3.5 cell sigmas;  | Sense and cellread benches, not built         |
+|      |          | not the weakest of 256, and the slice had  | a cell read current row; footer in the     |                                               |
+|      |          | no footer.                                 | slice.                                     |                                               |
++------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
+| DR18 | critical | Enough MIM to replace clamp width makes a  | S-node capacitance capped by that          | Lone-cell strike bench (cell_recovery row)    |
+|      |          | 1-to-0 S-node strike too slow to recover   | recovery; P3, P4 sized apart; chosen       | and design notes, section 3                   |
+|      |          | at fs_hot.                                 | together from lone-cell strikes.           |                                               |
++------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
+| DR19 | major    | VSSA settles over microseconds, so no      | Benches start in the settled retention     | Function bench wake part, every corner;       |
+|      |          | short transient ever reads data held in    | state from the operating point and check   | retention bench                               |
+|      |          | retention.                                 | it.                                        |                                               |
++------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
+| DR20 | major    | Chained quarters save no time, and         | Independent parts, each from initial       | Function and unique benches                   |
+|      |          | unchained ones that start from the         | states holding the opposite data.          | (benches/macro.py) and their pattern tests    |
+|      |          | intended data hide a failed write.         |                                            |                                               |
++------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
+| DR21 | critical | A bias deep enough for 3 nA at ff_hot      | Bias set so that VDDA - VSSA stays at or   | Retention row (at least 830 mV at every       |
+|      |          | flips the cell at the 1.08 V corners.      | above the cell's least retention voltage.  | corner); lone-cell strike bench in retention  |
 +------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+

@@ -206,20 +206,81 @@ def test_interpolation_known_answer():
     assert macro.value_at([0.0, 1e-9, 3e-9], [0.0, 1.0, 0.0], 2e-9) == pytest.approx(0.5)
 
 
-def test_retention_check_finds_a_flipped_cell(tmp_path):
-    initial = {word: macro.checkerboard(word) for word in range(32)}
-    states = macro.cell_states(initial)
-    vssa, vdda = 0.3, 1.32
-    names = ["time", "v(xdut.vssa)"]
-    row = [0.0, vssa]
-    for (r, c), state in sorted(states.items()):
+def retention_points(tmp_path, initial, vssa, vdda, flip=None):
+    lines = [f"vssa = {vssa:e}", "n.xarray.xcell_0_0.xn1.nsg13_lv_nmos#gp = 1.0e+00"]
+    for (row, column), state in sorted(macro.cell_states(initial).items()):
         for node, value in state.items():
-            names.append(f"v(xdut.xarray.xcell_{r}_{c}.{node})")
-            row.append(vdda if value else vssa)
+            level = vdda if value else vssa
+            if (row, column, node) == flip:
+                level = vssa + vdda - level
+            lines.append(f"xarray.xcell_{row}_{column}.{node} = {level:e}")
     path = tmp_path / "op.txt"
-    write_table(path, names, [row])
-    assert macro.check_retention(macro.read_table(path), initial, vdda) == pytest.approx(vssa)
-    row[names.index("v(xdut.xarray.xcell_3_4.q)")] = vdda - row[names.index("v(xdut.xarray.xcell_3_4.q)")] + vssa
-    write_table(path, names, [row])
+    path.write_text("\n".join(lines) + "\n")
+    return macro.read_points(path)
+
+
+def test_retention_levels_follow_the_operating_point(tmp_path):
+    initial = {word: macro.checkerboard(word) for word in range(32)}
+    vssa, levels = macro.retention_levels(retention_points(tmp_path, initial, 0.42, 1.32), initial, 1.32)
+    assert vssa == pytest.approx(0.42)
+    # cell (0, 1) holds (0 + 1) mod 2 = 1 on Q
+    assert float(levels[(0, 1)]["q"]) == pytest.approx(1.32) and float(levels[(0, 1)]["qb"]) == pytest.approx(0.42)
+    assert float(levels[(0, 0)]["q"]) == pytest.approx(0.42) and float(levels[(0, 0)]["s0"]) == pytest.approx(1.32)
+
+
+def test_retention_levels_find_a_flipped_cell(tmp_path):
+    initial = {word: macro.checkerboard(word) for word in range(32)}
+    points = retention_points(tmp_path, initial, 0.42, 1.32, flip=(3, 4, "s1"))
     with pytest.raises(macro.BenchError):
-        macro.check_retention(macro.read_table(path), initial, vdda)
+        macro.retention_levels(points, initial, 1.32)
+
+
+def test_retention_levels_need_vssa(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text("xarray.xcell_0_0.q = 0.0\n")
+    with pytest.raises(macro.BenchError):
+        macro.retention_levels(macro.read_points(path), {0: 0}, 1.2)
+
+
+def test_garbled_points_fail(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text("vssa = 0.1\nnokit\n")
+    with pytest.raises(macro.BenchError):
+        macro.read_points(path)
+    path.write_text("vssa = nokit\n")
+    with pytest.raises(macro.BenchError):
+        macro.read_points(path)
+    with pytest.raises(macro.BenchError):
+        macro.read_points(tmp_path / "absent.txt")
+
+
+def test_state_check_finds_a_lost_cell(tmp_path):
+    initial = {word: macro.checkerboard(word) for word in range(32)}
+    names, high, low = ["time"], [0.0], [0.0]
+    for (row, column), state in sorted(macro.cell_states(initial).items()):
+        names.append(f"v(xdut.xarray.xcell_{row}_{column}.q)")
+        level = 1.2 if state["q"] else 0.0
+        high.append(level)
+        low.append(level)
+    high[0], low[0] = 0.0, 20e-9
+    path = tmp_path / "cells.txt"
+    write_table(path, names, [high, low])
+    macro.check_states(macro.read_table(path), initial, 10e-9, 1.2, 0.0)
+    low[names.index("v(xdut.xarray.xcell_5_2.q)")] = 0.6
+    write_table(path, names, [high, low])
+    with pytest.raises(macro.BenchError):
+        macro.check_states(macro.read_table(path), initial, 15e-9, 1.2, 0.0)
+
+
+def test_array_leakage_sums_vdda_and_bitlines():
+    # 100 nA from VDDA and 10 nA from each of 32 bitlines over 256 bits
+    points = {"vvdda#branch": -100e-9} | {f"v{line}{column}#branch": -10e-9 for line in ("bl", "blb") for column in range(16)}
+    assert macro.array_leakage(points) == pytest.approx(420e-9 / 256)
+    points["vvdda#branch"] = 100e-9
+    assert macro.array_leakage(points) == pytest.approx(220e-9 / 256)
+
+
+def test_array_leakage_needs_every_bitline():
+    points = {"vvdda#branch": -100e-9} | {f"vbl{column}#branch": -10e-9 for column in range(16)}
+    with pytest.raises(macro.BenchError):
+        macro.array_leakage(points)

@@ -18,6 +18,54 @@ Attempts 1 to 3 confirm the clamp hazard of the plan. The S node that holds 0 si
 
 Runs with a kit MIM capacitor (cap_cmim, 2.5 um to 3.5 um square) on S0 and S1 gave leakage of hundreds of nA and flips in every case. The capacitor subcircuit has an internal node that `.ic` did not set, so those runs started away from the stored state and are not valid attempts. The MIM capacitor remains untried.
 
-## 2. Hold leakage is out of reach on sg13_lv
+## 2. Hold leakage needs a retention mode
 
-An sg13_lv NMOS leaks more with a longer gate on this kit. At ff_hot with 1.32 V across it, a 0.15 um wide NMOS leaks 2.2 nA at 0.13 um length, 4.9 nA at 0.18 um and 18.7 nA at 0.5 um, while a PMOS of the same width falls from 2.8 nA to 0.5 nA. Longer gates are therefore a lever for the PMOS only. In either state four NMOS of the cell are off with the full supply across them (N2, N3, N6 and N8 in the state Q = 0), so even at minimum size the NMOS alone leak about 8.8 nA per bit against the 3 nA hold leakage row of the specification. The row stays in the pending list with the figure of the chosen cell (28.3 nA) until a different lever is found, such as a lower array supply in hold, which the specification does not provide.
+An sg13_lv NMOS leaks more with a longer gate on this kit. At ff_hot with 1.32 V across it, a 0.15 um wide NMOS leaks 2.2 nA at 0.13 um length, 4.9 nA at 0.18 um and 18.7 nA at 0.5 um, while a PMOS of the same width falls from 2.8 nA to 0.5 nA. In either state four NMOS of the cell are off with the full supply across them, so sizing alone cannot reach the 3 nA hold leakage row of the specification. The first cut leaks 28.3 nA per bit. An earlier version of this note called the row out of reach. That was wrong, because it did not try a source bias on the array, which the macro now has as a retention mode: the cell NMOS sources sit on VSSA, their bodies on VSS, and VSSA rises while SLEEP is high.
+
+## 3. Lean cell and retention bias
+
+The lean cell (cells/bitcell_lean.sch) was sized with the lone-cell benches benches/cell_strike.sp and benches/cell_hold.sp, whose figures come from benches/cell_figures.py. The strike bench holds twenty cells, the ten 25 fC cases awake and in retention, plus the 10 fC Q-S0 pair, with VSSA in retention at VDDA less the bench parameter vret. The hold bench gives the VDDA and bitline current of one cell in each state at the retention bias. Every attempt below was run by editing the cell's sizes and rerunning both benches (schematic, ngspice 45, Gear, reltol 1e-4, MIM at its typical corner unless stated). Recovery is given as the worst case awake / in retention / 10 fC Q-S0, in ns. Leakage is at ff_hot. Read current is the bitline current of one cell at tt with WL at 1.2 V and the bitline held at 1.2 V.
+
+The plan's probe rows were repeated first. The first cut leaks 28.27, 11.10, 8.93 and 7.33 nA at VSSA 0, 0.3, 0.4 and 0.5 V, as the plan says. At VSSA 0.4 V it recovers at ff_hot and flips at every other corner (at tt on QB pulled down and the pair, where the plan had S1 lifted), and it flips on the 10 fC Q-S0 pair at every corner. The plan's best probed point leaks 3.34 nA and holds every strike, but in retention it takes 3.12 ns at fs_hot and 2.90 ns at ss_cold, because the plan judged a cell by its state at 2.9 ns. Meeting 2.5 ns needs vret 0.95 V, which costs 3.82 nA.
+
+All attempts use vret 0.87 V and MIM plates on VSS. Widths and lengths are in um, and every NMOS is 0.13 um long.
+
+| # | N1, N2 | N3, N4 | Access | P1, P2 W/L | P3, P4 W/L | MIM per S node | Leak nA | Read uA | tt | ss_cold | ff_hot | sf_hot | fs_hot |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 0.8 | 0.2 | 0.2 | 0.15/0.45 | 0.15/0.2 | 20 fF | 3.34 | 119.7 | 1.10/2.37/0.74 | 1.39/2.90/1.67 | 0.97/2.14/0.56 | 1.51/2.36/1.13 | 1.85/3.12/1.14 |
+| 1 | 0.8 | 0.2 | 0.2 | 0.15/0.45 | 0.3/0.4 | 20 fF | 2.69 | 119.7 | 1.24/2.41/0.83 | 1.42/3.98/1.78 | 1.12/2.29/0.63 | 1.64/2.44/1.27 | 1.93/3.05/1.24 |
+| 2 | 0.5 | 0.2 | 0.2 | 0.15/0.45 | 0.25/0.25 | 30 fF | 2.56 | 111.6 | 1.08/2.32/0.62 | 1.36/2.54/1.00 | 0.90/2.06/0.47 | 1.42/2.22/0.90 | 1.68/2.85/0.93 |
+| 3 | 0.6 | 0.2 | 0.2 | 0.15/0.45 | 0.3/0.25 | 20 fF | 2.83 | 115.1 | 0.85/1.72/0.66 | 1.04/2.30/1.68 | 0.72/1.53/0.44 | 1.09/1.65/0.99 | 1.30/2.09/0.93 |
+| 4 | 0.6 | 0.2 | 0.2 | 0.15/0.45 | 0.35/0.3 | 20 fF | 2.70 | 115.1 | 0.86/1.68/0.66 | 1.01/1.76/1.67 | 0.75/1.54/0.45 | 1.11/1.65/1.02 | 1.31/2.07/0.95 |
+| 5 | 0.6 | 0.2 | 0.15 | 0.15/0.55 | 0.4/0.35 | 20 fF | 2.53 | 113.8 | 0.86/1.65/0.66 | 0.99/1.70/1.69 | 0.77/1.55/0.46 | 1.12/1.65/1.06 | 1.31/2.05/0.98 |
+| 6 | 0.6 | 0.2 | 0.15 | 0.15/0.55 | 0.4/0.35 | 22 fF | 2.53 | 113.8 | 0.89/1.71/0.63 | 1.02/1.76/1.34 | 0.78/1.61/0.46 | 1.16/1.71/0.98 | 1.36/2.13/0.94 |
+
+Attempt 1 failed because longer P3 and P4 gates load Q and QB, so the Q-QB pair at ss_cold in retention slowed to 3.98 ns. Attempt 2 failed because 30 fF of MIM makes the 1-to-0 recovery of an S node at fs_hot 2.85 ns, and 2 x 19 um2 of MIM does not fit the cell. Attempt 3 showed the lever: the S-latch trip point is set by N2 against P3 (N1 against P4), so a stronger P3 and P4 help both the lifted S node and the 1-to-0 recovery, which lets N1 and N2 shrink to 0.6 um. Attempt 5 narrows the access devices to the 0.15 um minimum, so that N3 and N4 stay stronger than them, and flips at vret 0.83 V at ss_cold (S0 lifted). Attempt 6 is the chosen cell: 22 fF (3.8 um square MIM) gives margin on the lifted S node. It recovers down to vret 0.83 V and flips at 0.82 V at ss_cold.
+
+The lifted-S-node failure is a cliff. With N1 and N2 at 0.8 um and P3, P4 at 0.15/0.2, 14 fF and 17 fF flip at ss_cold while 20 fF recovers in 0.6 ns, so recovery time gives no warning, and the margin is shown by lowering vret instead.
+
+The retention bias is eight kit rppd resistors of 240 um by 0.5 um in series from VSSA to VSS (0.90 Mohm at ff_hot), beside the 48 um footer. The array's own leakage lifts VSSA against it, so VSSA is highest at ff_hot and near VSS when cold. rppd keeps the corner spread near 10%, where rhigh's 25% would leave 0.84 V at fs_hot. A passive element that only sinks current cannot track VDDA, because its current never falls as VDDA rises; the plan's VDDA reference is therefore not built, and the retention row below holds VDDA - VSSA to the cell's least retention voltage instead. The retention bench (`benches/macro.py retention`, the 16 x 16 array holding the checkerboard with the retention switch, bitlines held at VDDA, settled state from the operating point) gives:
+
+| Corner | VSSA | VDDA - VSSA | VDDA and bitline current per bit |
+|---|---|---|---|
+| tt | 13.9 mV | 1.186 V | 0.057 nA |
+| ss_cold | 1.1 mV | 1.079 V | 0.004 nA |
+| ff_hot | 420.4 mV | 0.900 V | 2.649 nA |
+| sf_hot | 203.9 mV | 0.876 V | 0.855 nA |
+| fs_hot | 213.8 mV | 0.866 V | 1.132 nA |
+
+## 4. Periphery first cut
+
+The decoder, column periphery and sequencer were each sized on a block bench (benches/decoder.sp, benches/column.sp, benches/sequencer_tran.sp) before the whole macro was assembled. The failures met on the way are below.
+
+| Block | Failure | Cause | Fix |
+|---|---|---|---|
+| Decoder | The previous wordline was still at 0.71 V 1 ns after WLEN fell at ss_cold | Every device on the deselect edge was at minimum | WLEN PMOS of the predecode NAND3 at 1.0 um, first driver stage PMOS at 0.6 um; deselect is 0.60 ns at ss_cold |
+| Decoder | WLR led the far wordline by only 8 ps at sf_hot | The replica predecode line carried two NOR inputs where a real one carries four | Two NOR2 held like half-selected rows on the replica line; WLR now lags by 28 to 81 ps at every corner |
+| Decoder | Energy 0.30 pJ per access at tt against the 0.15 pJ budget of the plan | Two wordlines (real and replica, about 33 fF each) and the 80 um predecode lines | Not fixed; the total energy row is judged on the whole macro |
+| Column | SAE to DOUT 0.72 ns at ss_cold | A 2u/4u SAE driver and a three-stage latch path | 4u/12u SAE driver, an output NAND that repeats the latch gate, 3 um tail, 1.5 um cross-coupled NMOS; 0.52 ns at ss_cold, still above the 0.45 ns of the plan |
+| Column | Bitline fully discharged at SAE in the block bench | The cell reads at 136 uA, two access devices pulling each bitline | SAE timed closer to the wordline in the block bench; in the macro the sequencer times it from WLR |
+| Column | The unwritten bitline droops to 0.66 V during a write at tt | The NMOS write mux passes the PMOS holder's level only up to VDD less a threshold | Open; writes still complete, at a cost in bitline energy |
+| Sequencer | SAE fired during a write in the RTL bench | The write flag cleared while WLR was still high | The access ends only after WLEN and WLR are both low |
+| Sequencer | The SPICE netlist's ports came out in another order | read_slang does not keep the module's port order | syn/kit_cells.py writes the .subckt line in the RTL's order, and a test checks it |
+| Sequencer | Energy about 1.0 pJ per access at tt against the 0.75 pJ budget | 17 registers at about 37 fJ each per clock | Not fixed; pulsed latches for the address and data registers are the next lever |
