@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test signoff clean
+.PHONY: all netlists test function signoff clean
 
 all: netlists build/sequencer/sequencer.spice
 
@@ -32,6 +32,9 @@ build/sequencer/sequencer.spice: rtl/sequencer.sv syn/sequencer.tcl syn/kit_cell
 
 test:
 	python3 -m pytest -q tests
+
+function: all
+	signoff sim signoff/simgard.toml function --corner tt
 
 signoff: all
 	signoff run signoff/simgard.toml

@@ -18,12 +18,12 @@ Usage, from the project root as a sign-off command bench:
 """
 
 import concurrent.futures
-import math
 import os
 import pathlib
 import re
 import subprocess
 import sys
+import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 PERIOD_NS = 10.0
@@ -404,13 +404,14 @@ def read_errors(table, steps, edges, vdd):
     return errors, wrong
 
 
-def energy(table, start_ns, stop_ns, vdd, vdda):
-    """Energy in joules drawn from VDD and VDDA between two times, by the trapezoid rule."""
+def supply_energy(table, current, volts, start_ns, stop_ns):
+    """Energy in joules drawn through one supply's source between two times, by the trapezoid rule."""
     times = table["time"]
     start, stop = start_ns * 1e-9, stop_ns * 1e-9
     if start < times[0] or stop > times[-1] or stop <= start:
         raise BenchError(f"energy window {start_ns}..{stop_ns} ns lies outside the run")
-    power = [-(vdd * a + vdda * b) for a, b in zip(table["i(vvdd)"], table["i(vvdda)"])]
+    # a source's current is negative while it delivers power
+    power = [-volts * value for value in table[current]]
     total = 0.0
     for n in range(1, len(times)):
         left, right = max(times[n - 1], start), min(times[n], stop)
@@ -418,6 +419,19 @@ def energy(table, start_ns, stop_ns, vdd, vdda):
             continue
         total += (right - left) * (value_at(times, power, left) + value_at(times, power, right)) / 2
     return total
+
+
+def peak(table, name, start_ns, stop_ns):
+    """The largest value of a waveform between two times, the ends included."""
+    start, stop = start_ns * 1e-9, stop_ns * 1e-9
+    times, values = table["time"], table[name]
+    inside = [value for time, value in zip(times, values) if start <= time <= stop]
+    return max(inside + [value_at(times, values, start), value_at(times, values, stop)])
+
+
+def energy(table, start_ns, stop_ns, vdd, vdda):
+    """Energy drawn from VDD and from VDDA, in joules."""
+    return (supply_energy(table, "i(vvdd)", vdd, start_ns, stop_ns), supply_energy(table, "i(vvdda)", vdda, start_ns, stop_ns))
 
 
 # ------------------------------------------------------------------------------
@@ -429,18 +443,26 @@ FAILED = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) abo
 
 
 def simulate(path, minutes):
+    """Run one deck; returns its log and the CPU seconds that ngspice used."""
     log = path.with_suffix(".log")
     with open(log, "w") as output:
-        try:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=output, stderr=subprocess.STDOUT,
-                                  timeout=minutes * 60)
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"{path.name} ran past {minutes} minutes") from None
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=output, stderr=subprocess.STDOUT)
+        deadline = time.monotonic() + minutes * 60
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() > deadline:
+                process.kill()
+                process.wait()
+                raise BenchError(f"{path.name} ran past {minutes} minutes")
+            time.sleep(1)
+    code = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace")
     found = FAILED.search(text)
-    if done.returncode or found:
-        raise BenchError(f"{path.name} failed: {found[0].strip() if found else f'exit code {done.returncode}'} (see {log})")
-    return text
+    if code or found:
+        raise BenchError(f"{path.name} failed: {found[0].strip() if found else f'exit code {code}'} (see {log})")
+    return text, usage.ru_utime + usage.ru_stime
 
 
 def check_states(table, initial, time, vdda, vssa):
@@ -458,14 +480,15 @@ def check_states(table, initial, time, vdda, vssa):
 def run_part(name, steps, initial, retention, folder, minutes):
     vdd, vdda = float(os.environ["SIGNOFF_VDD"]), float(os.environ.get("SIGNOFF_VDDA", os.environ["SIGNOFF_VDD"]))
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    result = {"name": name, "reads": sum(not step["write"] for step in steps) * BITS}
+    result = {"name": name, "reads": sum(not step["write"] for step in steps) * BITS, "cpu_s": 0.0}
     vssa, levels = None, awake_levels(initial)
     if retention:
-        simulate(retention_deck(f"{name}_op", initial, header, netlist, folder), minutes)
+        result["cpu_s"] = simulate(retention_deck(f"{name}_op", initial, header, netlist, folder), minutes)[1]
         vssa, levels = retention_levels(read_points(folder / f"{name}_op.txt"), initial, vdda)
         result["vssa_mv"] = 1e3 * vssa
     path, timing = deck(name, steps, initial, levels, vssa, header, netlist, folder)
-    text = simulate(path, minutes)
+    text, cpu = simulate(path, minutes)
+    result["cpu_s"] = result.get("cpu_s", 0.0) + cpu
     table = read_table(folder / f"{name}.txt")
     edges = timing.access_edges()
     if table["time"][-1] < timing.stop() * 1e-9 * 0.999:
@@ -478,9 +501,8 @@ def run_part(name, steps, initial, retention, folder, minutes):
         # the pattern proper starts after the first read, which only sets DOUT
         result["energy"] = energy(table, edges[1], edges[-1] + PERIOD_NS, vdd, vdda)
         result["accesses"] = len(steps) - 1
-    cpu = re.search(r"Total analysis time \(seconds\) = (\S+)", text)
+        result["vssa_peak"] = peak(table, "v(xdut.vssa)", edges[1], edges[-1] + PERIOD_NS)
     points = re.search(r"Transient timepoints = (\d+)", text)
-    result["cpu_s"] = float(cpu[1]) if cpu else math.nan
     result["points"] = int(points[1]) if points else 0
     return result
 
@@ -521,7 +543,12 @@ def main(bench):
     patterned = [result for result in results if "energy" in result]
     if bench == "function":
         accesses = sum(result["accesses"] for result in patterned)
-        print(f"energy_pj = {1e12 * sum(result['energy'] for result in patterned) / accesses:.4f}")
+        periphery = sum(result["energy"][0] for result in patterned) / accesses
+        array = sum(result["energy"][1] for result in patterned) / accesses
+        print(f"energy_pj = {1e12 * (periphery + array):.4f}")
+        print(f"energy_vdd_pj = {1e12 * periphery:.4f}")
+        print(f"energy_vdda_pj = {1e12 * array:.4f}")
+        print(f"vssa_peak_mv = {1e3 * max(result['vssa_peak'] for result in patterned):.2f}")
         print(f"wake_errors = {sum(result['errors'] for result in results if 'vssa_mv' in result)}")
         print(f"wake_vssa_mv = {results[-1]['vssa_mv']:.1f}")
     print(f"cpu_minutes = {sum(result['cpu_s'] for result in results) / 60:.1f}")

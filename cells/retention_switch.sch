@@ -19,7 +19,7 @@ C {lab_pin.sym} 20 -30 2 0 {name=l1 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=SLEEP_N}
 C {lab_pin.sym} 20 30 2 0 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 0 2 0 {name=l4 sig_type=std_logic lab=VSS}
-T {footer, 48u keeps VSSA within 20 mV with 16 columns reading} -40 60 0 0 0.2 0.2 {}
+T {footer, 48u: VSSA rises 22.6 mV with 16 columns reading at ff_hot; wider leaks more in retention} -40 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=Rbias1
 w=0.5e-6
 l=240e-6

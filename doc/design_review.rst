@@ -7,23 +7,23 @@ The plan was read against the specification and the locked rows, with no simulat
 +------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
 | ID   | Severity | Failing case                               | Fix                                        | Test or run                                   |
 +======+==========+============================================+============================================+===============================================+
-| DR1  | critical | A strike lifts the S node that holds 0;    | Wide S-latch NMOS clamp, sized from        | Lone-cell strikes at tt, sf_hot and ff_hot    |
-|      |          | with a narrow clamp the cell flips.        | lone-cell strikes and leakage first.       | (design notes, section 1); array strike bench |
+| DR1  | critical | A strike lifts the S node that holds 0;    | Wide S-latch NMOS clamp, sized from        | Lone-cell strike bench (row cell_recovery),   |
+|      |          | with a narrow clamp the cell flips.        | lone-cell strikes and leakage first.       | every corner, both modes; array strike bench  |
 |      |          |                                            |                                            | not built                                     |
 +------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
-| DR2  | critical | SAE timed from WLEN arrives with the far   | Replica wordline returns WLR; SAE and the  | Sense and read benches, not built             |
-|      |          | wordline, leaving no development time.     | write pulse are timed from WLR.            |                                               |
+| DR2  | critical | SAE timed from WLEN arrives with the far   | Replica wordline returns WLR; SAE and the  | Replica row in the decoder bench; sense and   |
+|      |          | wordline, leaving no development time.     | write pulse are timed from WLR.            | read benches not built                        |
 +------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
 | DR3  | critical | The stock flow removes the delay cells.    | Delay cells held dont_touch; the routed    | Flow bench, not built                         |
 |      |          |                                            | netlist is the simulated view.             |                                               |
 +------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
-| DR4  | major    | The 128-access function run passes the     | Time measured on an 8-access run at        | Not built                                     |
-|      |          | default run limit.                         | ss_cold before the bench is fixed.         |                                               |
+| DR4  | major    | The 128-access function run passes the     | Time measured on an 8-access run at        | Function bench CPU time, recorded in the      |
+|      |          | default run limit.                         | ss_cold before the bench is fixed.         | README, section 5                             |
 +------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
-| DR5  | major    | Register and bitline energy exceed 2 pJ.   | Enabled-write capture, read wordline ends  | Function bench energy, not built              |
+| DR5  | major    | Register and bitline energy exceed 2 pJ.   | Enabled-write capture, read wordline ends  | Function bench, energy per supply             |
 |      |          |                                            | at SAE, bench supplies kept apart.         |                                               |
 +------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
-| DR6  | major    | Half the checkerboard reads in address     | Read order 0, 1, 3, 2, 4, 5, 7, 6 so every | Unit test of the read order, not built        |
+| DR6  | major    | Half the checkerboard reads in address     | Read order 0, 1, 3, 2, 4, 5, 7, 6 so every | Function bench; unit test of the read order   |
 |      |          | order expect the value DOUT holds.         | read moves DOUT.                           |                                               |
 +------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
 | DR7  | major    | Zero-delay kit delay cells hide the phase  | Icarus with -gspecify and an SDF from      | Sequencer bench, not built                    |

@@ -164,15 +164,15 @@ def test_energy_of_a_known_current(tmp_path):
     path = tmp_path / "energy.txt"
     write_table(path, ["time", "i(vvdd)", "i(vvdda)"], [[0.0, -1e-3, -0.5e-3], [30e-9, -1e-3, -0.5e-3]])
     table = macro.read_table(path)
-    assert macro.energy(table, 10.0, 20.0, 1.2, 1.0) == pytest.approx(17e-12, rel=1e-6)
-    assert macro.energy(table, 10.0, 20.0, 1.0, 1.2) == pytest.approx(16e-12, rel=1e-6)
+    assert macro.energy(table, 10.0, 20.0, 1.2, 1.0) == pytest.approx((12e-12, 5e-12), rel=1e-6)
+    assert macro.energy(table, 10.0, 20.0, 1.0, 1.2) == pytest.approx((10e-12, 6e-12), rel=1e-6)
 
 
 def test_energy_follows_a_ramp(tmp_path):
     path = tmp_path / "ramp.txt"
     write_table(path, ["time", "i(vvdd)", "i(vvdda)"], [[0.0, 0.0, 0.0], [10e-9, -2e-3, 0.0]])
     # the mean current over 5..10 ns is 1.5 mA
-    assert macro.energy(macro.read_table(path), 5.0, 10.0, 1.0, 1.0) == pytest.approx(7.5e-12, rel=1e-6)
+    assert macro.energy(macro.read_table(path), 5.0, 10.0, 1.0, 1.0) == pytest.approx((7.5e-12, 0.0), rel=1e-6)
 
 
 def test_energy_window_outside_the_run_fails(tmp_path):
@@ -284,3 +284,29 @@ def test_array_leakage_needs_every_bitline():
     points = {"vvdda#branch": -100e-9} | {f"vbl{column}#branch": -10e-9 for column in range(16)}
     with pytest.raises(macro.BenchError):
         macro.array_leakage(points)
+
+
+def test_peak_finds_the_largest_value_inside_the_window(tmp_path):
+    path = tmp_path / "vssa.txt"
+    write_table(path, ["time", "v(xdut.vssa)"], [[0.0, 0.5], [10e-9, 0.01], [12e-9, 0.03], [14e-9, 0.02], [30e-9, 0.9]])
+    table = macro.read_table(path)
+    assert macro.peak(table, "v(xdut.vssa)", 10.0, 14.0) == pytest.approx(0.03)
+    # unequal values in both orders: the later and the earlier maximum are both found
+    write_table(path, ["time", "v(xdut.vssa)"], [[0.0, 0.0], [11e-9, 0.04], [13e-9, 0.02], [30e-9, 0.0]])
+    assert macro.peak(macro.read_table(path), "v(xdut.vssa)", 10.0, 20.0) == pytest.approx(0.04)
+    write_table(path, ["time", "v(xdut.vssa)"], [[0.0, 0.0], [11e-9, 0.02], [13e-9, 0.04], [30e-9, 0.0]])
+    assert macro.peak(macro.read_table(path), "v(xdut.vssa)", 10.0, 20.0) == pytest.approx(0.04)
+
+
+def test_a_failing_deck_fails(tmp_path):
+    deck = tmp_path / "broken.sp"
+    deck.write_text("* deliberately broken deck\nR1 a 0 1k\nXnokit a 0 nokit_cell\n.control\ntran 1n 2n\n.endc\n.end\n")
+    with pytest.raises(macro.BenchError):
+        macro.simulate(deck, 1)
+
+
+def test_a_working_deck_reports_its_cpu_time(tmp_path):
+    deck = tmp_path / "divider.sp"
+    deck.write_text("* divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\n.control\nop\nprint v(b)\n.endc\n.end\n")
+    text, cpu = macro.simulate(deck, 1)
+    assert "v(b) = 5.000000e-01" in text and cpu >= 0.0

@@ -69,3 +69,17 @@ The decoder, column periphery and sequencer were each sized on a block bench (be
 | Sequencer | SAE fired during a write in the RTL bench | The write flag cleared while WLR was still high | The access ends only after WLEN and WLR are both low |
 | Sequencer | The SPICE netlist's ports came out in another order | read_slang does not keep the module's port order | syn/kit_cells.py writes the .subckt line in the RTL's order, and a test checks it |
 | Sequencer | Energy about 1.0 pJ per access at tt against the 0.75 pJ budget | 17 registers at about 37 fJ each per clock | Not fixed; pulsed latches for the address and data registers are the next lever |
+
+## 5. Whole macro
+
+The function bench (benches/macro.py) simulates the whole macro on transistors: about 5,000 PSP devices with the sequencer's kit cells, the 512 MIM capacitors of the array, the bench's input buffers and output registers.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The operating point of the whole macro had not converged after 7 minutes of gmin stepping | 1,024 cell `.ic` values on 5,000 devices, and latches in the periphery with no initial state | The pattern parts start with `uic` from initial conditions on every cell node, the MIM capacitors' internal nodes and the bitlines; the sequencer is reset in the first cycle. The first access checks every cell of the part, so a cell disturbed at power-up fails the bench |
+| A cell's S node set by `.ic` fell to 0 V at the first time step | The MIM capacitor's internal node, behind its 55 mohm series resistor, starts at 0 V with `uic` | The internal nodes get the same initial condition as S0 and S1 |
+| No bench could start in the settled retention state of the whole macro | VSSA settles over microseconds, and the whole macro's operating point does not converge | The wake part first solves the operating point of the array and the retention switch with the bitlines held at VDDA (15 s), checks every stored state and VSSA, then starts the whole macro from those node voltages with SLEEP high |
+| A 0.2 ns time step cap made 40% more time points than a 1 ns cap for the same result | `tran TSTEP` caps the internal step | `tran 1n`; Gear with reltol 1e-3. A looser setting (abstol 1e-10, vntol 1e-5, chgtol 1e-13) halved the points but changed the outcome of a write, so it is not used; trapezoidal integration was 30% faster but gave 9% less VDD energy than Gear over the same window, so Gear is kept |
+| VSSA rises 22.6 mV at ff_hot with 16 columns reading, against the 20 mV footer budget of the plan | The 48 um footer | Not fixed. A 64 um footer lowers VSSA in retention at ff_hot from 420 mV to 386 mV through its own off current, which raises the array's hold leakage from 2.65 to 2.81 nA per bit; nine bias resistors instead of eight then give 2.72 nA and leave 0.862 V on the cell at sf_hot. The hold leakage row is the binding one, so the 48 um footer stays |
+
+The function bench measures energy at 2.89 pJ per access at tt, above the 2.0 pJ row. It is listed as unmet. The block benches put the excess in the sequencer's registers, the SAE net with eight amplifiers, and the half-selected bitlines, which swing fully during a write (section 4).
