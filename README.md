@@ -60,13 +60,13 @@ The 808 read bits of the function bench are the 512 of the checkerboard and its 
 
 | Figure | tt | ss_cold | ff_hot | sf_hot | fs_hot | Bench |
 |---|---|---|---|---|---|---|
-| Energy per access from VDD, pJ | | 1.57 | 2.81 | 1.69 | 1.71 | function |
-| Energy per access from VDDA, pJ | | 0.69 | 1.03 | 0.69 | 0.67 | function |
+| Energy per access from VDD, pJ | 2.05 | 1.57 | 2.81 | 1.69 | 1.71 | function |
+| Energy per access from VDDA, pJ | 0.83 | 0.69 | 1.03 | 0.69 | 0.67 | function |
 | VSSA at the settled retention state, mV | 13.9 | 1.1 | 420.4 | 203.9 | 213.8 | retention |
 | Array leakage in retention with ideal bitlines, nA per bit | 0.057 | 0.004 | 2.649 | 0.855 | 1.132 | retention |
-| Highest VSSA while reading and writing, mV | | 12.1 | 22.6 | 15.0 | 16.4 | function |
+| Highest VSSA while reading and writing, mV | 16.9 | 12.1 | 22.6 | 15.0 | 16.4 | function |
 
-The tt figures of the split by supply and of the VSSA peak were not printed by the tt run, which came before the bench printed them; CI prints them at every corner.
+The highest VSSA at ff_hot is above the 20 mV that the plan budgets for the footer. A wider footer was tried and not kept, because its off current raised the hold leakage (design notes, section 5).
 
 ## 4. Set-up and use
 
@@ -96,4 +96,8 @@ The ngspice runs below were made with `signoff sim` on this machine (8 cores). C
 | unique at tt (beside the hot corners) | 2 | 7,300 | 22 min | 32 min |
 | cellstrike, cellhold, retention | 1 | | under 20 s | |
 
-The function bench therefore costs about 90 CPU minutes a corner, and a whole CI run about 500 CPU minutes, which is more than the 30 minutes that CI aims at on 8 cores. The measured CI wall time is printed at the end of every CI run; the last one measured here is given in section 6.
+The function bench therefore costs about 90 CPU minutes a corner, and a whole CI run about 500 CPU minutes, which is more than the 30 minutes that CI aims at on 8 cores. The measured CI wall time is printed at the end of every CI run.
+
+## 6. Continuous integration
+
+`.ci/run` checks for its tools, installs pytest, builds every view, runs the tests, runs `signoff run` on signoff/simgard.toml and prints signoff/pending. Its last run on a clean clone with an empty HOME, on this 8-core machine, took 67 minutes of wall time, nearly all of it in the specification rows of the sign-off (4,059 s), with up to 27 ngspice processes at once. It ended in SIGNOFF OPEN with function_tt, function, unique_tt, cell_recovery, cell_hold and retention_voltage met, the energy row missed and every other row listed in signoff/pending.
