@@ -17,6 +17,7 @@ Usage, from the project root as a sign-off command bench:
     python3 benches/macro.py retention
 """
 
+import bisect
 import concurrent.futures
 import os
 import pathlib
@@ -149,7 +150,6 @@ class Timing:
 
     def __init__(self, steps, sleep_cycles=0):
         self.steps = steps
-        self.sleep = sleep_cycles
         self.first = self.lead + sleep_cycles
         self.cycles = self.first + len(steps) + 1
 
@@ -220,6 +220,11 @@ def cell_states(initial):
             q = value >> bit & 1
             states[(row, column)] = {"q": q, "qb": 1 - q, "s0": 1 - q, "s1": q}
     return states
+
+
+def off_rail(level, bit, vdda, vssa):
+    """A stored node more than 10% of the cell's supply away from its rail."""
+    return abs(level - (vdda if bit else vssa)) > 0.1 * (vdda - vssa)
 
 
 def cell_node(row, column, node, prefix="xdut."):
@@ -298,8 +303,7 @@ def retention_levels(points, initial, vdda):
             key = cell_node(row, column, node, "")
             if key not in points:
                 raise BenchError(f"the retention operating point has no {key}")
-            rail = vdda if value else vssa
-            if abs(points[key] - rail) > 0.1 * (vdda - vssa):
+            if off_rail(points[key], value, vdda, vssa):
                 raise BenchError(f"the retention operating point has cell {row},{column} node {node} at {points[key]:.3f} V")
             levels[(row, column)][node] = f"{points[key]:.6g}"
     return vssa, levels
@@ -375,13 +379,8 @@ def value_at(times, values, time):
     """Linear interpolation; a time outside the run can't be read."""
     if not times or time < times[0] or time > times[-1]:
         raise BenchError(f"no simulated point at {time * 1e9:.3f} ns")
-    low, high = 0, len(times) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if times[middle] <= time:
-            low = middle
-        else:
-            high = middle
+    high = min(max(bisect.bisect_right(times, time), 1), len(times) - 1)
+    low = high - 1
     if times[high] == times[low]:
         return values[low]
     share = (time - times[low]) / (times[high] - times[low])
@@ -412,12 +411,15 @@ def supply_energy(table, current, volts, start_ns, stop_ns):
         raise BenchError(f"energy window {start_ns}..{stop_ns} ns lies outside the run")
     # a source's current is negative while it delivers power
     power = [-volts * value for value in table[current]]
+    # only the two segments cut by the window need interpolated ends
     total = 0.0
     for n in range(1, len(times)):
         left, right = max(times[n - 1], start), min(times[n], stop)
         if right <= left:
             continue
-        total += (right - left) * (value_at(times, power, left) + value_at(times, power, right)) / 2
+        first = power[n - 1] if left == times[n - 1] else value_at(times, power, left)
+        last = power[n] if right == times[n] else value_at(times, power, right)
+        total += (right - left) * (first + last) / 2
     return total
 
 
@@ -472,23 +474,27 @@ def check_states(table, initial, time, vdda, vssa):
         if name not in table:
             raise BenchError(f"no waveform of {name}")
         level = value_at(table["time"], table[name], time)
-        rail = vdda if state["q"] else vssa
-        if abs(level - rail) > 0.1 * (vdda - vssa):
+        if off_rail(level, state["q"], vdda, vssa):
             raise BenchError(f"cell {row},{column} lost its initial state before the first access ({level:.3f} V)")
 
 
+def supplies():
+    """VDD and VDDA of the corner, as sign-off sets them."""
+    return float(os.environ["SIGNOFF_VDD"]), float(os.environ.get("SIGNOFF_VDDA", os.environ["SIGNOFF_VDD"]))
+
+
 def run_part(name, steps, initial, retention, folder, minutes):
-    vdd, vdda = float(os.environ["SIGNOFF_VDD"]), float(os.environ.get("SIGNOFF_VDDA", os.environ["SIGNOFF_VDD"]))
+    vdd, vdda = supplies()
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     result = {"name": name, "reads": sum(not step["write"] for step in steps) * BITS, "cpu_s": 0.0}
     vssa, levels = None, awake_levels(initial)
     if retention:
-        result["cpu_s"] = simulate(retention_deck(f"{name}_op", initial, header, netlist, folder), minutes)[1]
+        result["cpu_s"] += simulate(retention_deck(f"{name}_op", initial, header, netlist, folder), minutes)[1]
         vssa, levels = retention_levels(read_points(folder / f"{name}_op.txt"), initial, vdda)
         result["vssa_mv"] = 1e3 * vssa
     path, timing = deck(name, steps, initial, levels, vssa, header, netlist, folder)
     text, cpu = simulate(path, minutes)
-    result["cpu_s"] = result.get("cpu_s", 0.0) + cpu
+    result["cpu_s"] += cpu
     table = read_table(folder / f"{name}.txt")
     edges = timing.access_edges()
     if table["time"][-1] < timing.stop() * 1e-9 * 0.999:
@@ -517,7 +523,7 @@ def array_leakage(points):
 
 def retention(folder, minutes):
     """The settled retention state of the array holding the checkerboard: VSSA, the cell voltage and the leakage."""
-    vdda = float(os.environ.get("SIGNOFF_VDDA", os.environ["SIGNOFF_VDD"]))
+    _, vdda = supplies()
     initial = {word: checkerboard(word) for word in range(WORDS)}
     simulate(retention_deck("retention", initial, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder), minutes)
     points = read_points(folder / "retention.txt")
