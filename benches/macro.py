@@ -11,10 +11,17 @@ hold the opposite data, so a failed write still shows. Every read is placed so
 that it must move DOUT: a read that never happens leaves DOUT at the previous
 value, which is wrong in every bit.
 
+The read, write and hold runs use the same deck: far-end words read in
+turn across a row change, the far-end cell written both ways, and the macro
+idle with the clock stopped, awake and in the settled retention state.
+
 Usage, from the project root as a sign-off command bench:
     python3 benches/macro.py function
     python3 benches/macro.py unique
     python3 benches/macro.py retention
+    python3 benches/macro.py read
+    python3 benches/macro.py write
+    python3 benches/macro.py hold
 """
 
 import bisect
@@ -121,6 +128,26 @@ def unique_part(first, count=16):
     for even in words[::2]:
         steps += [access(False, even + 1, data[even + 1]), access(False, even, data[even]), access(False, even + 1, data[even + 1])]
     return steps, {word: data[word] ^ 0xFF for word in range(WORDS)}
+
+
+# The far end of a row is column 15, bit 7 of an odd word; rows 14 and 15
+# hold opposite data in the checkerboard, so words 29 and 31 differ in every bit.
+FAR_WORDS = (29, 31)
+FAR_CELL = (15, 15)
+
+
+def read_part():
+    """Read the far-end words of rows 14 and 15 in turn; the first read only sets DOUT."""
+    first, second = FAR_WORDS
+    steps = [access(False, word, checkerboard(word)) for word in (second, first, second, first)]
+    return steps, {word: checkerboard(word) for word in range(WORDS)}
+
+
+def write_part():
+    """Write the far-end cell both ways: word 31 from the checkerboard 0x00 to 0xFF and back."""
+    word = FAR_WORDS[1]
+    steps = [access(True, word, checkerboard(word, True)), access(True, word, checkerboard(word))]
+    return steps, {word: checkerboard(word) for word in range(WORDS)}
 
 
 def parts(bench):
@@ -309,36 +336,71 @@ def retention_levels(points, initial, vdda):
     return vssa, levels
 
 
-def deck(name, steps, initial, levels, vssa, header, netlist, folder):
+def deck(name, steps, initial, levels, vssa, header, netlist, folder, probes=()):
     """The whole macro from initial conditions: levels give every cell node, vssa the array source."""
     retention = vssa is not None
     timing = Timing(steps, sleep_cycles=2 if retention else 0)
     inputs = stimulus(timing, retention)
-    sources = [f"V{pin.lower()}_src {pin.lower()}_src 0 {pwl(value, timing, 'vdd')}" for pin, value in inputs.items()]
-    buffers = [f"Xdrive_{pin.lower()} {pin} {pin.lower()}_src vbench 0 sg13g2_buf_1" for pin in ["CLK", *inputs]]
-    pins = "CLK RST_N EN SLEEP WE " + " ".join(f"ADDR{n}" for n in range(5)) + " " + " ".join(f"DIN{n}" for n in range(BITS))
+    sources = [f"Vclk_src clk_src 0 {clock(timing)}"]
+    sources += [f"V{pin.lower()}_src {pin.lower()}_src 0 {pwl(value, timing, 'vdd')}" for pin, value in inputs.items()]
+    path = write_macro_deck(name, sources, levels, vssa, header, netlist, folder, timing.stop(), probes)
+    return path, timing
+
+
+def hold_deck(name, levels, vssa, header, netlist, folder, stop_ns):
+    """The idle macro with the clock stopped: reset for the first 5 ns, EN low, SLEEP high in retention.
+
+    The run starts from the cell states with uic, which leaves the gate nodes
+    inside every kit MOS at 0 V for the first tens of picoseconds; the charge
+    that they draw would lift VSSA far from its settled level, and VSSA takes
+    microseconds to return. So a bench source holds VSSA at the settled level
+    through a switch for the first HOLD_CLAMP_NS and then lets it go.
+    """
+    sources = ["Vclk_src clk_src 0 0", "Vrst_n_src rst_n_src 0 PWL(0 0 5n 0 5.1n {vdd})"]
+    sources += [f"Vsleep_src sleep_src 0 {'{vdd}' if vssa is not None else 0}"]
+    sources += [f"V{pin.lower()}_src {pin.lower()}_src 0 0" for pin in INPUTS if pin not in ("CLK", "RST_N", "SLEEP")]
+    clamp = [f"Vclamp vssa_clamp 0 {vssa or 0.0:.6g}", f"Vrelease release 0 PWL(0 1 {HOLD_CLAMP_NS}n 1 {HOLD_CLAMP_NS + 0.1}n 0)",
+             "Sclamp xdut.vssa vssa_clamp release 0 clamp", ".model clamp sw vt=0.5 vh=0.1 ron=1 roff=1e15"]
+    return write_macro_deck(name, sources + clamp, levels, vssa, header, netlist, folder, stop_ns, ["i(vvdd)", "i(vvdda)", "v(xdut.vssa)"])
+
+
+HOLD_CLAMP_NS = 10.0
+HOLD_DRIFT = 0.01    # volts that VSSA may move from its settled level over the run
+
+
+INPUTS = ["CLK", "RST_N", "EN", "SLEEP", "WE"] + [f"ADDR{n}" for n in range(5)] + [f"DIN{n}" for n in range(BITS)]
+
+
+def write_macro_deck(name, sources, levels, vssa, header, netlist, folder, stop_ns, probes):
+    """The macro deck: inputs through kit buffers on the bench supply, DOUT loads, cell states, and the run.
+
+    probes are the waveforms written to NAME.txt; the Q node of every cell in
+    levels goes to NAME_cells.txt. The run starts from the given states
+    (uic): the operating point of the whole macro does not converge.
+    """
+    buffers = [f"Xdrive_{pin.lower()} {pin} {pin.lower()}_src vbench 0 sg13g2_buf_1" for pin in INPUTS]
     outputs = " ".join(f"DOUT{n}" for n in range(BITS))
     loads = []
     for bit in range(BITS):
         loads += [f"Xload{bit} load_q{bit} 0 DOUT{bit} vbench vbench 0 sg13g2_dfrbpq_1", f"Cload{bit} DOUT{bit} 0 10f"]
     bitlines = ".ic " + " ".join(f"v(xdut.{line}{column})={{vdda}}" for line in ("bl", "blb") for column in range(16))
-    source = [f".ic v(xdut.vssa)={vssa:.6g}"] if retention else []
+    source = [f".ic v(xdut.vssa)={vssa:.6g}"] if vssa is not None else []
     states = [f"v({cell_node(row, column, 'q')})" for (row, column) in sorted(levels)]
-    probes = " ".join(f"v(DOUT{bit})" for bit in range(BITS)) + " i(vvdd) i(vvdda) v(xdut.vssa)"
-    control = ["save " + probes + " " + " ".join(states), f"tran 1n {timing.stop():.3f}n uic",
+    probes = " ".join(probes or [f"v(DOUT{bit})" for bit in range(BITS)] + ["i(vvdd)", "i(vvdda)", "v(xdut.vssa)"])
+    control = ["save " + probes + " " + " ".join(states), f"tran 1n {stop_ns:.3f}n uic",
                "set wr_singlescale", "set wr_vecnames", "option numdgt=7", f"wrdata {name}.txt {probes}",
                f"wrdata {name}_cells.txt " + " ".join(states), "rusage time tranpoints traniter", "quit"]
     lines = header_lines(name, header, netlist, ["array", "decoder", "column", "simgard"])
     lines += [f".include {ROOT}/build/sequencer/sequencer.spice", f".include {os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]
     lines += ["", "* supplies", "Vvdd vdd 0 {vdd}", "Vvdda vdda 0 {vdda}", "Vbench vbench 0 {vdd}"]
-    lines += ["", "* inputs through kit buffers on the bench supply", f"Vclk_src clk_src 0 {clock(timing)}", *sources, *buffers]
-    lines += ["", "* macro", f"Xdut {pins} {outputs} vdd vdda 0 simgard"]
+    lines += ["", "* inputs through kit buffers on the bench supply", *sources, *buffers]
+    lines += ["", "* macro", f"Xdut {' '.join(INPUTS)} {outputs} vdd vdda 0 simgard"]
     lines += ["", "* output loads: a kit register input and 10 fF", *loads]
     lines += ["", "* cell states, precharged bitlines and the array source", *initial_conditions(levels), bitlines, *source]
     lines += ["", ".control", *control, ".endc", ".end"]
     path = pathlib.Path(folder) / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")
-    return path, timing
+    return path
 
 
 def awake_levels(initial):
@@ -407,7 +469,8 @@ def supply_energy(table, current, volts, start_ns, stop_ns):
     """Energy in joules drawn through one supply's source between two times, by the trapezoid rule."""
     times = table["time"]
     start, stop = start_ns * 1e-9, stop_ns * 1e-9
-    if start < times[0] or stop > times[-1] or stop <= start:
+    # a window that ends at the run's stop time may pass it by a rounding error
+    if start < times[0] or stop > times[-1] * (1 + 1e-9) or stop <= start:
         raise BenchError(f"energy window {start_ns}..{stop_ns} ns lies outside the run")
     # a source's current is negative while it delivers power
     power = [-volts * value for value in table[current]]
@@ -436,6 +499,135 @@ def energy(table, start_ns, stop_ns, vdd, vdda):
     return (supply_energy(table, "i(vvdd)", vdd, start_ns, stop_ns), supply_energy(table, "i(vvdda)", vdda, start_ns, stop_ns))
 
 
+def crossing(times, values, level, start, stop, rising):
+    """The first time in [start, stop] (seconds) at which a waveform crosses level in one direction, or None."""
+    if not times or start < times[0] or stop > times[-1]:
+        raise BenchError(f"crossing window {start * 1e9:.3f}..{stop * 1e9:.3f} ns lies outside the run")
+    sign = 1 if rising else -1
+    first = bisect.bisect_left(times, start)
+    before = value_at(times, values, start)
+    previous_time = start
+    for n in range(first, len(times)):
+        now_time = min(times[n], stop)
+        now = values[n] if now_time == times[n] else value_at(times, values, now_time)
+        if sign * (before - level) < 0 <= sign * (now - level):
+            if now == before:
+                return previous_time
+            return previous_time + (level - before) / (now - before) * (now_time - previous_time)
+        if now_time >= stop:
+            break
+        before, previous_time = now, now_time
+    return None
+
+
+def read_figures(table, steps, edges, vdd):
+    """Access times and bitline differentials of every read after the first, which only sets DOUT.
+
+    Returns a list of (word, bit, access time in ns or None, differential at
+    SAE in volts or None). The access time runs from CLK 50% to DOUT 50% in the
+    direction of the expected bit; the differential is taken on the bit's
+    selected column at SAE 50%, positive when the bitline that should stay
+    high is the higher one.
+    """
+    times, found = table["time"], []
+    for step, edge in list(zip(steps, edges))[1:]:
+        if step["write"]:
+            continue
+        start, stop = edge * 1e-9 - PERIOD_NS / 4 * 1e-9, (edge + PERIOD_NS) * 1e-9
+        clock_edge = crossing(times, table["v(clk)"], vdd / 2, start, stop, True)
+        sense = crossing(times, table["v(xdut.xcolumn.sae_drive)"], vdd / 2, start, stop, True)
+        _, columns = location(step["word"])
+        for bit, column in enumerate(columns):
+            expected = step["data"] >> bit & 1
+            output = crossing(times, table[f"v(dout{bit})"], vdd / 2, clock_edge, stop, bool(expected)) if clock_edge else None
+            access_ns = (output - clock_edge) * 1e9 if output is not None else None
+            differential = None
+            if sense is not None:
+                high, low = (f"v(xdut.bl{column})", f"v(xdut.blb{column})") if expected else (f"v(xdut.blb{column})", f"v(xdut.bl{column})")
+                differential = value_at(times, table[high], sense) - value_at(times, table[low], sense)
+            found.append((step["word"], bit, access_ns, differential))
+    if not found:
+        raise BenchError("the read run holds no timed read")
+    return found
+
+
+def worst_access(found):
+    """The latest access time; a read that never reaches its level reports the whole cycle."""
+    return max(PERIOD_NS if access is None else access for _, _, access, _ in found)
+
+
+def least_differential(found):
+    """The smallest bitline differential at SAE; a read without SAE reports minus the whole swing."""
+    return min(-1.0 if differential is None else differential for _, _, _, differential in found)
+
+
+def write_figures(table, steps, edges, vdd, vdda):
+    """Crossings of the far-end cell for every write: WL 50% to the Q/QB and S0/S1 crossings, and the pulse.
+
+    Returns a list of (data bit, Q/QB ns, S0/S1 ns, WL pulse ns, held), with
+    None for a crossing that never happens. held says that the cell holds the
+    new value on all four nodes within 10% of its rails at the end of the cycle.
+    """
+    times, found = table["time"], []
+    row, column = FAR_CELL
+    nodes = {node: table[f"v({cell_node(row, column, node)})"] for node in ("q", "qb", "s0", "s1")}
+    wordline = table[f"v(xdut.wl{row})"]
+    for step, edge in zip(steps, edges):
+        if not step["write"]:
+            continue
+        bit = step["data"] >> 7 & 1
+        start, stop = edge * 1e-9, (edge + PERIOD_NS) * 1e-9 - 1e-12
+        rise = crossing(times, wordline, vdd / 2, start, stop, True)
+        fall = crossing(times, wordline, vdd / 2, rise, stop, False) if rise else None
+        cell = []
+        if rise is not None:
+            # the new value drives Q - QB and S1 - S0 positive for a 1, negative for a 0
+            q = [high - low for high, low in zip(nodes["q"], nodes["qb"])]
+            s = [high - low for high, low in zip(nodes["s1"], nodes["s0"])]
+            for difference in (q, s):
+                moment = crossing(times, difference, 0.0, rise, stop, bool(bit))
+                cell.append(None if moment is None else (moment - rise) * 1e9)
+        else:
+            cell = [None, None]
+        held = all(not off_rail(value_at(times, nodes[node], stop), level, vdda, 0.0)
+                   for node, level in (("q", bit), ("qb", 1 - bit), ("s0", 1 - bit), ("s1", bit)))
+        pulse = (fall - rise) * 1e9 if rise is not None and fall is not None else None
+        found.append((bit, cell[0], cell[1], pulse, held))
+    if not found:
+        raise BenchError("the write run holds no write")
+    return found
+
+
+def write_time(found):
+    """The later Q/QB crossing; a write that never crosses or does not hold reports the whole cycle."""
+    return max(PERIOD_NS if q is None or not held else q for _, q, _, _, held in found)
+
+
+def pulse_ratio(found):
+    """The least WL pulse over twice the slower of the Q/QB and S0/S1 crossings of the same write; 0 if one is missing."""
+    ratios = []
+    for _, q, s, pulse, held in found:
+        if None in (q, s, pulse) or not held:
+            return 0.0
+        ratios.append(pulse / (2 * max(q, s)))
+    return min(ratios)
+
+
+def settled_average(table, name, start_ns, stop_ns, tolerance=0.1):
+    """The average of a waveform over the second half of a window, checked against the first half.
+
+    A current that still moves by more than the tolerance between the two
+    halves has not settled, and can't be read.
+    """
+    middle = (start_ns + stop_ns) / 2
+    width = (stop_ns - start_ns) / 2 * 1e-9
+    first = supply_energy(table, name, -1.0, start_ns, middle) / width
+    second = supply_energy(table, name, -1.0, middle, stop_ns) / width
+    if abs(first - second) > tolerance * max(abs(first), abs(second)):
+        raise BenchError(f"{name} has not settled: {first:.4g} then {second:.4g} A over the two halves of {start_ns}..{stop_ns} ns")
+    return second
+
+
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
@@ -444,8 +636,12 @@ FAILED = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) abo
                     r"too (few|many) parameters|no such (vector|command)|could not find", re.I | re.M)
 
 
-def simulate(path, minutes):
-    """Run one deck; returns its log and the CPU seconds that ngspice used."""
+def simulate(path, minutes, failed=FAILED):
+    """Run one deck; returns its log and the CPU seconds that ngspice used.
+
+    A non-zero exit, a run past its minutes, or a log line that the pattern
+    failed finds (an error, a failed operating point) is a BenchError.
+    """
     log = path.with_suffix(".log")
     with open(log, "w") as output:
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=output, stderr=subprocess.STDOUT)
@@ -458,10 +654,10 @@ def simulate(path, minutes):
                 process.kill()
                 process.wait()
                 raise BenchError(f"{path.name} ran past {minutes} minutes")
-            time.sleep(1)
+            time.sleep(0.2)
     code = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace")
-    found = FAILED.search(text)
+    found = failed.search(text)
     if code or found:
         raise BenchError(f"{path.name} failed: {found[0].strip() if found else f'exit code {code}'} (see {log})")
     return text, usage.ru_utime + usage.ru_stime
@@ -533,10 +729,100 @@ def retention(folder, minutes):
     print(f"array_leak_na_per_bit = {1e9 * array_leakage(points):.4f}")
 
 
+def timed_run(name, steps, initial, probes, folder, minutes):
+    """One awake run of the macro from the given cell states; returns the waveforms, the timing and CPU seconds."""
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd, vdda = supplies()
+    path, timing = deck(name, steps, initial, awake_levels(initial), None, header, netlist, folder, probes)
+    _, cpu = simulate(path, minutes)
+    table = read_table(folder / f"{name}.txt")
+    if table["time"][-1] < timing.stop() * 1e-9 * 0.999:
+        raise BenchError(f"{name} stopped at {table['time'][-1] * 1e9:.1f} ns")
+    edges = timing.access_edges()
+    check_states(read_table(folder / f"{name}_cells.txt"), initial, (edges[0] - 1) * 1e-9, vdda, 0.0)
+    return table, edges, cpu
+
+
+def read(folder, minutes):
+    """Far-end words of rows 14 and 15 read in turn: the latest CLK to DOUT time and the least differential at SAE."""
+    vdd, _ = supplies()
+    steps, initial = read_part()
+    columns = sorted({column for word in FAR_WORDS for column in location(word)[1]})
+    probes = ["v(clk)", "v(xdut.xcolumn.sae_drive)"] + [f"v(dout{bit})" for bit in range(BITS)]
+    probes += [f"v(xdut.{line}{column})" for column in columns for line in ("bl", "blb")]
+    table, edges, cpu = timed_run("read", steps, initial, probes, folder, minutes)
+    found = read_figures(table, steps, edges, vdd)
+    errors, _ = read_errors(table, steps[1:], edges[1:], vdd)
+    for word, bit, access_ns, differential in found:
+        shown = "none" if access_ns is None else f"{access_ns:.4f}"
+        print(f"read word {word} bit {bit}: access {shown} ns, differential at SAE "
+              + ("none" if differential is None else f"{1e3 * differential:.1f} mV"))
+    print(f"read_errors = {errors}")
+    print(f"tacc_ns = {worst_access(found):.4f}")
+    print(f"dv_sae_mv = {1e3 * least_differential(found):.2f}")
+    print(f"cpu_minutes = {cpu / 60:.1f}")
+
+
+def write(folder, minutes):
+    """The far-end cell written both ways: WL 50% to the Q/QB crossing, the S0/S1 crossing and the WL pulse."""
+    vdd, vdda = supplies()
+    steps, initial = write_part()
+    row, column = FAR_CELL
+    probes = [f"v(xdut.wl{row})"] + [f"v({cell_node(row, column, node)})" for node in ("q", "qb", "s0", "s1")]
+    table, edges, cpu = timed_run("write", steps, initial, probes, folder, minutes)
+    found = write_figures(table, steps, edges, vdd, vdda)
+    for bit, q, s, pulse, held in found:
+        shown = ", ".join("none" if value is None else f"{value:.4f} ns" for value in (q, s, pulse))
+        print(f"write {bit}: Q/QB, S0/S1 crossings and WL pulse {shown}, " + ("holds" if held else "does not hold"))
+    slowest = max((max(q, s) for _, q, s, _, _ in found if q is not None and s is not None), default=PERIOD_NS)
+    print(f"twrite_ns = {write_time(found):.4f}")
+    print(f"tcommit_ns = {slowest:.4f}")
+    print(f"wl_pulse_ns = {min(PERIOD_NS if pulse is None else pulse for _, _, _, pulse, _ in found):.4f}")
+    print(f"pulse_ratio = {pulse_ratio(found):.3f}")
+    print(f"cpu_minutes = {cpu / 60:.1f}")
+
+
+HOLD_NS = 300.0    # the idle run; the currents are read over its second half
+
+
+def hold(folder, minutes):
+    """The idle macro, awake and in the settled retention state: the VDDA current per bit and the VDD current."""
+    vdd, vdda = supplies()
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    initial = {word: checkerboard(word) for word in range(WORDS)}
+    simulate(retention_deck("hold_op", initial, header, netlist, folder), minutes)
+    vssa, levels = retention_levels(read_points(folder / "hold_op.txt"), initial, vdda)
+    runs = {"retention": (levels, vssa), "awake": (awake_levels(initial), None)}
+    paths = {mode: hold_deck(f"hold_{mode}", levels, source, header, netlist, folder, HOLD_NS) for mode, (levels, source) in runs.items()}
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        cpu = sum(result[1] for result in pool.map(lambda path: simulate(path, minutes), paths.values()))
+    figures = {}
+    for mode, (_, source) in runs.items():
+        table = read_table(folder / f"hold_{mode}.txt")
+        if table["time"][-1] < HOLD_NS * 1e-9 * 0.999:
+            raise BenchError(f"hold_{mode} stopped at {table['time'][-1] * 1e9:.1f} ns")
+        check_states(read_table(folder / f"hold_{mode}_cells.txt"), initial, (HOLD_NS - 1) * 1e-9, vdda, source or 0.0)
+        start = HOLD_NS / 3
+        figures[mode] = {"vdda": -settled_average(table, "i(vvdda)", start, HOLD_NS), "vdd": -settled_average(table, "i(vvdd)", start, HOLD_NS),
+                         "vssa": table["v(xdut.vssa)"][-1]}
+    retained, awake = figures["retention"], figures["awake"]
+    if abs(retained["vssa"] - vssa) > HOLD_DRIFT:
+        raise BenchError(f"VSSA moved from {1e3 * vssa:.1f} mV to {1e3 * retained['vssa']:.1f} mV once released: not the settled state")
+    print(f"leak_na_per_bit = {1e9 * retained['vdda'] / (ROWS * 16):.4f}")
+    print(f"vssa_mv = {1e3 * retained['vssa']:.2f}")
+    print(f"vssa_op_mv = {1e3 * vssa:.2f}")
+    print(f"awake_vdda_na_per_bit = {1e9 * awake['vdda'] / (ROWS * 16):.4f}")
+    print(f"vdd_retention_na = {1e9 * retained['vdd']:.2f}")
+    print(f"vdd_awake_na = {1e9 * awake['vdd']:.2f}")
+    print(f"cpu_minutes = {cpu / 60:.1f}")
+
+
 def main(bench):
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     if bench == "retention":
         return retention(folder, 10)
+    if bench in ("read", "write", "hold"):
+        return {"read": read, "write": write, "hold": hold}[bench](folder, 25)
     minutes = float(os.environ.get("MACRO_MINUTES", "100"))
     jobs = parts(bench)
     with concurrent.futures.ThreadPoolExecutor(len(jobs)) as pool:

@@ -310,3 +310,162 @@ def test_a_working_deck_reports_its_cpu_time(tmp_path):
     deck.write_text("* divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\n.control\nop\nprint v(b)\n.endc\n.end\n")
     text, cpu = macro.simulate(deck, 1)
     assert "v(b) = 5.000000e-01" in text and cpu >= 0.0
+
+
+# ------------------------------------------------------------------------------
+# Read, write and hold figures
+# ------------------------------------------------------------------------------
+
+def ramp_table(tmp_path, columns):
+    """A table from {name: [(time ns, value), ...]} sampled on one 10 ps grid by linear interpolation."""
+    grid = [n * 10e-12 for n in range(0, 5001)]
+    rows = []
+    for time in grid:
+        row = [time]
+        for points in columns.values():
+            times = [point[0] * 1e-9 for point in points]
+            row.append(macro.value_at(times, [point[1] for point in points], time))
+        rows.append(row)
+    path = tmp_path / "figures.txt"
+    write_table(path, ["time"] + list(columns), rows)
+    return macro.read_table(path)
+
+
+def test_crossing_known_answer_and_direction(tmp_path):
+    table = ramp_table(tmp_path, {"v(x)": [(0, 0.0), (10, 0.0), (12, 1.2), (30, 1.2), (32, 0.0), (50, 0.0)]})
+    times, values = table["time"], table["v(x)"]
+    assert macro.crossing(times, values, 0.6, 0, 50e-9, True) == pytest.approx(11e-9, abs=1e-12)
+    assert macro.crossing(times, values, 0.6, 0, 50e-9, False) == pytest.approx(31e-9, abs=1e-12)
+    assert macro.crossing(times, values, 0.6, 12e-9, 30e-9, True) is None
+    with pytest.raises(macro.BenchError):
+        macro.crossing(times, values, 0.6, 0, 60e-9, True)
+
+
+def read_case(tmp_path, delays_ns, differentials_mv, sense=True):
+    """Two timed reads of words 29 (0xFF) and 31 (0x00), edges at 20 and 30 ns, after a first read at 10 ns.
+
+    DOUT bit b reaches its level delays_ns[read][b] after CLK 50% (0.05 ns
+    after the edge); the bitlines of the selected columns split by the given
+    differential at the amplifier enable, 1.5 ns after the edge.
+    """
+    steps = [macro.access(False, 31, 0x00), macro.access(False, 29, 0xFF), macro.access(False, 31, 0x00)]
+    edges = [10.0, 20.0, 30.0]
+    columns = {"v(clk)": [(0, 0.0)], "v(xdut.xcolumn.sae_drive)": [(0, 0.0)]}
+    for edge in edges:
+        columns["v(clk)"] += [(edge, 0.0), (edge + 0.1, 1.2), (edge + 5, 1.2), (edge + 5.1, 0.0)]
+        if sense:
+            columns["v(xdut.xcolumn.sae_drive)"] += [(edge + 1.4, 0.0), (edge + 1.6, 1.2), (edge + 3, 1.2), (edge + 3.1, 0.0)]
+    levels = {bit: [(0, 0.0)] for bit in range(8)}
+    for read, (step, edge) in enumerate(zip(steps[1:], edges[1:])):
+        for bit in range(8):
+            start = edge + 0.05 + delays_ns[read][bit]
+            old, new = 1.2 * (1 - (step["data"] >> bit & 1)), 1.2 * (step["data"] >> bit & 1)
+            levels[bit] += [(start - 0.05, old), (start + 0.05, new)]
+    for bit in range(8):
+        columns[f"v(dout{bit})"] = levels[bit] + [(50, levels[bit][-1][1])]
+    for column in range(1, 16, 2):
+        falls = {"bl": [(0, 1.2)], "blb": [(0, 1.2)]}
+        for read, (step, edge) in enumerate(zip(steps[1:], edges[1:])):
+            low = "blb" if step["data"] else "bl"
+            split = differentials_mv[read] * 1e-3
+            falls[low] += [(edge + 0.5, 1.2), (edge + 1.5, 1.2 - split), (edge + 2.5, 1.2 - split), (edge + 4, 1.2)]
+            falls["bl" if low == "blb" else "blb"] += [(edge + 0.5, 1.2), (edge + 4, 1.2)]
+        for line, points in falls.items():
+            columns[f"v(xdut.{line}{column})"] = sorted(points) + [(50, 1.2)]
+    for name in list(columns):
+        columns[name] = columns[name] + ([(50, columns[name][-1][1])] if columns[name][-1][0] < 50 else [])
+    return macro.read_figures(ramp_table(tmp_path, columns), steps, edges, 1.2)
+
+
+def test_access_time_known_answer(tmp_path):
+    found = read_case(tmp_path, [[1.0] * 8, [1.5] * 8], [200, 150])
+    assert macro.worst_access(found) == pytest.approx(1.5, abs=2e-3)
+    assert macro.least_differential(found) == pytest.approx(0.150, abs=2e-3)
+
+
+def test_access_time_worst_in_both_orders(tmp_path):
+    early_late = read_case(tmp_path, [[1.0] * 7 + [2.5], [1.5] * 8], [120, 300])
+    late_early = read_case(tmp_path, [[1.5] * 8, [2.5] + [1.0] * 7], [300, 120])
+    assert macro.worst_access(early_late) == pytest.approx(2.5, abs=2e-3)
+    assert macro.worst_access(late_early) == pytest.approx(2.5, abs=2e-3)
+    assert macro.least_differential(early_late) == pytest.approx(0.120, abs=2e-3)
+    assert macro.least_differential(late_early) == pytest.approx(0.120, abs=2e-3)
+
+
+def test_a_read_that_never_moves_reports_the_whole_cycle(tmp_path):
+    # bit 3 moves 12 ns after its edge: past the cycle, so it never reaches its level in time
+    found = read_case(tmp_path, [[1.0] * 3 + [12.0] + [1.0] * 4, [1.0] * 8], [200, 200])
+    assert macro.worst_access(found) == macro.PERIOD_NS
+
+
+def test_a_read_without_sense_enable_fails_its_differential(tmp_path):
+    found = read_case(tmp_path, [[1.0] * 8, [1.0] * 8], [200, 200], sense=False)
+    assert macro.least_differential(found) < 0
+
+
+def test_a_split_the_wrong_way_is_negative(tmp_path):
+    found = read_case(tmp_path, [[1.0] * 8, [1.0] * 8], [200, -100])
+    assert macro.least_differential(found) == pytest.approx(-0.100, abs=2e-3)
+
+
+def write_case(tmp_path, crossings, pulse_ns=2.0, undo=False):
+    """Two writes of the far cell at edges 10 and 20 ns, WL rising 1 ns after each edge.
+
+    crossings[n] = (Q/QB ns, S0/S1 ns) after WL 50%; undo makes the second
+    write fall back to the old value after its wordline falls.
+    """
+    row, column = macro.FAR_CELL
+    steps = [macro.access(True, 31, 0xFF), macro.access(True, 31, 0x00)]
+    edges = [10.0, 20.0]
+    wordline = [(0, 0.0)]
+    nodes = {"q": [(0, 0.0)], "qb": [(0, 1.2)], "s0": [(0, 1.2)], "s1": [(0, 0.0)]}
+    for number, (edge, (q_ns, s_ns)) in enumerate(zip(edges, crossings)):
+        rise = edge + 1.0
+        wordline += [(rise - 0.05, 0.0), (rise + 0.05, 1.2), (rise + pulse_ns - 0.05, 1.2), (rise + pulse_ns + 0.05, 0.0)]
+        bit = 1 - number
+        for names, at in ((("q", "qb"), q_ns), (("s1", "s0"), s_ns)):
+            for name, level in zip(names, (bit, 1 - bit)):
+                nodes[name] += [(rise + at - 0.05, 1.2 * (1 - level)), (rise + at + 0.05, 1.2 * level)]
+                if undo and number == 1:
+                    nodes[name] += [(rise + pulse_ns + 0.5, 1.2 * level), (rise + pulse_ns + 0.7, 1.2 * (1 - level))]
+    columns = {f"v(xdut.wl{row})": wordline + [(50, 0.0)]}
+    columns |= {f"v({macro.cell_node(row, column, name)})": points + [(50, points[-1][1])] for name, points in nodes.items()}
+    return macro.write_figures(ramp_table(tmp_path, columns), steps, edges, 1.2, 1.2)
+
+
+def test_write_time_known_answer(tmp_path):
+    found = write_case(tmp_path, [(0.2, 0.5), (0.3, 0.4)])
+    assert [bit for bit, *_ in found] == [1, 0]
+    assert macro.write_time(found) == pytest.approx(0.3, abs=2e-3)
+    assert found[0][2] == pytest.approx(0.5, abs=2e-3)
+    assert found[0][3] == pytest.approx(2.0, abs=2e-3)
+    # pulse 2.0 ns over twice the slower crossing of each write: 2.0 / 1.0 and 2.0 / 0.8
+    assert macro.pulse_ratio(found) == pytest.approx(2.0, abs=0.01)
+
+
+def test_write_time_worst_in_both_orders(tmp_path):
+    assert macro.write_time(write_case(tmp_path, [(0.6, 0.7), (0.3, 0.4)])) == pytest.approx(0.6, abs=2e-3)
+    assert macro.write_time(write_case(tmp_path, [(0.3, 0.4), (0.6, 0.7)])) == pytest.approx(0.6, abs=2e-3)
+    assert macro.pulse_ratio(write_case(tmp_path, [(0.2, 0.8), (0.2, 0.4)])) == pytest.approx(1.25, abs=0.01)
+    assert macro.pulse_ratio(write_case(tmp_path, [(0.2, 0.4), (0.2, 0.8)])) == pytest.approx(1.25, abs=0.01)
+
+
+def test_a_write_the_cell_undoes_fails(tmp_path):
+    found = write_case(tmp_path, [(0.2, 0.5), (0.3, 0.4)], undo=True)
+    assert macro.write_time(found) == macro.PERIOD_NS
+    assert macro.pulse_ratio(found) == 0.0
+
+
+def test_a_crossing_after_the_wordline_counts(tmp_path):
+    # S0/S1 crossing 2.5 ns after WL 50%, past a 2 ns pulse: the pulse ratio falls below 1
+    found = write_case(tmp_path, [(0.2, 2.5), (0.2, 0.4)])
+    assert macro.pulse_ratio(found) == pytest.approx(2.0 / 5.0, abs=0.01)
+
+
+def test_settled_average_known_answer_and_unsettled_fails(tmp_path):
+    path = tmp_path / "idle.txt"
+    write_table(path, ["time", "i(vvdda)"], [[0.0, -5e-6], [10e-9, -1e-6], [300e-9, -1e-6]])
+    assert macro.settled_average(macro.read_table(path), "i(vvdda)", 100.0, 300.0) == pytest.approx(-1e-6, rel=1e-6)
+    write_table(path, ["time", "i(vvdda)"], [[0.0, -5e-6], [100e-9, -2e-6], [300e-9, -1e-6]])
+    with pytest.raises(macro.BenchError):
+        macro.settled_average(macro.read_table(path), "i(vvdda)", 100.0, 300.0)
