@@ -7,12 +7,15 @@ The plan was read against the specification and the locked rows, with no simulat
 +------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
 | ID   | Severity | Failing case                               | Fix                                        | Test or run                                   |
 +======+==========+============================================+============================================+===============================================+
-| DR1  | critical | A strike lifts the S node that holds 0;    | Wide S-latch NMOS clamp, sized from        | Lone-cell strike bench (row cell_recovery),   |
-|      |          | with a narrow clamp the cell flips.        | lone-cell strikes and leakage first.       | every corner, both modes; array strike bench  |
-|      |          |                                            |                                            | not built                                     |
+| DR1  | critical | A strike lifts the S node that holds 0;    | Wide S-latch NMOS clamp, sized from        | Array strike bench (row seu_recovery), 20     |
+|      |          | with a narrow clamp the cell flips.        | lone-cell strikes and leakage first.       | cases at every corner, awake and in the       |
+|      |          |                                            |                                            | settled retention state; lone-cell strike     |
+|      |          |                                            |                                            | bench (row cell_recovery)                     |
 +------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
-| DR2  | critical | SAE timed from WLEN arrives with the far   | Replica wordline returns WLR; SAE and the  | Replica row in the decoder bench; sense and   |
-|      |          | wordline, leaving no development time.     | write pulse are timed from WLR.            | read benches not built                        |
+| DR2  | critical | SAE timed from WLEN arrives with the far   | Replica wordline returns WLR; SAE and the  | Read bench prints the bitline differential at |
+|      |          | wordline, leaving no development time.     | write pulse are timed from WLR.            | the amplifier's enable (over 1 V at every     |
+|      |          |                                            |                                            | corner); sense bench (row sense_margin) under |
+|      |          |                                            |                                            | mismatch at every corner                      |
 +------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
 | DR3  | critical | The stock flow removes the delay cells.    | Delay cells held dont_touch; the routed    | Flow bench, not built                         |
 |      |          |                                            | netlist is the simulated view.             |                                               |
@@ -32,10 +35,13 @@ The plan was read against the specification and the locked rows, with no simulat
 | DR8  | major    | A lone drawn cell leaves the tiled lines   | The drawn block is the whole 16 x 16       | Not built                                     |
 |      |          | unextracted.                               | array.                                     |                                               |
 +------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
-| DR9  | minor    | The read budget counted the decoder twice. | Budget recounted from the slow Liberty.    | Read bench at ss_cold and sf_hot, not built   |
+| DR9  | minor    | The read budget counted the decoder twice. | Budget recounted from the slow Liberty.    | Read bench at every corner (row read_access;  |
+|      |          |                                            |                                            | stretch row printed)                          |
 +------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
-| DR10 | minor    | A cell fault on a row that fails anyway    | The fault becomes an S-latch NMOS at the   | Planted fault, not built                      |
-|      |          | cannot turn a pass into a fail.            | access width, planted once the row passes. |                                               |
+| DR10 | minor    | A cell fault on a row that fails anyway    | The fault becomes an S-latch NMOS at the   | Planted fault slatch_at_access_width (signoff |
+|      |          | cannot turn a pass into a fail.            | access width, planted once the row passes. | faults check): with N1 and N2 at 0.15 um the  |
+|      |          |                                            |                                            | array strike bench flips the cell at ff_hot   |
+|      |          |                                            |                                            | and sf_hot, so seu_recovery fails             |
 +------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
 | DR11 | major    | Strikes on the S0 and S1 drains together   | Sensitive pairs derived from the strike    | Spacing bench on the drawn cell, not built    |
 |      |          | flip the cell for good, and the spacing    | polarities, S0-S1 among them.              |                                               |
@@ -45,38 +51,44 @@ The plan was read against the specification and the locked rows, with no simulat
 |      |          | so aliased rows or swapped data bits pass  | each data bit with its own sequence.       | test over all 16 addresses; column wiring     |
 |      |          | every read.                                |                                            | test                                          |
 +------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
-| DR13 | major    | Ten samples cannot see a three-sigma       | margin_mv subtracts six offset sigmas; an  | Sense and offset benches, not built           |
-|      |          | amplifier offset, so about 2% of macros    | offset row holds the sigma to 15 mV.       |                                               |
-|      |          | could misread.                             |                                            |                                               |
+| DR13 | major    | Ten samples cannot see a three-sigma       | margin_mv subtracts six offset sigmas; an  | Sense bench (row sense_margin) subtracts six  |
+|      |          | amplifier offset, so about 2% of macros    | offset row holds the sigma to 15 mV.       | measured offset sigmas; offset bench (row     |
+|      |          | could misread.                             |                                            | offset, 50 samples, every corner)             |
 +------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
-| DR14 | major    | A write pulse sized from the Q/QB crossing | Write pulse twice the slower of the Q/QB   | Commit bench, not built; function bench       |
-|      |          | can end while S0 still holds the old       | and S0/S1 crossings; a commit bench under  | writes at every corner                        |
-|      |          | value, and the cell undoes the write.      | mismatch.                                  |                                               |
+| DR14 | major    | A write pulse sized from the Q/QB crossing | Write pulse twice the slower of the Q/QB   | Write bench (row write_pulse: WL pulse over   |
+|      |          | can end while S0 still holds the old       | and S0/S1 crossings; a commit bench under  | twice the slower crossing, every corner);     |
+|      |          | value, and the cell undoes the write.      | mismatch.                                  | sense bench's write check under mismatch (row |
+|      |          |                                            |                                            | commit)                                       |
 +------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
-| DR15 | critical | The first-cut cell leaks 28.3 nA per bit   | Retention mode: NMOS sources on VSSA,      | Cell hold row (cell_hold), retention row      |
-|      |          | at ff_hot against 3 nA, and sizing alone   | footer and bias, MIM on the S nodes.       | (retention_voltage); macro hold bench not     |
-|      |          | cannot fix it.                             |                                            | built                                         |
+| DR15 | critical | The first-cut cell leaks 28.3 nA per bit   | Retention mode: NMOS sources on VSSA,      | Hold bench on the whole macro in the settled  |
+|      |          | at ff_hot against 3 nA, and sizing alone   | footer and bias, MIM on the S nodes.       | retention state (row hold_leakage); cell hold |
+|      |          | cannot fix it.                             |                                            | row (cell_hold); retention row                |
+|      |          |                                            |                                            | (retention_voltage)                           |
 +------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
-| DR16 | critical | Bitlines leak through one off device each, | Two off devices per bitline while WDEN is  | Column block bench (off stack 0.16 nA a       |
-|      |          | and a wide footer's own off current holds  | low; footer off current checked at the     | slice); retention bench prints VSSA; macro    |
-|      |          | VSSA down.                                 | bias.                                      | hold bench not built                          |
+| DR16 | critical | Bitlines leak through one off device each, | Two off devices per bitline while WDEN is  | Hold bench: VDDA current of the whole macro,  |
+|      |          | and a wide footer's own off current holds  | low; footer off current checked at the     | column circuits included, with VSSA printed;  |
+|      |          | VSSA down.                                 | bias.                                      | column block bench (off stack 0.16 nA a       |
+|      |          |                                            |                                            | slice)                                        |
 +------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
-| DR17 | major    | Ten samples see about the -2 sigma cell,   | margin_mv also subtracts 3.5 cell sigmas;  | Sense and cellread benches, not built         |
-|      |          | not the weakest of 256, and the slice had  | a cell read current row; footer in the     |                                               |
-|      |          | no footer.                                 | slice.                                     |                                               |
+| DR17 | major    | Ten samples see about the -2 sigma cell,   | margin_mv also subtracts 3.5 cell sigmas;  | Sense bench with the footer carrying all 16   |
+|      |          | not the weakest of 256, and the slice had  | a cell read current row; footer in the     | columns' read current (row sense_margin);     |
+|      |          | no footer.                                 | slice.                                     | cellread bench (row cellread, 50 samples,     |
+|      |          |                                            |                                            | every corner)                                 |
 +------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
 | DR18 | critical | Enough MIM to replace clamp width makes a  | S-node capacitance capped by that          | Lone-cell strike bench (cell_recovery row)    |
 |      |          | 1-to-0 S-node strike too slow to recover   | recovery; P3, P4 sized apart; chosen       | and design notes, section 3                   |
 |      |          | at fs_hot.                                 | together from lone-cell strikes.           |                                               |
 +------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
-| DR19 | major    | VSSA settles over microseconds, so no      | Benches start in the settled retention     | Function bench wake part, every corner;       |
-|      |          | short transient ever reads data held in    | state from the operating point and check   | retention bench                               |
-|      |          | retention.                                 | it.                                        |                                               |
+| DR19 | major    | VSSA settles over microseconds, so no      | Benches start in the settled retention     | Function bench wake part, every corner; hold  |
+|      |          | short transient ever reads data held in    | state from the operating point and check   | and strike benches start in the settled       |
+|      |          | retention.                                 | it.                                        | retention state and check it; retention bench |
 +------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
 | DR20 | major    | Chained quarters save no time, and         | Independent parts, each from initial       | Function and unique benches                   |
 |      |          | unchained ones that start from the         | states holding the opposite data.          | (benches/macro.py) and their pattern tests    |
 |      |          | intended data hide a failed write.         |                                            |                                               |
 +------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
 | DR21 | critical | A bias deep enough for 3 nA at ff_hot      | Bias set so that VDDA - VSSA stays at or   | Retention row (at least 830 mV at every       |
-|      |          | flips the cell at the 1.08 V corners.      | above the cell's least retention voltage.  | corner); lone-cell strike bench in retention  |
+|      |          | flips the cell at the 1.08 V corners.      | above the cell's least retention voltage.  | corner); array strike bench in the settled    |
+|      |          |                                            |                                            | retention state at every corner; lone-cell    |
+|      |          |                                            |                                            | strike bench in retention                     |
 +------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+

@@ -83,3 +83,21 @@ The function bench (benches/macro.py) simulates the whole macro on transistors: 
 | VSSA rises 22.6 mV at ff_hot with 16 columns reading, against the 20 mV footer budget of the plan | The 48 um footer | Not fixed. A 64 um footer lowers VSSA in retention at ff_hot from 420 mV to 386 mV through its own off current, which raises the array's hold leakage from 2.65 to 2.81 nA per bit; nine bias resistors instead of eight then give 2.72 nA and leave 0.862 V on the cell at sf_hot. The hold leakage row is the binding one, so the 48 um footer stays |
 
 The function bench measures energy at 2.89 pJ per access at tt, above the 2.0 pJ row. It is listed as unmet. The block benches put the excess in the sequencer's registers, the SAE net with eight amplifiers, and the half-selected bitlines, which swing fully during a write (section 4).
+
+## 6. Benches for the timing, stability, leakage and upset rows
+
+The read, write and hold benches run the whole macro (benches/macro.py); the sense bench runs a bit slice (benches/slice.py); the offset, cellread and snm benches run one amplifier or one cell under mismatch; the strike bench runs the array with its precharge, wordline drivers and retention switch (benches/strike.py). Every figure below comes from schematic netlists.
+
+| Bench | Failure | Cause | Fix |
+|---|---|---|---|
+| hold | VSSA jumped from the settled 420 mV to 498 mV in the first 0.1 ns of the run at ff_hot and had come back only 11 mV after 300 ns, so the leakage was read at the wrong bias (2.53 instead of 2.67 nA per bit) | With `uic`, the gate node inside every kit MOS (behind its gate resistance) starts at 0 V, and the charge that those nodes draw in the first picoseconds passes through VSSA, which takes microseconds to settle | A bench source holds VSSA at the settled level of the array's operating point through a switch for the first 10 ns, then lets it go; the bench fails if VSSA then moves more than 10 mV (it moved 1.1 mV at ff_hot) |
+| hold | The operating point of the whole macro, seeded by `.nodeset` on every cell node and VSSA, had not converged after 6 minutes of gmin stepping | As in section 5 | Not used; the array's own operating point gives VSSA and the cell levels |
+| snm | Both stored states gave the same noise margin | With both cells in one run, the flip of one made ngspice re-solve the whole circuit by gmin and source stepping, and the other cell flipped with it | One DC sweep for each state |
+| offset | The decision depends on the value that the SR latch holds: the offset moved by 79 mV at tt and 125 mV at ff_hot between the two held values (mean of 50 and 20 samples) | The NAND SR latch's input capacitance depended on its state: its stacked NMOS had floating sources and its PMOS drains sat at the held level, so one output of the StrongARM carried more load than the other, toward the previous read | The latch takes S_N and R_N through two identical inverters, which both return high every cycle, so the amplifier sees the same load whatever the latch holds; the set and reset pulses drive the output directly and weak keepers hold it. The held value now moves the offset by under 0.5 mV in every sample (offset bench: tt 50 samples, ss_cold and ff_hot 20). The bench still searches with the latch holding each value and prints half their difference as history_mv |
+| offset | Offset sigma 20.95 mV at tt over 50 samples, against the 15 mV budget | The 1 um by 0.13 um input pair alone gives about 15 mV; the cross-coupled pair and the load add the rest | Input pair widened to 3 um (first attempt): 13.7 mV at tt over 50 samples (2 um gave 16.4 mV); over 50 samples at the other corners 10.9 (ss_cold), 17.0 (ff_hot), 14.2 (sf_hot) and 13.9 mV (fs_hot), so the row stays unmet at ff_hot (offset bench, schematic). With the new latch the amplifier's outputs drive 1.5 um of gate instead of 4.5 um, so SAE to DOUT at ss_cold fell from 0.520 to 0.491 ns, still above the 0.45 ns of the plan; the column's read energy at tt rose from 0.732 to 0.762 pJ (column block bench, nominal models). The sense margin subtracts six times the measured 17.0 mV |
+| cellread | Read current sigma over mean 5.8% at ss_cold over 50 samples, against the 5% budget | The 0.15 um access NMOS sets the read current and its mismatch | Open; listed as unmet. The access width also sets the hold leakage and the noise margin, so it was not changed. The sense margin subtracts 3.5 times the measured figure |
+| read | The bitline differential at the amplifiers' enable is 1.07 to 1.29 V at every corner (read bench, CI run of 2026-12-22): the read bitline is fully discharged when the amplifiers fire | The cell reads at 64 uA (ss_cold) to 154 uA (ff_hot) into a bitline of about 30 fF, 2 to 5 V/ns (cellread bench, means of 50 samples), while one delay cell after WLR was sized for the plan's 130 mV | Open. The read access row is met (3.43 ns at ss_cold against 4.0 ns); a shorter development delay would move the stretch row (missed at ss_cold, sf_hot and fs_hot) and the read energy, which the energy row needs |
+| strike | The first array strike runs read 0.69 ns for S0 pulled down awake, against 0.90 ns with a 10 ps step | ngspice sets no breakpoint at an EXP source's start, so the solver stepped past the strike and took 35 ps steps through its 5 ps rise at reltol 1e-3 | A PWL source on its own node with corners at the strike starts gives the breakpoints, and the deck runs at reltol 1e-4: 0.901 ns against 0.896 ns at a 10 ps step |
+| strike | Retention strikes that shared one transient lifted VSSA 2 to 6 mV each, 22 to 32 mV by the tenth, so later cases started deeper than the settled bias and mirror cases differed by 0.09 ns | In retention only the bias network holds VSSA, against about 5.6 pF of S-node capacitance, and the lift does not decay within a run | Each retention case has its own transient from the settled operating point; the mirror cases are now equal |
+| sense | Both slice runs at ff_hot and fs_hot failed at first: DOUT took a random value before the first read | Starting from `uic`, the sequencer's SAE pulsed to VDD at about 0.1 ns, so all eight amplifiers fired and overrode the latches' initial conditions | The latches get no initial condition; each read is judged by its amplifier's output falling after its own enable and by DOUT on the expected rail, and the two reads expect opposite data |
+| sense | Starting the slice from its operating point took 214 s against about 60 s | gmin stepping failed and source stepping was slow | The slice starts from `uic` with every cell node set |
