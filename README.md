@@ -43,7 +43,7 @@ Bit b of a word lies in column 2b + ADDR[0] of row ADDR[4:1], so two neighbourin
 
 ## 3. Status and results
 
-The whole macro runs as transistors: the array, the decoder, the column periphery, the retention switch and the sequencer's kit cells, with estimated wire loads. The array is not drawn yet, so every figure below comes from schematic netlists. All of them were printed by the CI run of 2026-12-22 (`.ci/run` on a clean clone, `signoff run signoff/simgard.toml`). Each row of the specification that is not met or not built yet is listed with its reason in signoff/pending, which CI prints.
+The whole macro runs as transistors: the array, the decoder, the column periphery, the retention switch and the sequencer's kit cells, with estimated wire loads. The array is not drawn yet, so every figure below comes from schematic netlists. All of them were printed by the CI run of 2026-12-23 on commit 75986c8 (`.ci/run` on a clean clone, `signoff run signoff/simgard.toml`), and the same figures by an earlier run of the same sources on 2026-12-22. Each row of the specification that is not met or not built yet is listed with its reason in signoff/pending, which CI prints.
 
 | Row | Corner | Value | Limit | Bench, netlist |
 |---|---|---|---|---|
@@ -139,4 +139,4 @@ A whole CI run thus costs about 630 CPU minutes, almost all in the function benc
 
 ## 6. Continuous integration
 
-`.ci/run` checks for its tools (installing patch from apt if it is missing), installs pytest, builds every view, runs the tests, runs `signoff run` on signoff/simgard.toml and prints signoff/pending. The run that made the figures of section 3, on a clean clone of commit ed81219 with an empty HOME on this 8-core machine, took 89 minutes of wall time: 85 of them in the specification rows (5,077 s), where the function bench's 25 parts ran side by side with the other benches, and 5 in the planted fault, which the strike bench caught. It ended in SIGNOFF OPEN: every row in the table of section 3 met except energy, offset and cellread (and the read access stretch row, which gates nothing), and every other row listed in signoff/pending. A second run, on commit c44be04 after the snm and strike benches took the macro bench's ngspice runner, took 96 minutes, ended in SIGNOFF OPEN with the same verdicts, and printed the same 311 figures.
+`.ci/run` checks for its tools (installing patch from apt if it is missing), installs pytest, builds every view, runs the tests, runs `signoff run` on signoff/simgard.toml and prints signoff/pending. The run that made the figures of section 3, on a clean clone of commit 75986c8 beside the locked copy of the specification's rows (the lock check passed), with an empty HOME on this 8-core machine, took 120 minutes of wall time: 115 of them in the specification rows (6,928 s), where the function bench's 25 parts ran side by side with the other benches, and 5 in the planted fault (286 s), which the strike bench caught. Other simulations, about 80 CPU minutes of them, shared the machine during that run. It ended in SIGNOFF OPEN: every row in the table of section 3 met except energy, offset and cellread (and the read access stretch row, which gates nothing), and every other row listed in signoff/pending. An earlier run of the same sources, on an otherwise idle machine, took 89 minutes and printed the same figures.
