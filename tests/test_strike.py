@@ -149,8 +149,8 @@ def test_deck(tmp_path, index, sleep_n):
     for row, column, node, value in nodesets:
         assert int(value) == strike.levels((int(row) + int(column)) % 2)[node]
     assert len(re.findall(r"^I\S+ .*EXP", text, re.M)) == sum(len(case["nodes"]) for case in strikes)
-    # the transient starts from the operating point: no uic on any tran line (the path may hold the letters)
-    assert not re.search(r"^tran\b.*\buic\b", text, re.M | re.I)
+    # the transient starts from the operating point: no uic word anywhere (a path may hold the letters)
+    assert not re.search(r"\buic\b", text, re.I)
     assert re.search(r"^tran\b", text, re.M | re.I)
     corners = re.search(r"^Vbreak break 0 PWL\((.*)\)$", text, re.M)[1].split()[::2]
     assert corners == ["0"] + [f"{case['start_ns']:.3f}n" for case in strikes]
