@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test function signoff clean
+.PHONY: all netlists test function signoff crossings clean
 
 all: netlists build/sequencer/sequencer.spice
 
@@ -38,6 +38,13 @@ function: all
 
 signoff: all
 	signoff run signoff/simgard.toml
+
+# the crossings take about two CPU hours, so CI leaves them out
+CROSSING_BENCHES := cellstrike cellread offset decoder column sequencer retention read write
+crossings: all
+	@mkdir -p build
+	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --out build/crossings > build/crossings.log 2>&1; \
+	    status=$$?; cat build/crossings.log; exit $$status
 
 clean:
 	rm -rf build

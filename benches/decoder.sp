@@ -11,7 +11,6 @@
 * 0.5 ns before WLEN falls. Energy counts the VDD supply only.
 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.temp 27
 .param vdd=1.2 vdda=1.2
 .csparam vdd={vdd}
 

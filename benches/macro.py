@@ -105,28 +105,28 @@ def checkerboard_part(first, count=8):
 
 
 def wake_part():
-    """Read all 32 words of the checkerboard after waking from retention.
+    """Read the far-end words after waking from retention, the whole array holding the checkerboard.
 
-    The read of word 31 sets DOUT to 0x00, and the order 1, 0, 2, 3, 5, 4, 6,
-    7 and so on then moves every bit on every read.
+    Words 29 and 31 differ in every bit, so the reads 31, 29, 31 move every
+    bit of DOUT after the first. The cells themselves are checked node by node
+    at the end of the run.
     """
-    order = [offset ^ (~offset >> 1 & 1) for offset in range(WORDS)]
-    steps = [access(False, WORDS - 1, checkerboard(WORDS - 1))]
-    steps += [access(False, word, checkerboard(word)) for word in order]
+    second, first = FAR_WORDS[1], FAR_WORDS[0]
+    steps = [access(False, word, checkerboard(word)) for word in (second, first, second)]
     return steps, {word: checkerboard(word) for word in range(WORDS)}
 
 
-def unique_part(first, count=16):
-    """Write the unique bytes to words first .. first + count - 1 and read them back.
+def unique_part(first, count=8):
+    """Write the unique bytes to words first .. first + count - 1 once each, and read each back once.
 
-    Each pair is read complement, value, complement, so the second and third
-    reads of a pair move every bit of DOUT.
+    Words 2k and 2k + 1 hold complementary bytes and bit 7 of word 2k is 0, so
+    the read order 1, 0, 3, 2 and so on makes every read differ from the one
+    before it.
     """
     data = unique_data()
     words = list(range(first, first + count))
     steps = [access(True, word, data[word]) for word in words]
-    for even in words[::2]:
-        steps += [access(False, even + 1, data[even + 1]), access(False, even, data[even]), access(False, even + 1, data[even + 1])]
+    steps += [access(False, word ^ 1, data[word ^ 1]) for word in words]
     return steps, {word: data[word] ^ 0xFF for word in range(WORDS)}
 
 
@@ -150,12 +150,18 @@ def write_part():
     return steps, {word: checkerboard(word) for word in range(WORDS)}
 
 
+# Words a part: a part of four checkerboard words or eight unique words runs
+# about ten CPU minutes at tt, so the parts pack onto the cores evenly.
+PATTERN_WORDS = 4
+UNIQUE_WORDS = 8
+
+
 def parts(bench):
     if bench == "function":
-        found = [("pattern%d" % n, *checkerboard_part(8 * n), False) for n in range(4)]
+        found = [("pattern%d" % n, *checkerboard_part(PATTERN_WORDS * n, PATTERN_WORDS), False) for n in range(WORDS // PATTERN_WORDS)]
         return found + [("wake", *wake_part(), True)]
     if bench == "unique":
-        return [("unique%d" % n, *unique_part(16 * n), False) for n in range(2)]
+        return [("unique%d" % n, *unique_part(UNIQUE_WORDS * n, UNIQUE_WORDS), False) for n in range(WORDS // UNIQUE_WORDS)]
     raise BenchError(f"no bench named {bench}")
 
 
@@ -336,14 +342,14 @@ def retention_levels(points, initial, vdda):
     return vssa, levels
 
 
-def deck(name, steps, initial, levels, vssa, header, netlist, folder, probes=()):
+def deck(name, steps, initial, levels, vssa, header, netlist, folder, probes=(), nodes=("q",)):
     """The whole macro from initial conditions: levels give every cell node, vssa the array source."""
     retention = vssa is not None
     timing = Timing(steps, sleep_cycles=2 if retention else 0)
     inputs = stimulus(timing, retention)
     sources = [f"Vclk_src clk_src 0 {clock(timing)}"]
     sources += [f"V{pin.lower()}_src {pin.lower()}_src 0 {pwl(value, timing, 'vdd')}" for pin, value in inputs.items()]
-    path = write_macro_deck(name, sources, levels, vssa, header, netlist, folder, timing.stop(), probes)
+    path = write_macro_deck(name, sources, levels, vssa, header, netlist, folder, timing.stop(), probes, nodes)
     return path, timing
 
 
@@ -364,6 +370,7 @@ def hold_deck(name, levels, vssa, header, netlist, folder, stop_ns):
     return write_macro_deck(name, sources + clamp, levels, vssa, header, netlist, folder, stop_ns, ["i(vvdd)", "i(vvdda)", "v(xdut.vssa)"])
 
 
+CELL_NODES = ("q", "qb", "s0", "s1")
 HOLD_CLAMP_NS = 10.0
 HOLD_DRIFT = 0.01    # volts that VSSA may move from its settled level over the run
 
@@ -371,11 +378,11 @@ HOLD_DRIFT = 0.01    # volts that VSSA may move from its settled level over the 
 INPUTS = ["CLK", "RST_N", "EN", "SLEEP", "WE"] + [f"ADDR{n}" for n in range(5)] + [f"DIN{n}" for n in range(BITS)]
 
 
-def write_macro_deck(name, sources, levels, vssa, header, netlist, folder, stop_ns, probes):
+def write_macro_deck(name, sources, levels, vssa, header, netlist, folder, stop_ns, probes, nodes=("q",)):
     """The macro deck: inputs through kit buffers on the bench supply, DOUT loads, cell states, and the run.
 
-    probes are the waveforms written to NAME.txt; the Q node of every cell in
-    levels goes to NAME_cells.txt. The run starts from the given states
+    probes are the waveforms written to NAME.txt; the given nodes of every
+    cell in levels go to NAME_cells.txt. The run starts from the given states
     (uic): the operating point of the whole macro does not converge.
     """
     buffers = [f"Xdrive_{pin.lower()} {pin} {pin.lower()}_src vbench 0 sg13g2_buf_1" for pin in INPUTS]
@@ -385,7 +392,7 @@ def write_macro_deck(name, sources, levels, vssa, header, netlist, folder, stop_
         loads += [f"Xload{bit} load_q{bit} 0 DOUT{bit} vbench vbench 0 sg13g2_dfrbpq_1", f"Cload{bit} DOUT{bit} 0 10f"]
     bitlines = ".ic " + " ".join(f"v(xdut.{line}{column})={{vdda}}" for line in ("bl", "blb") for column in range(16))
     source = [f".ic v(xdut.vssa)={vssa:.6g}"] if vssa is not None else []
-    states = [f"v({cell_node(row, column, 'q')})" for (row, column) in sorted(levels)]
+    states = [f"v({cell_node(row, column, node)})" for (row, column) in sorted(levels) for node in nodes]
     probes = " ".join(probes or [f"v(DOUT{bit})" for bit in range(BITS)] + ["i(vvdd)", "i(vvdda)", "v(xdut.vssa)"])
     control = ["save " + probes + " " + " ".join(states), f"tran 1n {stop_ns:.3f}n uic",
                "set wr_singlescale", "set wr_vecnames", "option numdgt=7", f"wrdata {name}.txt {probes}",
@@ -663,15 +670,24 @@ def simulate(path, minutes, failed=FAILED):
     return text, usage.ru_utime + usage.ru_stime
 
 
+def wrong_nodes(table, initial, time, vdda, vssa, nodes=("q",)):
+    """The (row, column, node) of every given cell node that is off its stored rail at the given time."""
+    wrong = []
+    for (row, column), state in sorted(cell_states(initial).items()):
+        for node in nodes:
+            name = f"v({cell_node(row, column, node)})"
+            if name not in table:
+                raise BenchError(f"no waveform of {name}")
+            if off_rail(value_at(table["time"], table[name], time), state[node], vdda, vssa):
+                wrong.append((row, column, node))
+    return wrong
+
+
 def check_states(table, initial, time, vdda, vssa):
     """Every cell must still hold its initial state at the given time (before the first access)."""
-    for (row, column), state in cell_states(initial).items():
-        name = f"v({cell_node(row, column, 'q')})"
-        if name not in table:
-            raise BenchError(f"no waveform of {name}")
-        level = value_at(table["time"], table[name], time)
-        if off_rail(level, state["q"], vdda, vssa):
-            raise BenchError(f"cell {row},{column} lost its initial state before the first access ({level:.3f} V)")
+    if wrong := wrong_nodes(table, initial, time, vdda, vssa):
+        row, column, _ = wrong[0]
+        raise BenchError(f"cell {row},{column} lost its initial state before the first access")
 
 
 def supplies():
@@ -688,7 +704,8 @@ def run_part(name, steps, initial, retention, folder, minutes):
         result["cpu_s"] += simulate(retention_deck(f"{name}_op", initial, header, netlist, folder), minutes)[1]
         vssa, levels = retention_levels(read_points(folder / f"{name}_op.txt"), initial, vdda)
         result["vssa_mv"] = 1e3 * vssa
-    path, timing = deck(name, steps, initial, levels, vssa, header, netlist, folder)
+    nodes = CELL_NODES if retention else ("q",)
+    path, timing = deck(name, steps, initial, levels, vssa, header, netlist, folder, nodes=nodes)
     text, cpu = simulate(path, minutes)
     result["cpu_s"] += cpu
     table = read_table(folder / f"{name}.txt")
@@ -697,8 +714,13 @@ def run_part(name, steps, initial, retention, folder, minutes):
         raise BenchError(f"{name} stopped at {table['time'][-1] * 1e9:.1f} ns")
     # in retention the states are checked before SLEEP falls, awake before the first access
     checked = timing.sleep_fall() if retention else edges[0]
-    check_states(read_table(folder / f"{name}_cells.txt"), initial, (checked - 1) * 1e-9, vdda, vssa or 0.0)
+    cells = read_table(folder / f"{name}_cells.txt")
+    check_states(cells, initial, (checked - 1) * 1e-9, vdda, vssa or 0.0)
     result["errors"], result["wrong"] = read_errors(table, steps, edges, vdd)
+    if retention:
+        # awake again, every node of every cell against the stored checkerboard at the end of the run
+        result["cells_wrong"] = wrong_nodes(cells, initial, cells["time"][-1], vdda, 0.0, CELL_NODES)
+        result["errors"] += len(result["cells_wrong"])
     if not retention:
         # the pattern proper starts after the first read, which only sets DOUT
         result["energy"] = energy(table, edges[1], edges[-1] + PERIOD_NS, vdd, vdda)
@@ -829,7 +851,8 @@ def main(bench):
         results = list(pool.map(lambda job: run_part(*job, folder, minutes), jobs))
     for result in results:
         print(f"part {result['name']}: {result['errors']} wrong of {result['reads']} bits, "
-              f"{result['cpu_s']:.0f} s CPU, {result['points']} points" + "".join(f", {word}.{bit}" for word, bit in result["wrong"][:16]))
+              f"{result['cpu_s']:.0f} s CPU, {result['points']} points" + "".join(f", {word}.{bit}" for word, bit in result["wrong"][:16])
+              + "".join(f", cell {row},{column} {node}" for row, column, node in result.get("cells_wrong", [])[:16]))
     print(f"errors = {sum(result['errors'] for result in results)}")
     print(f"reads = {sum(result['reads'] for result in results)}")
     patterned = [result for result in results if "energy" in result]
@@ -842,6 +865,7 @@ def main(bench):
         print(f"energy_vdda_pj = {1e12 * array:.4f}")
         print(f"vssa_peak_mv = {1e3 * max(result['vssa_peak'] for result in patterned):.2f}")
         print(f"wake_errors = {sum(result['errors'] for result in results if 'vssa_mv' in result)}")
+        print(f"wake_cell_nodes_wrong = {sum(len(result['cells_wrong']) for result in results if 'cells_wrong' in result)}")
         print(f"wake_vssa_mv = {results[-1]['vssa_mv']:.1f}")
     print(f"cpu_minutes = {sum(result['cpu_s'] for result in results) / 60:.1f}")
 

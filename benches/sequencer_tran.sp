@@ -7,7 +7,6 @@
 * of the next cycle counted apart.
 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.temp 27
 .param vdd=1.2 vdda=1.2
 
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

@@ -54,11 +54,19 @@ def test_parts_start_from_the_opposite_data():
             assert initial[word] == data ^ 0xFF, (name, word)
 
 
-def test_wake_reads_every_word_from_the_checkerboard():
+def test_wake_reads_the_far_end_words_from_the_checkerboard():
     (name, steps, initial, retention), = [part for part in macro.parts("function") if part[3]]
-    assert sorted({step["word"] for step in steps}) == list(range(32))
+    assert [step["word"] for step in steps] == [31, 29, 31]
     assert not any(step["write"] for step in steps)
+    assert all(macro.observable(steps[1:], steps[0]["data"]))
+    assert macro.checkerboard(29) ^ macro.checkerboard(31) == 0xFF
     assert initial == {word: macro.checkerboard(word) for word in range(32)}
+
+
+def test_no_part_is_much_longer_than_another():
+    for bench in ("function", "unique"):
+        lengths = [len(steps) for name, steps, _, retention in macro.parts(bench) if not retention]
+        assert max(lengths) <= 17, bench
 
 
 def test_unique_bytes_differ():
@@ -72,11 +80,17 @@ def test_no_two_data_bits_share_a_sequence():
     assert len(set(sequences)) == 8
 
 
-def test_unique_run_writes_and_reads_all_32_words():
+def test_unique_run_writes_and_reads_each_word_once():
     parts = macro.parts("unique")
     written = sorted(step["word"] for _, steps, _, _ in parts for step in steps if step["write"])
-    read = {step["word"] for _, steps, _, _ in parts for step in steps if not step["write"]}
-    assert written == list(range(32)) and read == set(range(32))
+    read = sorted(step["word"] for _, steps, _, _ in parts for step in steps if not step["write"])
+    assert written == list(range(32)) and read == list(range(32))
+    assert sum(len(steps) for _, steps, _, _ in parts) == 64
+    data = macro.unique_data()
+    for _, steps, _, _ in parts:
+        reads = [step for step in steps if not step["write"]]
+        assert all(step["data"] == data[step["word"]] for step in reads)
+        assert all(now["data"] != before["data"] for before, now in zip(reads, reads[1:]))
 
 
 def test_unknown_bench_fails():
@@ -270,6 +284,28 @@ def test_state_check_finds_a_lost_cell(tmp_path):
     write_table(path, names, [high, low])
     with pytest.raises(macro.BenchError):
         macro.check_states(macro.read_table(path), initial, 15e-9, 1.2, 0.0)
+
+
+def test_wake_node_check_names_every_wrong_node(tmp_path):
+    # cells 3,4 and 7,0 hold 1: S0 of the first lifted, QB of the second lowered
+    initial = {word: macro.checkerboard(word) for word in range(32)}
+    names, levels = ["time"], [20e-9]
+    for (row, column), state in sorted(macro.cell_states(initial).items()):
+        for node in macro.CELL_NODES:
+            names.append(f"v(xdut.xarray.xcell_{row}_{column}.{node})")
+            levels.append(1.2 if state[node] else 0.0)
+    path = tmp_path / "cells.txt"
+    write_table(path, names, [[0.0] + levels[1:], levels])
+    assert macro.wrong_nodes(macro.read_table(path), initial, 20e-9, 1.2, 0.0, macro.CELL_NODES) == []
+    levels[names.index("v(xdut.xarray.xcell_3_4.s0)")] = 0.7
+    levels[names.index("v(xdut.xarray.xcell_7_0.qb)")] = 0.5
+    write_table(path, names, [[0.0] + levels[1:], levels])
+    wrong = macro.wrong_nodes(macro.read_table(path), initial, 20e-9, 1.2, 0.0, macro.CELL_NODES)
+    assert wrong == [(3, 4, "s0"), (7, 0, "qb")]
+    # only Q saved: the node check can't run on the other nodes
+    write_table(path, names[:2], [[0.0, 0.0], [20e-9, 0.0]])
+    with pytest.raises(macro.BenchError):
+        macro.wrong_nodes(macro.read_table(path), initial, 20e-9, 1.2, 0.0, macro.CELL_NODES)
 
 
 def test_array_leakage_sums_vdda_and_bitlines():
