@@ -342,14 +342,14 @@ def retention_levels(points, initial, vdda):
     return vssa, levels
 
 
-def deck(name, steps, initial, levels, vssa, header, netlist, folder, probes=(), nodes=("q",)):
+def deck(name, steps, initial, levels, vssa, header, netlist, folder, probes=(), nodes=("q",), max_step_ns=None):
     """The whole macro from initial conditions: levels give every cell node, vssa the array source."""
     retention = vssa is not None
     timing = Timing(steps, sleep_cycles=2 if retention else 0)
     inputs = stimulus(timing, retention)
     sources = [f"Vclk_src clk_src 0 {clock(timing)}"]
     sources += [f"V{pin.lower()}_src {pin.lower()}_src 0 {pwl(value, timing, 'vdd')}" for pin, value in inputs.items()]
-    path = write_macro_deck(name, sources, levels, vssa, header, netlist, folder, timing.stop(), probes, nodes)
+    path = write_macro_deck(name, sources, levels, vssa, header, netlist, folder, timing.stop(), probes, nodes, max_step_ns)
     return path, timing
 
 
@@ -378,7 +378,7 @@ HOLD_DRIFT = 0.01    # volts that VSSA may move from its settled level over the 
 INPUTS = ["CLK", "RST_N", "EN", "SLEEP", "WE"] + [f"ADDR{n}" for n in range(5)] + [f"DIN{n}" for n in range(BITS)]
 
 
-def write_macro_deck(name, sources, levels, vssa, header, netlist, folder, stop_ns, probes, nodes=("q",)):
+def write_macro_deck(name, sources, levels, vssa, header, netlist, folder, stop_ns, probes, nodes=("q",), max_step_ns=None):
     """The macro deck: inputs through kit buffers on the bench supply, DOUT loads, cell states, and the run.
 
     probes are the waveforms written to NAME.txt; the given nodes of every
@@ -394,7 +394,7 @@ def write_macro_deck(name, sources, levels, vssa, header, netlist, folder, stop_
     source = [f".ic v(xdut.vssa)={vssa:.6g}"] if vssa is not None else []
     states = [f"v({cell_node(row, column, node)})" for (row, column) in sorted(levels) for node in nodes]
     probes = " ".join(probes or [f"v(DOUT{bit})" for bit in range(BITS)] + ["i(vvdd)", "i(vvdda)", "v(xdut.vssa)"])
-    control = ["save " + probes + " " + " ".join(states), f"tran 1n {stop_ns:.3f}n uic",
+    control = ["save " + probes + " " + " ".join(states), f"tran 1n {stop_ns:.3f}n" + (f" 0 {max_step_ns * 1e3:g}p" if max_step_ns else "") + " uic",
                "set wr_singlescale", "set wr_vecnames", "option numdgt=7", f"wrdata {name}.txt {probes}",
                f"wrdata {name}_cells.txt " + " ".join(states), "rusage time tranpoints traniter", "quit"]
     lines = header_lines(name, header, netlist, ["array", "decoder", "column", "simgard"])
@@ -643,6 +643,17 @@ FAILED = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) abo
                     r"too (few|many) parameters|no such (vector|command)|could not find", re.I | re.M)
 
 
+class StallError(BenchError):
+    """ngspice gave up with 'timestep too small'."""
+
+
+STALL = re.compile(r"timestep too small.*", re.I)
+
+# A part that stalls is run once more with this largest step. The stall is
+# the solver's: the same deck ran to the end with it (design notes, section 6).
+STALL_STEP_NS = 0.02
+
+
 def simulate(path, minutes, failed=FAILED):
     """Run one deck; returns its log and the CPU seconds that ngspice used.
 
@@ -665,6 +676,10 @@ def simulate(path, minutes, failed=FAILED):
     code = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace")
     found = failed.search(text)
+    if stall := STALL.search(text):
+        error = StallError(f"{path.name} stalled: {stall[0].strip()}")
+        error.cpu_s = usage.ru_utime + usage.ru_stime
+        raise error
     if code or found:
         raise BenchError(f"{path.name} failed: {found[0].strip() if found else f'exit code {code}'} (see {log})")
     return text, usage.ru_utime + usage.ru_stime
@@ -706,7 +721,13 @@ def run_part(name, steps, initial, retention, folder, minutes):
         result["vssa_mv"] = 1e3 * vssa
     nodes = CELL_NODES if retention else ("q",)
     path, timing = deck(name, steps, initial, levels, vssa, header, netlist, folder, nodes=nodes)
-    text, cpu = simulate(path, minutes)
+    try:
+        text, cpu = simulate(path, minutes)
+    except StallError as stall:
+        result["stall"], result["cpu_s"] = str(stall), result["cpu_s"] + stall.cpu_s
+        path.with_suffix(".log").rename(path.with_suffix(".stalled.log"))
+        path, timing = deck(name, steps, initial, levels, vssa, header, netlist, folder, nodes=nodes, max_step_ns=STALL_STEP_NS)
+        text, cpu = simulate(path, minutes)
     result["cpu_s"] += cpu
     table = read_table(folder / f"{name}.txt")
     edges = timing.access_edges()
@@ -853,7 +874,10 @@ def main(bench):
         print(f"part {result['name']}: {result['errors']} wrong of {result['reads']} bits, "
               f"{result['cpu_s']:.0f} s CPU, {result['points']} points" + "".join(f", {word}.{bit}" for word, bit in result["wrong"][:16])
               + "".join(f", cell {row},{column} {node}" for row, column, node in result.get("cells_wrong", [])[:16]))
+        if "stall" in result:
+            print(f"part {result['name']}: {result['stall']}; run again with a {STALL_STEP_NS * 1e3:g} ps largest step")
     print(f"errors = {sum(result['errors'] for result in results)}")
+    print(f"stalled_parts = {sum('stall' in result for result in results)}")
     print(f"reads = {sum(result['reads'] for result in results)}")
     patterned = [result for result in results if "energy" in result]
     if bench == "function":

@@ -505,3 +505,42 @@ def test_settled_average_known_answer_and_unsettled_fails(tmp_path):
     write_table(path, ["time", "i(vvdda)"], [[0.0, -5e-6], [100e-9, -2e-6], [300e-9, -1e-6]])
     with pytest.raises(macro.BenchError):
         macro.settled_average(macro.read_table(path), "i(vvdda)", 100.0, 300.0)
+
+
+# ------------------------------------------------------------------------------
+# Stalled runs
+# ------------------------------------------------------------------------------
+
+def fake_ngspice(folder, text, code=0):
+    script = folder / "ngspice"
+    script.write_text(f"#!/bin/sh\ncat <<'LOG'\n{text}\nLOG\nexit {code}\n")
+    script.chmod(0o755)
+    return script
+
+
+def test_a_stall_is_told_apart_from_other_failures(tmp_path, monkeypatch):
+    deck = tmp_path / "part.sp"
+    deck.write_text("* part\n")
+    monkeypatch.setenv("PATH", f"{tmp_path}:" + __import__("os").environ["PATH"])
+    fake_ngspice(tmp_path, 'doAnalyses: TRAN:  Timestep too small; time = 8.59917e-08, timestep = 1.25e-21: trouble with node "clk"')
+    with pytest.raises(macro.StallError, match='trouble with node "clk"'):
+        macro.simulate(deck, 1)
+    fake_ngspice(tmp_path, "Error: unknown subckt: sg13g2_nokit_1")
+    with pytest.raises(macro.BenchError) as error:
+        macro.simulate(deck, 1)
+    assert not isinstance(error.value, macro.StallError)
+    fake_ngspice(tmp_path, "ngspice-45 done", code=1)
+    with pytest.raises(macro.BenchError):
+        macro.simulate(deck, 1)
+
+
+def test_the_rerun_of_a_stalled_part_caps_its_step(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/nokit")
+    steps, initial = macro.read_part()
+    levels = macro.awake_levels(initial)
+    plain, _ = macro.deck("plain", steps, initial, levels, None, "h.spice", "n.spice", tmp_path)
+    capped, _ = macro.deck("capped", steps, initial, levels, None, "h.spice", "n.spice", tmp_path, max_step_ns=0.02)
+    tran = [line for line in plain.read_text().split("\n") if line.startswith("tran ")]
+    assert tran == ["tran 1n 75.000n uic"]
+    tran = [line for line in capped.read_text().split("\n") if line.startswith("tran ")]
+    assert tran == ["tran 1n 75.000n 0 20p uic"]
