@@ -179,7 +179,10 @@ def observable(steps, start=None):
 class Timing:
     """Edge k of CLK is at (k + 1) periods. Inputs move half a period before their edge."""
 
-    lead = 2  # idle cycles before the first access
+    # RST_N rises half a period before the first access, and the run ends
+    # just after the last access's cycle
+    lead = 1
+    tail_ns = 0.5
 
     def __init__(self, steps, sleep_cycles=0):
         self.steps = steps
@@ -190,7 +193,7 @@ class Timing:
         return (cycle + 1) * PERIOD_NS
 
     def stop(self):
-        return self.edge(self.cycles - 1) + PERIOD_NS / 2
+        return self.edge(self.cycles - 1) + self.tail_ns
 
     def sleep_fall(self):
         """SLEEP falls at the mid-cycle instant before the last edge of the sleep cycles."""

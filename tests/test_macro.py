@@ -541,6 +541,6 @@ def test_the_rerun_of_a_stalled_part_caps_its_step(tmp_path, monkeypatch):
     plain, _ = macro.deck("plain", steps, initial, levels, None, "h.spice", "n.spice", tmp_path)
     capped, _ = macro.deck("capped", steps, initial, levels, None, "h.spice", "n.spice", tmp_path, max_step_ns=0.02)
     tran = [line for line in plain.read_text().split("\n") if line.startswith("tran ")]
-    assert tran == ["tran 1n 75.000n uic"]
+    assert tran == ["tran 1n 60.500n uic"]
     tran = [line for line in capped.read_text().split("\n") if line.startswith("tran ")]
-    assert tran == ["tran 1n 75.000n 0 20p uic"]
+    assert tran == ["tran 1n 60.500n 0 20p uic"]

@@ -97,6 +97,7 @@ The read, write and hold benches run the whole macro (benches/macro.py); the sen
 | offset | Offset sigma 20.95 mV at tt over 50 samples, against the 15 mV budget | The 1 um by 0.13 um input pair alone gives about 15 mV; the cross-coupled pair and the load add the rest | Input pair widened to 3 um (first attempt): 13.7 mV at tt over 50 samples (2 um gave 16.4 mV); over 50 samples at the other corners 10.9 (ss_cold), 17.0 (ff_hot), 14.2 (sf_hot) and 13.9 mV (fs_hot), so the row stays unmet at ff_hot (offset bench, schematic). With the new latch the amplifier's outputs drive 1.5 um of gate instead of 4.5 um, so SAE to DOUT at ss_cold fell from 0.520 to 0.491 ns, still above the 0.45 ns of the plan; the column's read energy at tt rose from 0.732 to 0.762 pJ (column block bench, nominal models). The sense margin subtracts six times the measured 17.0 mV |
 | offset | Offset sigma 17.0 mV at ff_hot over 50 samples with the 3 um input pair, against 15 mV | At ff_hot the input pair's gates sit 65 mV below a 1.32 V VDDA, so its overdrive is large and the integration phase gives little gain before the cross-coupled NMOS take over; the mismatch of those 1.5 um NMOS then reaches the input almost undivided | Second attempt, not landed. Offset bench at ff_hot over 50 samples: a 0.2 um gate on the 3 um input pair alone gave 17.6 mV, worse; the latch NMOS widened from 1.5 to 4.5 um alone gave 15.15 mV; the latch NMOS and the input pair both at 4.5 um gave 12.7 mV at ff_hot, 10.4 (tt), 8.8 (ss_cold), 10.8 (sf_hot) and 10.2 mV (fs_hot), which meets the row. SAE to DOUT at ss_cold rose from 0.491 to 0.579 ns (column block bench, benches/column.sp with its corner lines set to ss_cold by hand). A whole CI run on that amplifier, with the sense margin subtracting the 15 mV budget, gave read access 3.50 ns at ss_cold (read bench), sense margin 274 mV at ss_cold (sense bench), energy 3.03 pJ at tt and no wrong read at tt, ss_cold, ff_hot and fs_hot (function bench), all schematic, but the function bench's part 3 at sf_hot stopped with 'timestep too small' 86 ns into its 365 ns, so the function row could not be judged and the amplifier was not kept. That part's deck, as the macro bench wrote it in that run, was run again by hand with the transient's largest step set to 20 ps (`tran 1n 365.000n 0 20p uic`): it ran to the end in 27.6 minutes of analysis time (the function parts of that run at the other corners averaged 19 to 23 CPU minutes), with its cells in their initial states before the first access and no wrong read, checked with the macro bench's own read_errors and check_states. The stall is thus the solver's, not the circuit's. Next: a largest step in the macro bench's transients, then the amplifier again and a whole CI run |
 | cellread | Read current sigma over mean 5.8% at ss_cold over 50 samples, against the 5% budget | The 0.15 um access NMOS set the read current and its mismatch: at ss_cold their overdrive is small, so their threshold mismatch (about 28 mV for 0.15 by 0.13 um, from the kit's mismatch model) counts in full | First attempt, not landed: all four access NMOS of the lean cell widened, and the lone-cell and array benches run on that copy of the cell with `signoff sim`. At 0.2 um: cellread 0.054 at ss_cold, still unmet. At 0.3 um: cellread 0.045 at ss_cold (0.023 to 0.045 over the corners, 50 samples); read_snm 128 mV at ff_hot (141 mV at fs_hot before; 30 samples); cell_hold 2.66 nA (2.65); cell_recovery 2.20 ns at fs_hot (2.19); retention_voltage 866 mV at fs_hot (866); seu_recovery 2.19 ns and seu_qs0_stretch 0.99 ns at fs_hot (strike bench, that corner only); write_time 0.207 ns and write_pulse 1.56 at ss_cold (write bench, that corner only). The function, unique, hold, read and sense rows and the other corners of strike and write were not run on it, so the cell stays at 0.15 um and the row stays unmet. The sense margin subtracts 3.5 times the measured figure |
+| function | On the amplifier with 4.5 um input pair and latch NMOS, the function bench's part 3 (words 24 to 31, 365 ns) at sf_hot stopped at 85.99 ns with 'Timestep too small; time = 8.59917e-08, timestep = 1.25e-21: trouble with node "clk"'. The deck that the bench wrote in that run, rerun by hand, stopped at the same time point with the sparse solver and with KLU | At that instant the end of a write releases the asynchronous reset of the two start registers (active and write, sg13g2_dfrbpq_1, each behind a clock gate on CLK): start_reset_n is between 0.44 and 0.84 V and the registers' internal nodes are mid-swing, one of them 1.25 V against the 1.08 V supply. The same deck with every node saved and the output starting at 84.9 ns accepted the same time point and took the next step of 0.108 ns to 86.1 ns without trouble, so the circuit has a solution there and the failure is ngspice's step control near that event, not a fault of the circuit | The function and unique parts are now four and eight words long and solved with KLU. On that amplifier at sf_hot the two parts that hold words 24 to 31 ran to the end with no wrong read (584 and 569 CPU seconds, 2,814 and 2,815 time points; scratch runs of the macro bench's run_part with the sign-off header of that corner). A part that still stalls is run once more with a 20 ps largest step, and the bench prints stalled_parts. That rerun cost 27.6 minutes of analysis for the 365 ns part against 19 to 23 minutes without the cap, about 1.3 times |
 | read | The bitline differential at the amplifiers' enable is 1.07 to 1.29 V at every corner (read bench, CI run of 2026-12-22): the read bitline is fully discharged when the amplifiers fire | The cell reads at 64 uA (ss_cold) to 154 uA (ff_hot) into a bitline of about 30 fF, 2 to 5 V/ns (cellread bench, means of 50 samples), while one delay cell after WLR was sized for the plan's 130 mV | Open. The read access row is met (3.43 ns at ss_cold against 4.0 ns); a shorter development delay would move the stretch row (missed at ss_cold, sf_hot and fs_hot) and the read energy, which the energy row needs |
 | strike | The first array strike runs read 0.69 ns for S0 pulled down awake, against 0.90 ns with a 10 ps step | ngspice sets no breakpoint at an EXP source's start, so the solver stepped past the strike and took 35 ps steps through its 5 ps rise at reltol 1e-3 | A PWL source on its own node with corners at the strike starts gives the breakpoints, and the deck runs at reltol 1e-4: 0.901 ns against 0.896 ns at a 10 ps step |
 | strike | Retention strikes that shared one transient lifted VSSA 2 to 6 mV each, 22 to 32 mV by the tenth, so later cases started deeper than the settled bias and mirror cases differed by 0.09 ns | In retention only the bias network holds VSSA, against about 5.6 pF of S-node capacitance, and the lift does not decay within a run | Each retention case has its own transient from the settled operating point; the mirror cases are now equal |
