@@ -87,39 +87,56 @@ def cell_nodes(columns, cell):
     return waves
 
 
-def figures(columns, start):
+def flipped(waves, high, vdd, vss):
+    """True if any node ends on the wrong side of mid-rail."""
+    middle = (vdd[-1] + vss[-1]) / 2
+    return any((wave[-1] < middle) == (node in high) for node, wave in waves.items())
+
+
+def figures(columns, start, modes=("a", "r"), stretch=True):
     time = columns["time"]
     vdd = columns["v(vdda)"]
     ground = [0.0] * len(time)
     results = {}
-    for mode in ("a", "r"):
+    flips = []
+    for mode in modes:
         vss = ground if mode == "a" else columns["v(vssr)"]
         for state in ("0", "1"):
             for case in CASES:
                 cell = f"x{mode}{state}{case}"
                 waves = cell_nodes(columns, cell)
                 results[cell[1:]] = recovery(time, waves, HIGH[state], vdd, vss, start)
+                if flipped(waves, HIGH[state], vdd, vss):
+                    flips.append(cell[1:])
+    if not stretch:
+        return results, None, flips
     waves = cell_nodes(columns, "x" + STRETCH)
-    stretch = recovery(time, waves, HIGH["0"], vdd, ground, start)
-    return results, stretch
+    stretch_recovery = recovery(time, waves, HIGH["0"], vdd, ground, start)
+    return results, stretch_recovery, flips
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("data", nargs="?", help="wrdata file of the strike bench")
     parser.add_argument("--strike-ns", type=float, default=1.0)
+    parser.add_argument("--retention", action="store_true",
+                        help="retention cells only, from the retention strike bench")
     args = parser.parse_args(argv)
-    path = args.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "cell_strike.dat")
+    name = "cell_strike_retention.dat" if args.retention else "cell_strike.dat"
+    path = args.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
     columns = read_table(path)
     for needed in ("v(vdda)", "v(vssr)"):
         if needed not in columns:
             raise KeyError(f"missing vector {needed}")
-    results, stretch = figures(columns, args.strike_ns * 1e-9)
+    modes = ("r",) if args.retention else ("a", "r")
+    results, stretch, flips = figures(columns, args.strike_ns * 1e-9, modes, not args.retention)
     mode_name = {"a": "awake", "r": "retention"}
     for case, value in results.items():
         print(f"recovery_{mode_name[case[0]]}_q{case[1]}_{case[2:]}_ns = {value * 1e9:.4f}")
     print(f"recovery_ns = {max(results.values()) * 1e9:.4f}")
-    print(f"qs0_recovery_ns = {stretch * 1e9:.4f}")
+    print(f"flipped_cells = {len(flips)}")
+    if stretch is not None:
+        print(f"qs0_recovery_ns = {stretch * 1e9:.4f}")
     return 0
 
 

@@ -20,6 +20,7 @@ VRET = 0.3
 TIME = [i * 0.05e-9 for i in range(101)]  # 0 to 5 ns, strike at 1 ns
 CELLS = [f"{mode}{state}{case}" for mode in "ar" for state in "01"
          for case in cell_figures.CASES] + [cell_figures.STRETCH]
+RETENTION_CELLS = [cell for cell in CELLS if cell[0] == "r"]
 
 
 def held(cell):
@@ -43,14 +44,14 @@ def ramp(start_v, end_v, t_start, t_end):
     return wave
 
 
-def write(path, changes=None, drop=None, garble=False):
+def write(path, changes=None, drop=None, garble=False, cells=CELLS):
     changes = changes or {}
-    waves = {cell: held(cell) for cell in CELLS}
+    waves = {cell: held(cell) for cell in cells}
     for (cell, node), wave in changes.items():
         waves[cell][node] = wave
     names = ["time", "v(VDDA)", "v(VSSR)"]
     columns = [TIME, [VDD] * len(TIME), [VRET] * len(TIME)]
-    for cell in CELLS:
+    for cell in cells:
         for node in cell_figures.NODES:
             name = f"v(x{cell}.{node})"
             if name == drop:
@@ -66,8 +67,8 @@ def write(path, changes=None, drop=None, garble=False):
     return path
 
 
-def figures(path):
-    result = subprocess.run([sys.executable, str(SCRIPT), str(path)], capture_output=True, text=True)
+def figures(path, *options):
+    result = subprocess.run([sys.executable, str(SCRIPT), *options, str(path)], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in result.stdout.splitlines()}
 
@@ -159,4 +160,71 @@ def test_garbled_number_fails(tmp_path):
 def test_empty_file_fails(tmp_path):
     path = tmp_path / "a.dat"
     path.write_text("")
+    assert run([str(path)]).returncode != 0
+
+
+# retention bench
+
+def flip(cell):
+    """Q and QB of a retention cell swap between 1.0 and 1.5 ns."""
+    state = cell[1]
+    start, end = (VRET, VDD) if state == "0" else (VDD, VRET)
+    return {(cell, "q"): ramp(start, end, 1.0e-9, 1.5e-9),
+            (cell, "qb"): ramp(end, start, 1.0e-9, 1.5e-9)}
+
+
+def test_retention_cells_only(tmp_path):
+    wave = ramp(0.9, VRET, 1.0e-9, 2.0e-9)
+    wave = [VRET if t < 1.0e-9 else v for t, v in zip(TIME, wave)]
+    path = write(tmp_path / "r.dat", {("r0s1", "s1"): wave}, cells=RETENTION_CELLS)
+    out = figures(path, "--retention")
+    expected = (0.9 - (VRET + 0.09)) / 0.6
+    assert out["recovery_retention_q0_s1_ns"] == pytest.approx(expected, abs=1e-3)
+    assert out["recovery_ns"] == pytest.approx(expected, abs=1e-3)
+    assert out["flipped_cells"] == 0
+    assert "qs0_recovery_ns" not in out
+    assert not any(name.startswith("recovery_awake") for name in out)
+
+
+def test_retention_default_file_from_run_folder(tmp_path):
+    write(tmp_path / "cell_strike_retention.dat", flip("r1pair"), cells=RETENTION_CELLS)
+    result = subprocess.run([sys.executable, str(SCRIPT), "--retention"], capture_output=True,
+                            text=True, env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
+    assert result.returncode == 0, result.stderr
+    assert "flipped_cells = 1" in result.stdout
+
+
+@pytest.mark.parametrize("flipped, slow", [("r0qb", "r1q"), ("r1q", "r0qb")])
+def test_flip_counted_apart_from_slow_recovery(tmp_path, flipped, slow):
+    # the slow cell's node is still 0.2 V outside its band at the end, but on the right side
+    state = slow[1]
+    node = "q" if state == "1" else "qb"
+    wave = [VDD if t < 1.0e-9 else VDD - 0.3 for t in TIME]
+    changes = {**flip(flipped), (slow, node): wave}
+    out = figures(write(tmp_path / "r.dat", changes, cells=RETENTION_CELLS), "--retention")
+    assert out["flipped_cells"] == 1
+    assert out["recovery_ns"] == pytest.approx(4.0)
+    assert out[f"recovery_retention_q{flipped[1]}_{flipped[2:]}_ns"] == pytest.approx(4.0)
+    assert out[f"recovery_retention_q{slow[1]}_{slow[2:]}_ns"] == pytest.approx(4.0)
+
+
+def test_two_flips_counted(tmp_path):
+    changes = {**flip("r0s0"), **flip("r1pair")}
+    out = figures(write(tmp_path / "r.dat", changes, cells=RETENTION_CELLS), "--retention")
+    assert out["flipped_cells"] == 2
+
+
+def test_retention_wrong_start_state_fails(tmp_path):
+    wave = [VRET] * len(TIME)  # S0 of a cell in the state Q = 0 found low before the strike
+    path = write(tmp_path / "r.dat", {("r0pair", "s0"): wave}, cells=RETENTION_CELLS)
+    assert run(["--retention", str(path)]).returncode != 0
+
+
+def test_retention_missing_vector_fails(tmp_path):
+    path = write(tmp_path / "r.dat", drop="v(xr1s1.q)", cells=RETENTION_CELLS)
+    assert run(["--retention", str(path)]).returncode != 0
+
+
+def test_retention_file_on_the_full_bench_fails(tmp_path):
+    path = write(tmp_path / "r.dat", cells=RETENTION_CELLS)
     assert run([str(path)]).returncode != 0
