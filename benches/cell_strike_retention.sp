@@ -9,7 +9,7 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .param vdd=1.08 vdda=1.08
 * VDDA - VSSA held by the retention_voltage row
-.param vret=0.83
+.param vret=0.91
 
 .include ../build/xschem/bitcell_lean.spice
 
@@ -24,7 +24,7 @@ Vret    VSSR  0  {vdda-vret}
 * strike start; 25 fC is 0.5556 mA times the 45 ps between the time constants
 .param tstrike=1n
 
-* cells, node at 1 pulled to VSSA, node at 0 pushed to VDDA
+* cells, a node at 1 pulled toward VSS, a node at 0 pushed toward VDDA
 xr0q       WLO BLH BLH VDDA VSSR 0 bitcell_lean
 Ir0q_q        VDDA        xr0q.q      EXP(0 0.5556m {tstrike} 5p {tstrike} 50p)
 xr0qb      WLO BLH BLH VDDA VSSR 0 bitcell_lean
