@@ -65,7 +65,8 @@ The whole macro runs as transistors: the array, the decoder, the column peripher
 | unique_tt (project row) | tt | 0 wrong of 384 read bits | 0 | unique, whole macro |
 | cell_recovery (project row) | worst at fs_hot | 2.19 ns (tt 1.76, ss_cold 1.88, ff_hot 1.59, sf_hot 1.75) | 2.5 ns | cellstrike, lone cell |
 | cell_hold (project row) | ff_hot | 2.65 nA per bit in retention | 2.7 nA (cell share of 3 nA) | cellhold, lone cell |
-| retention_voltage (project row) | worst at fs_hot | 866 mV (tt 1186, ss_cold 1079, ff_hot 900, sf_hot 876) | at least 830 mV | retention, array and retention switch |
+| cell_recovery_retention_mismatch (project row) | worst at ss_cold | 2.49 ns, worst of 20 mismatch samples in retention at 910 mV (sf_hot 1.65, fs_hot 2.03) | 2.5 ns | cellstrikeret, lone cell under mismatch |
+| retention_voltage (project row) | worst at fs_hot | 866 mV (tt 1186, ss_cold 1079, ff_hot 900, sf_hot 876), unmet at ff_hot, sf_hot and fs_hot | at least 910 mV | retention, array and retention switch |
 
 The 808 read bits of the function bench are the 512 of the checkerboard and its inverse, the 256 read after waking from retention, and five reads of 8 bits that set DOUT before each part's pattern. The stretch rows are printed and gate nothing. The spacing, model, sequencer and flow rows have no bench yet. The figures below are printed beside the rows by the same runs and are not judged against a limit of the specification.
 
@@ -116,7 +117,7 @@ The offset bench holds the selected bitlines 65 mV below VDDA with a difference 
 
 The strike bench runs the whole array with its 16 precharge leaves, 16 wordline drivers holding every wordline low, and the retention switch. Each case strikes a cell of its own, from the operating point found with `.nodeset` on every cell node: awake, the eleven strikes (the ten 25 fC cases and the 10 fC Q-S0 pair) share one transient, 4.5 ns apart; in retention each of the ten cases has its own transient from the settled retention state, because each strike lifts VSSA by a few millivolts that do not decay within a run. A node counts as recovered once it is back within 10% of its rails (VDDA and VSSA); a cell that flips reports the whole 4 ns window.
 
-The lone-cell benches (cell_strike.sp, cell_hold.sp) and the retention bench (the array and the retention switch at their operating point) are described in the design notes, section 3.
+The lone-cell benches (cell_strike.sp, cell_strike_retention.sp, cell_hold.sp) and the retention bench (the array and the retention switch at their operating point) are described in the design notes, section 3.
 
 CPU time is that of the ngspice processes, from the operating system, as the command benches print it in the CI run of 2026-12-22; the offset and cellread decks print none, so one sample of each was run again from that run's own deck with /usr/bin/time. Runs per CI are the corners times the samples.
 
@@ -133,6 +134,7 @@ CPU time is that of the ngspice processes, from the operating system, as the com
 | cellread | 50 samples at 5 corners | 0.3 s (tt) | about 1 |
 | snm | 30 samples at 5 corners | 0.6 s | about 2 |
 | cellstrike, cellhold, retention | 5, 1 and 5 | under 20 s | under 4 |
+| cellstrikeret | 20 samples at 3 corners | 2.2 to 2.5 s | about 2.5 |
 | fault slatch_at_access_width | strike at 5 corners | as strike | about 22 |
 
 A whole CI run thus costs about 630 CPU minutes, almost all in the function bench, against CI's 30-minute aim on 8 cores. The measured CI wall time is printed at the end of every CI run.
