@@ -134,7 +134,7 @@ CPU time is that of the ngspice processes, from the operating system, as the com
 | cellread | 50 samples at 5 corners | 0.3 s (tt) | about 1 |
 | snm | 30 samples at 5 corners | 0.6 s | about 2 |
 | cellstrike, cellhold, retention | 5, 1 and 5 | under 20 s | under 4 |
-| cellstrikeret | 20 samples at 3 corners | 2.2 to 2.5 s | about 2.5 |
+| cellstrikeret | 20 samples at 3 corners | 2.2 to 2.5 s (one sample each at fs_hot and ss_cold, with /usr/bin/time) | about 2.5 |
 | fault slatch_at_access_width | strike at 5 corners | as strike | about 22 |
 
 A whole CI run thus costs about 630 CPU minutes, almost all in the function bench, against CI's 30-minute aim on 8 cores. The measured CI wall time is printed at the end of every CI run.
