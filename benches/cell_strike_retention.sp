@@ -23,6 +23,9 @@ Vret    VSSR  0  {vdda-vret}
 
 * strike start; 25 fC is 0.5556 mA times the 45 ps between the time constants
 .param tstrike=1n
+* end of the run; a longer one tells a slow recovery from a flip
+.param tstop=4n
+.tran 5p {tstop}
 
 * cells, a node at 1 pulled toward VSS, a node at 0 pushed toward VDDA
 xr0q       WLO BLH BLH VDDA VSSR 0 bitcell_lean
@@ -63,7 +66,7 @@ Ir1pair_qb    VDDA        xr1pair.qb  EXP(0 0.5556m {tstrike} 5p {tstrike} 50p)
 .control
 set num_threads=1
 save v(VDDA) v(VSSR) v(xr0q.q) v(xr0q.qb) v(xr0q.s0) v(xr0q.s1) v(xr0qb.q) v(xr0qb.qb) v(xr0qb.s0) v(xr0qb.s1) v(xr0s0.q) v(xr0s0.qb) v(xr0s0.s0) v(xr0s0.s1) v(xr0s1.q) v(xr0s1.qb) v(xr0s1.s0) v(xr0s1.s1) v(xr0pair.q) v(xr0pair.qb) v(xr0pair.s0) v(xr0pair.s1) v(xr1q.q) v(xr1q.qb) v(xr1q.s0) v(xr1q.s1) v(xr1qb.q) v(xr1qb.qb) v(xr1qb.s0) v(xr1qb.s1) v(xr1s0.q) v(xr1s0.qb) v(xr1s0.s0) v(xr1s0.s1) v(xr1s1.q) v(xr1s1.qb) v(xr1s1.s0) v(xr1s1.s1) v(xr1pair.q) v(xr1pair.qb) v(xr1pair.s0) v(xr1pair.s1)
-tran 5p 4n
+run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
