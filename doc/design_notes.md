@@ -56,24 +56,24 @@ The retention bias is eight kit rppd resistors of 240 um by 0.5 um in series fro
 
 ### 3.1 Retention strikes under mismatch
 
-The lean cell's retention margin was measured on a nominal cell only, so the strike cases in retention are also run under mismatch. benches/cell_strike_retention.sp holds the ten retention cells of benches/cell_strike.sp (25 fC on Q, QB, S0, S1 and the Q-QB pair, both states) with VSSA at vdda - vret, and benches/cell_figures.py reads it with `--retention`. Each mismatch sample is one run of about 3 s. The row cell_recovery_retention_mismatch holds every one of 20 samples to 2.5 ns at ss_cold, sf_hot and fs_hot, with vret at the retention_voltage row's limit. The script also prints flipped_cells, the number of cells with a node on the wrong side of mid-rail at the end of the 3 ns window. Without mismatch the bench matches the retention cells of the strike bench at ss_cold and vret 0.83 V to 0.1 ps (2.0924 ns worst).
+The lean cell's retention margin was measured on a nominal cell only, so the strike cases in retention are also run under mismatch. benches/cell_strike_retention.sp holds the ten retention cells of benches/cell_strike.sp (25 fC on Q, QB, S0, S1 and the Q-QB pair, both states) with VSSA at vdda - vret, and benches/cell_figures.py reads it with `--retention`. Each mismatch sample is one run of about 3 s. The row cell_recovery_retention_mismatch holds every one of 20 samples to 2.5 ns at ss_cold, sf_hot and fs_hot, with vret at the retention_voltage row's limit. The script also prints flipped_cells, the number of cells with a node on the wrong side of mid-rail at the end of the run. Without mismatch the bench matches the retention cells of the strike bench at ss_cold and vret 0.83 V to 0.2 ps (2.0924 ns worst).
 
-At 830 mV the row failed at every corner. The runs below were made with `signoff sim signoff/simgard.toml cellstrikeret --corner C --samples 20 -j 2`, with `--at vret=...` for the other voltages (schematic, the same 20 seeds at every voltage). A recovery of 3.0 ns means a cell not back in its band at the end of the window.
+At 830 mV the row failed at every corner. The runs below were made with `signoff sim signoff/simgard.toml cellstrikeret --corner C --samples 20 -j 2`, with `--at vret=...` for the other voltages (schematic, the same 20 seeds at every voltage). A recovery of 3.0 ns means a cell not back in its band at the end of the run. The failing voltages were run again to 15 ns with `--at tstop=15e-9`, which tells a slow cell from one that stays upset.
 
-| vret | ss_cold worst, ns | ss_cold samples over 2.5 ns (flipped_cells > 0) | sf_hot worst, ns | fs_hot worst, ns |
-|---|---|---|---|---|
-| 0.83 V | 3.0 | 16 (12) | 3.0, 1 sample flipped | 2.5117, 1 sample |
-| 0.84 V | 3.0 | 13 (6) | 1.9353 | 2.4405 |
-| 0.85 V | 3.0 | 10 (3) | 1.8885 | 2.3730 |
-| 0.86 V | 3.0 | 4 (2) | 1.8438 | 2.3087 |
-| 0.87 V | 3.0 | 2 (2) | 1.8011 | 2.2474 |
-| 0.88 V | 3.0 | 2 (1) | 1.7603 | 2.1889 |
-| 0.89 V | 3.0 | 1 (1) | 1.7212 | 2.1331 |
-| 0.90 V | 3.0 | 1 (0) | 1.6838 | 2.0799 |
-| 0.91 V | 2.4856 | 0 | 1.6479 | 2.0289 |
-| 0.92 V | 2.1142 | 0 | 1.6135 | 1.9802 |
+| vret | ss_cold worst, ns | ss_cold samples over 2.5 ns (flipped_cells > 0) | ss_cold slowest cell back by 15 ns, ns | ss_cold cells not back at 15 ns | sf_hot worst, ns | fs_hot worst, ns |
+|---|---|---|---|---|---|---|
+| 0.83 V | 3.0 | 16 (12) | 10.18 | 2 | 3.0 (1 sample, not back at 15 ns) | 2.5117 (1 sample) |
+| 0.84 V | 3.0 | 13 (6) | 5.09 | 2 | 1.9353 | 2.4405 |
+| 0.85 V | 3.0 | 10 (3) | 7.05 | 1 | 1.8885 | 2.3730 |
+| 0.86 V | 3.0 | 4 (2) | 4.36 | 1 | 1.8438 | 2.3087 |
+| 0.87 V | 3.0 | 2 (2) | 3.24 | 1 | 1.8011 | 2.2474 |
+| 0.88 V | 3.0 | 2 (1) | 7.93 | 0 | 1.7603 | 2.1889 |
+| 0.89 V | 3.0 | 1 (1) | 4.45 | 0 | 1.7212 | 2.1331 |
+| 0.90 V | 3.0 | 1 (0) | 3.12 | 0 | 1.6838 | 2.0799 |
+| 0.91 V | 2.4856 | 0 | under 2.5 | 0 | 1.6479 | 2.0289 |
+| 0.92 V | 2.1142 | 0 | under 2.5 | 0 | 1.6135 | 1.9802 |
 
-The fs_hot case at 830 mV is the slow 1-to-0 recovery of S1 (sample 14), and the sf_hot case is a lifted S0 that flips (sample 7), as on the nominal cell below 0.83 V. The ss_cold failures are of another kind. They are the strikes that pull QB or Q down (QB in the state Q = 0, the Q-QB pair in both states, and Q once), and most cells come back after 2.5 to 10 ns instead of flipping. The Q-QB latch is restored only by the long-gate P1 and P2 and, through the S nodes, by the 0.2 um N3 and N4, and at -40 C in retention these devices run near their threshold. A sample with a weak N3 or N4 against P1 or P2 sits in an intermediate state. In sample 16 at vret 0.84 V, after the pair strike in the state Q = 1, QB sits at 0.74 V between P1, fully on, and N3, and Q stays near 0 V from 1.7 ns to the end of the run. At vret 0.90 V the same cell is still not back at the end of the window. The recovery time of these cells falls steeply with VDDA - VSSA.
+The fs_hot case at 830 mV is the slow 1-to-0 recovery of S1 (sample 14), and the sf_hot case is a lifted S0 that flips (sample 7), as on the nominal cell below 0.83 V. The ss_cold failures are of another kind. They are the strikes that pull QB or Q down (QB in the state Q = 0, the Q-QB pair in both states, and Q once), and most of these cells come back, but only after 2.5 to 10 ns. The Q-QB latch is restored only by the long-gate P1 and P2 and, through the S nodes, by the 0.2 um N3 and N4, and at -40 C in retention these devices run near their threshold. A sample with a weak N3 or N4 against P1 or P2 sits in an intermediate state. In sample 16, after the pair strike in the state Q = 1, QB sits at 0.74 V (vret 0.84 V) between P1, fully on, and N3, and Q stays near 0 V to the end of the 15 ns run up to vret 0.87 V. At 0.88 V the same cell is back after 7.93 ns and at 0.90 V after 3.12 ns, so the recovery time of these cells falls steeply with VDDA - VSSA.
 
 The least retention voltage at which every sample recovers within 2.5 ns at the three corners is 0.91 V, which is 14 ps inside the limit at ss_cold. The retention_voltage row's limit is therefore raised from 830 mV to 910 mV, and the deck's vret follows it. Run at its own vret over the three corners (`--corner ss_cold,sf_hot,fs_hot`), the row gives the figures of the 0.91 V line again. The retention bias of section 3 leaves 0.900 V at ff_hot, 0.876 V at sf_hot and 0.866 V at fs_hot, so the retention_voltage row now fails at these three corners.
 
