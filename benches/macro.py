@@ -336,18 +336,27 @@ def retention_levels(points, initial, vdda):
     return vssa, levels
 
 
-def deck(name, steps, initial, levels, vssa, header, netlist, folder, probes=()):
+def switch_levels(points):
+    """Node voltages inside the retention switch at the retention operating point.
+
+    Under uic a node without an initial condition starts at 0 V, which would
+    start the clamp's reference far from its settled level.
+    """
+    return {key.split(".", 1)[1]: value for key, value in points.items() if re.fullmatch(r"xretention\.\w+", key)}
+
+
+def deck(name, steps, initial, levels, vssa, header, netlist, folder, probes=(), switch=None):
     """The whole macro from initial conditions: levels give every cell node, vssa the array source."""
     retention = vssa is not None
     timing = Timing(steps, sleep_cycles=2 if retention else 0)
     inputs = stimulus(timing, retention)
     sources = [f"Vclk_src clk_src 0 {clock(timing)}"]
     sources += [f"V{pin.lower()}_src {pin.lower()}_src 0 {pwl(value, timing, 'vdd')}" for pin, value in inputs.items()]
-    path = write_macro_deck(name, sources, levels, vssa, header, netlist, folder, timing.stop(), probes)
+    path = write_macro_deck(name, sources, levels, vssa, header, netlist, folder, timing.stop(), probes, switch)
     return path, timing
 
 
-def hold_deck(name, levels, vssa, header, netlist, folder, stop_ns):
+def hold_deck(name, levels, vssa, header, netlist, folder, stop_ns, switch=None):
     """The idle macro with the clock stopped: reset for the first 5 ns, EN low, SLEEP high in retention.
 
     The run starts from the cell states with uic, which leaves the gate nodes
@@ -361,7 +370,7 @@ def hold_deck(name, levels, vssa, header, netlist, folder, stop_ns):
     sources += [f"V{pin.lower()}_src {pin.lower()}_src 0 0" for pin in INPUTS if pin not in ("CLK", "RST_N", "SLEEP")]
     clamp = [f"Vclamp vssa_clamp 0 {vssa or 0.0:.6g}", f"Vrelease release 0 PWL(0 1 {HOLD_CLAMP_NS}n 1 {HOLD_CLAMP_NS + 0.1}n 0)",
              "Sclamp xdut.vssa vssa_clamp release 0 clamp", ".model clamp sw vt=0.5 vh=0.1 ron=1 roff=1e15"]
-    return write_macro_deck(name, sources + clamp, levels, vssa, header, netlist, folder, stop_ns, ["i(vvdd)", "i(vvdda)", "v(xdut.vssa)"])
+    return write_macro_deck(name, sources + clamp, levels, vssa, header, netlist, folder, stop_ns, ["i(vvdd)", "i(vvdda)", "v(xdut.vssa)"], switch)
 
 
 HOLD_CLAMP_NS = 10.0
@@ -371,7 +380,7 @@ HOLD_DRIFT = 0.01    # volts that VSSA may move from its settled level over the 
 INPUTS = ["CLK", "RST_N", "EN", "SLEEP", "WE"] + [f"ADDR{n}" for n in range(5)] + [f"DIN{n}" for n in range(BITS)]
 
 
-def write_macro_deck(name, sources, levels, vssa, header, netlist, folder, stop_ns, probes):
+def write_macro_deck(name, sources, levels, vssa, header, netlist, folder, stop_ns, probes, switch=None):
     """The macro deck: inputs through kit buffers on the bench supply, DOUT loads, cell states, and the run.
 
     probes are the waveforms written to NAME.txt; the Q node of every cell in
@@ -385,6 +394,8 @@ def write_macro_deck(name, sources, levels, vssa, header, netlist, folder, stop_
         loads += [f"Xload{bit} load_q{bit} 0 DOUT{bit} vbench vbench 0 sg13g2_dfrbpq_1", f"Cload{bit} DOUT{bit} 0 10f"]
     bitlines = ".ic " + " ".join(f"v(xdut.{line}{column})={{vdda}}" for line in ("bl", "blb") for column in range(16))
     source = [f".ic v(xdut.vssa)={vssa:.6g}"] if vssa is not None else []
+    if switch:
+        source.append(".ic " + " ".join(f"v(xdut.xretention.{node})={value:.6g}" for node, value in sorted(switch.items())))
     states = [f"v({cell_node(row, column, 'q')})" for (row, column) in sorted(levels)]
     probes = " ".join(probes or [f"v(DOUT{bit})" for bit in range(BITS)] + ["i(vvdd)", "i(vvdda)", "v(xdut.vssa)"])
     control = ["save " + probes + " " + " ".join(states), f"tran 1n {stop_ns:.3f}n uic",
@@ -683,12 +694,14 @@ def run_part(name, steps, initial, retention, folder, minutes):
     vdd, vdda = supplies()
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     result = {"name": name, "reads": sum(not step["write"] for step in steps) * BITS, "cpu_s": 0.0}
-    vssa, levels = None, awake_levels(initial)
+    vssa, levels, switch = None, awake_levels(initial), None
     if retention:
         result["cpu_s"] += simulate(retention_deck(f"{name}_op", initial, header, netlist, folder), minutes)[1]
-        vssa, levels = retention_levels(read_points(folder / f"{name}_op.txt"), initial, vdda)
+        points = read_points(folder / f"{name}_op.txt")
+        vssa, levels = retention_levels(points, initial, vdda)
+        switch = switch_levels(points)
         result["vssa_mv"] = 1e3 * vssa
-    path, timing = deck(name, steps, initial, levels, vssa, header, netlist, folder)
+    path, timing = deck(name, steps, initial, levels, vssa, header, netlist, folder, switch=switch)
     text, cpu = simulate(path, minutes)
     result["cpu_s"] += cpu
     table = read_table(folder / f"{name}.txt")
@@ -791,13 +804,15 @@ def hold(folder, minutes):
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     initial = {word: checkerboard(word) for word in range(WORDS)}
     simulate(retention_deck("hold_op", initial, header, netlist, folder), minutes)
-    vssa, levels = retention_levels(read_points(folder / "hold_op.txt"), initial, vdda)
-    runs = {"retention": (levels, vssa), "awake": (awake_levels(initial), None)}
-    paths = {mode: hold_deck(f"hold_{mode}", levels, source, header, netlist, folder, HOLD_NS) for mode, (levels, source) in runs.items()}
+    points = read_points(folder / "hold_op.txt")
+    vssa, levels = retention_levels(points, initial, vdda)
+    runs = {"retention": (levels, vssa, switch_levels(points)), "awake": (awake_levels(initial), None, None)}
+    paths = {mode: hold_deck(f"hold_{mode}", levels, source, header, netlist, folder, HOLD_NS, switch)
+             for mode, (levels, source, switch) in runs.items()}
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         cpu = sum(result[1] for result in pool.map(lambda path: simulate(path, minutes), paths.values()))
     figures = {}
-    for mode, (_, source) in runs.items():
+    for mode, (_, source, _) in runs.items():
         table = read_table(folder / f"hold_{mode}.txt")
         if table["time"][-1] < HOLD_NS * 1e-9 * 0.999:
             raise BenchError(f"hold_{mode} stopped at {table['time'][-1] * 1e9:.1f} ns")

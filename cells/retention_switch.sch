@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {retention_switch.sch : array footer and retention bias} 0 -300 0 0 0.5 0.5 {}
-T {The bias is a kit poly resistor from VSSA to VSS. Array leakage lifts VSSA against it and the footer's off current,} 0 -260 0 0 0.3 0.3 {}
-T {so VSSA is highest at ff_hot and near VSS when cold; rppd keeps the corner spread to 10 percent.} 0 -230 0 0 0.3 0.3 {}
+T {retention_switch.sch : array footer, retention bias and VSSA clamp} 0 -300 0 0 0.5 0.5 {}
+T {The resistor sets VSSA at low leakage. Where leakage is high, the PMOS clamp holds VSSA at most a PMOS stack below VDDA,} 0 -260 0 0 0.3 0.3 {}
+T {so VDDA - VSSA stays above the cell's least retention voltage at the low end of the supply range.} 0 -230 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Nfoot
 l=0.13u
 w=48u
@@ -108,7 +108,83 @@ m=1
 }
 C {lab_pin.sym} 1800 -30 2 0 {name=l19 sig_type=std_logic lab=BIAS7}
 C {lab_pin.sym} 1800 30 2 0 {name=l20 sig_type=std_logic lab=VSS}
-T {bias, 8 x 240 um rppd is 0.9 Mohm at ff_hot: VSSA 0.42 V there, 0.22 V or less at 1.08 V} 360 60 0 0 0.2 0.2 {}
+T {bias, 8 x 240 um rppd is 0.9 Mohm at ff_hot: VSSA 0.42 V at 1.32 V, and near VSS when cold} 360 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=Psleep
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 270 2 0 {name=lpsleep0 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} -20 300 0 1 {name=lpsleep1 sig_type=std_logic lab=SLEEP_N}
+C {lab_pin.sym} 20 330 2 0 {name=lpsleep2 sig_type=std_logic lab=VREG}
+C {lab_pin.sym} 20 300 2 0 {name=lpsleep3 sig_type=std_logic lab=VDDA}
+T {sleep switch: off while awake, so the clamp branch draws only its leakage} -40 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=Pref1
+l=12u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 420 270 2 0 {name=lpref10 sig_type=std_logic lab=VREG}
+C {lab_pin.sym} 380 300 0 1 {name=lpref11 sig_type=std_logic lab=REF1}
+C {lab_pin.sym} 420 330 2 0 {name=lpref12 sig_type=std_logic lab=REF1}
+C {lab_pin.sym} 420 300 2 0 {name=lpref13 sig_type=std_logic lab=VREG}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 420 0 0 {name=Pref2
+l=12u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 420 390 2 0 {name=lpref20 sig_type=std_logic lab=REF1}
+C {lab_pin.sym} 380 420 0 1 {name=lpref21 sig_type=std_logic lab=REF2}
+C {lab_pin.sym} 420 450 2 0 {name=lpref22 sig_type=std_logic lab=REF2}
+C {lab_pin.sym} 420 420 2 0 {name=lpref23 sig_type=std_logic lab=REF1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 540 0 0 {name=Pref3
+l=12u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 420 510 2 0 {name=lpref30 sig_type=std_logic lab=REF2}
+C {lab_pin.sym} 380 540 0 1 {name=lpref31 sig_type=std_logic lab=REF}
+C {lab_pin.sym} 420 570 2 0 {name=lpref32 sig_type=std_logic lab=REF}
+C {lab_pin.sym} 420 540 2 0 {name=lpref33 sig_type=std_logic lab=REF2}
+T {reference: three PMOS diodes, 0.15/12 sets VDDA - VSSA to 0.86 V at ff, 125 C, 1.08 V} 360 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 540 0 0 {name=Nref
+l=1u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 720 510 2 0 {name=lnref0 sig_type=std_logic lab=REF}
+C {lab_pin.sym} 680 540 0 1 {name=lnref1 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 570 2 0 {name=lnref2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 540 2 0 {name=lnref3 sig_type=std_logic lab=VSS}
+T {off NMOS bias, 10 nA at ff_hot; saturated, so the stack drop does not follow VDDA} 660 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 300 0 0 {name=Pclamp
+l=0.13u
+w=10u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1120 270 2 0 {name=lpclamp0 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 1080 300 0 1 {name=lpclamp1 sig_type=std_logic lab=REF}
+C {lab_pin.sym} 1120 330 2 0 {name=lpclamp2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1120 300 2 0 {name=lpclamp3 sig_type=std_logic lab=VSSA}
+T {clamp: follower on REF, sinks 0.6 uA at ff_hot 1.08 V with 0.1 V Vsg; own well on VSSA} 1060 360 0 0 0.2 0.2 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=SLEEP_N}
 C {iopin.sym} -300 40 0 0 {name=p2 lab=VSSA}
 C {iopin.sym} -300 80 0 0 {name=p3 lab=VDDA}
