@@ -342,7 +342,7 @@ def switch_levels(points):
     Under uic a node without an initial condition starts at 0 V, which would
     start the clamp's reference far from its settled level.
     """
-    return {key.split(".", 1)[1]: value for key, value in points.items() if re.fullmatch(r"xretention\.\w+", key)}
+    return {key.split(".", 1)[1]: value for key, value in points.items() if re.fullmatch(r"xretention\.[\w.]+", key)}
 
 
 def deck(name, steps, initial, levels, vssa, header, netlist, folder, probes=(), switch=None):

@@ -123,7 +123,7 @@ C {lab_pin.sym} 20 330 2 0 {name=lpsleep2 sig_type=std_logic lab=VREG}
 C {lab_pin.sym} 20 300 2 0 {name=lpsleep3 sig_type=std_logic lab=VDDA}
 T {sleep switch: off while awake, so the clamp branch draws only its leakage} -40 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=Pref1
-l=12u
+l=24u
 w=0.15u
 ng=1
 m=1
@@ -135,7 +135,7 @@ C {lab_pin.sym} 380 300 0 1 {name=lpref11 sig_type=std_logic lab=REF1}
 C {lab_pin.sym} 420 330 2 0 {name=lpref12 sig_type=std_logic lab=REF1}
 C {lab_pin.sym} 420 300 2 0 {name=lpref13 sig_type=std_logic lab=VREG}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 420 0 0 {name=Pref2
-l=12u
+l=24u
 w=0.15u
 ng=1
 m=1
@@ -147,7 +147,7 @@ C {lab_pin.sym} 380 420 0 1 {name=lpref21 sig_type=std_logic lab=REF2}
 C {lab_pin.sym} 420 450 2 0 {name=lpref22 sig_type=std_logic lab=REF2}
 C {lab_pin.sym} 420 420 2 0 {name=lpref23 sig_type=std_logic lab=REF1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 540 0 0 {name=Pref3
-l=12u
+l=24u
 w=0.15u
 ng=1
 m=1
@@ -158,24 +158,24 @@ C {lab_pin.sym} 420 510 2 0 {name=lpref30 sig_type=std_logic lab=REF2}
 C {lab_pin.sym} 380 540 0 1 {name=lpref31 sig_type=std_logic lab=REF}
 C {lab_pin.sym} 420 570 2 0 {name=lpref32 sig_type=std_logic lab=REF}
 C {lab_pin.sym} 420 540 2 0 {name=lpref33 sig_type=std_logic lab=REF2}
-T {reference: three PMOS diodes, 0.15/12 sets VDDA - VSSA to 0.86 V at ff, 125 C, 1.08 V} 360 600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 540 0 0 {name=Nref
-l=1u
-w=0.3u
+T {reference: three PMOS diodes at 5 nA, 0.15/24 sets VDDA - VSSA to 0.87 V at ff, 125 C, 1.08 V} 360 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 540 0 0 {name=Pbias
+l=0.3u
+w=2.8u
 ng=1
 m=1
-model=sg13_lv_nmos
+model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 720 510 2 0 {name=lnref0 sig_type=std_logic lab=REF}
-C {lab_pin.sym} 680 540 0 1 {name=lnref1 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 720 570 2 0 {name=lnref2 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 720 540 2 0 {name=lnref3 sig_type=std_logic lab=VSS}
-T {off NMOS bias, 10 nA at ff_hot; saturated, so the stack drop does not follow VDDA} 660 600 0 0 0.2 0.2 {}
+C {lab_pin.sym} 720 510 2 0 {name=lpbias0 sig_type=std_logic lab=REF}
+C {lab_pin.sym} 680 540 0 1 {name=lpbias1 sig_type=std_logic lab=REF}
+C {lab_pin.sym} 720 570 2 0 {name=lpbias2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 540 2 0 {name=lpbias3 sig_type=std_logic lab=REF}
+T {bias: off PMOS, 5 nA at ff_hot; a PMOS leaks as the diodes conduct, so the drop holds at sf and fs} 660 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 300 0 0 {name=Pclamp
 l=0.13u
-w=10u
-ng=4
+w=20u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -184,7 +184,16 @@ C {lab_pin.sym} 1120 270 2 0 {name=lpclamp0 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 1080 300 0 1 {name=lpclamp1 sig_type=std_logic lab=REF}
 C {lab_pin.sym} 1120 330 2 0 {name=lpclamp2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 300 2 0 {name=lpclamp3 sig_type=std_logic lab=VSSA}
-T {clamp: follower on REF, sinks 0.6 uA at ff_hot 1.08 V with 0.1 V Vsg; own well on VSSA} 1060 360 0 0 0.2 0.2 {}
+T {clamp: follower on REF, 20u so Vsg is 0.08 V at 0.6 uA and REF keeps the bias saturated; well on VSSA} 1060 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 560 0 0 {name=Cref
+model=cap_cmim
+w=14.0e-6
+l=14.0e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 900 530 2 0 {name=lcref0 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 900 590 2 0 {name=lcref1 sig_type=std_logic lab=REF}
+T {reference bypass, 0.3 pF to VDDA: holds REF against charge drawn by the clamp gate and carries supply steps} 860 620 0 0 0.2 0.2 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=SLEEP_N}
 C {iopin.sym} -300 40 0 0 {name=p2 lab=VSSA}
 C {iopin.sym} -300 80 0 0 {name=p3 lab=VDDA}
