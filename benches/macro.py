@@ -370,6 +370,9 @@ def hold_deck(name, levels, vssa, header, netlist, folder, stop_ns, switch=None)
     sources += [f"V{pin.lower()}_src {pin.lower()}_src 0 0" for pin in INPUTS if pin not in ("CLK", "RST_N", "SLEEP")]
     clamp = [f"Vclamp vssa_clamp 0 {vssa or 0.0:.6g}", f"Vrelease release 0 PWL(0 1 {HOLD_CLAMP_NS}n 1 {HOLD_CLAMP_NS + 0.1}n 0)",
              "Sclamp xdut.vssa vssa_clamp release 0 clamp", ".model clamp sw vt=0.5 vh=0.1 ron=1 roff=1e15"]
+    if switch and "ref" in switch:
+        # the clamp reference is a nanoampere node, and the charge that the gates draw at the start would lift VSSA the same way
+        clamp += [f"Vref_clamp ref_clamp 0 {switch['ref']:.6g}", "Sref xdut.xretention.ref ref_clamp release 0 clamp"]
     return write_macro_deck(name, sources + clamp, levels, vssa, header, netlist, folder, stop_ns, ["i(vvdd)", "i(vvdda)", "v(xdut.vssa)"], switch)
 
 

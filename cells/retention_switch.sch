@@ -92,10 +92,10 @@ C {lab_pin.sym} 420 510 2 0 {name=lpref30 sig_type=std_logic lab=REF2}
 C {lab_pin.sym} 380 540 0 1 {name=lpref31 sig_type=std_logic lab=REF}
 C {lab_pin.sym} 420 570 2 0 {name=lpref32 sig_type=std_logic lab=REF}
 C {lab_pin.sym} 420 540 2 0 {name=lpref33 sig_type=std_logic lab=REF2}
-T {reference: three PMOS diodes at 5 nA, 0.15/24 sets VDDA - VSSA to 0.87 V at ff, 125 C, 1.08 V} 360 600 0 0 0.2 0.2 {}
+T {reference: three PMOS diodes, 0.15/24 with the bias below sets VDDA - VSSA to 0.88 V at ff, 125 C, 1.08 V} 360 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 540 0 0 {name=Pbias
 l=0.3u
-w=2.8u
+w=2.6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -105,11 +105,11 @@ C {lab_pin.sym} 720 510 2 0 {name=lpbias0 sig_type=std_logic lab=REF}
 C {lab_pin.sym} 680 540 0 1 {name=lpbias1 sig_type=std_logic lab=REF}
 C {lab_pin.sym} 720 570 2 0 {name=lpbias2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 540 2 0 {name=lpbias3 sig_type=std_logic lab=REF}
-T {bias: off PMOS, 5 nA at ff_hot; a PMOS leaks as the diodes conduct, so the drop holds at sf and fs} 660 600 0 0 0.2 0.2 {}
+T {bias: off PMOS, 4.5 nA at ff_hot; it leaks as the PMOS diodes conduct, so the drop holds at sf and fs} 660 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 300 0 0 {name=Pclamp
 l=0.13u
-w=20u
-ng=8
+w=40u
+ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -118,7 +118,7 @@ C {lab_pin.sym} 1120 270 2 0 {name=lpclamp0 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 1080 300 0 1 {name=lpclamp1 sig_type=std_logic lab=REF}
 C {lab_pin.sym} 1120 330 2 0 {name=lpclamp2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 300 2 0 {name=lpclamp3 sig_type=std_logic lab=VSSA}
-T {clamp: follower on REF, 20u so Vsg is 0.08 V at 0.6 uA and REF keeps the bias saturated; well on VSSA} 1060 360 0 0 0.2 0.2 {}
+T {clamp: follower on REF, 40u so Vsg stays under 0.1 V at fs_hot and REF keeps the bias saturated; well on VSSA} 1060 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 560 0 0 {name=Cref
 model=cap_cmim
 w=14.0e-6
