@@ -20,7 +20,7 @@ import macro  # noqa: E402
 SWITCH = "Xretention sleep_n vssa vdda 0 retention_switch"
 SLEEP_NS = 100.0          # SLEEP_N falls here in the start-up run
 EDGE_NS = 0.1
-STOP_US = 20.0
+STOP_US = 150.0
 BAND_V = 0.01             # VSSA band around its retention operating point
 
 
@@ -68,7 +68,7 @@ def startup_deck(folder):
     path, text, _ = base_deck("startup", folder)
     fall = f"PWL(0 {{vdda}} {SLEEP_NS}n {{vdda}} {SLEEP_NS + EDGE_NS}n 0)"
     text = text.replace("Vsleep_n sleep_n 0 0", f"Vsleep_n sleep_n 0 {fall}")
-    control = ["save v(vssa) v(sleep_n)", f"tran 20n {STOP_US}u",
+    control = ["save v(vssa) v(sleep_n)", f"tran 200n {STOP_US}u",
                "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
                "wrdata startup.txt v(vssa) v(sleep_n)", "rusage time tranpoints"]
     text = re.sub(r"\.control\n.*?\.endc", "\n".join([".control", *control, ".endc"]), text, flags=re.S)
@@ -140,6 +140,7 @@ def startup(folder):
     points = re.search(r"Transient timepoints = (\d+)", text)
     print(f"vssa_final_mv = {1e3 * final:.2f}")
     print(f"vssa_end_mv = {1e3 * table['v(vssa)'][-1]:.2f}")
+    print(f"vssa_peak_mv = {1e3 * max(table['v(vssa)']):.2f}")
     print(f"settle_us = {STOP_US if settle is None else 1e6 * settle:.3f}")
     print(f"points = {int(points[1]) if points else 0}")
     print(f"cpu_s = {cpu + cpu_op:.1f}")
