@@ -128,6 +128,19 @@ spiceprefix=X}
 C {lab_pin.sym} 900 530 2 0 {name=lcref0 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 900 590 2 0 {name=lcref1 sig_type=std_logic lab=REF}
 T {reference bypass, 0.3 pF to VDDA: holds REF against charge drawn by the clamp gate and carries supply steps} 860 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 420 0 0 {name=Nwake
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 390 2 0 {name=lnwake0 sig_type=std_logic lab=VREG}
+C {lab_pin.sym} -20 420 0 1 {name=lnwake1 sig_type=std_logic lab=SLEEP_N}
+C {lab_pin.sym} 20 450 2 0 {name=lnwake2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 420 2 0 {name=lnwake3 sig_type=std_logic lab=VSS}
+T {awake, ties VREG and so the whole branch to VSS: left floating it stalled the awake operating point at ss_cold} -40 480 0 0 0.2 0.2 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=SLEEP_N}
 C {iopin.sym} -300 40 0 0 {name=p2 lab=VSSA}
 C {iopin.sym} -300 80 0 0 {name=p3 lab=VDDA}
