@@ -54,6 +54,32 @@ The retention bias is eight kit rppd resistors of 240 um by 0.5 um in series fro
 | sf_hot | 203.9 mV | 0.876 V | 0.855 nA |
 | fs_hot | 213.8 mV | 0.866 V | 1.132 nA |
 
+### 3.1 VSSA clamp
+
+The eight rppd resistors let VSSA follow the array's leakage, so at ff MOS, 125 C and VDDA 1.08 V the cell kept only 689 mV. The retention switch now holds a clamp referenced to VDDA beside a weak bleed resistor (cells/retention_switch.sch). Three PMOS diodes of 0.15/24 um hang from VDDA through the sleep switch Psleep and are biased by the off current of the PMOS Pbias, so their node REF sits a fixed stack drop below VDDA. The 40 um PMOS Pclamp, its well on VSSA, follows REF and sinks whatever the array leaks beyond what the bleed takes, so VSSA can never rise more than a PMOS threshold above REF. Because Pbias and the diodes are the same device type, the drop holds at sf and fs, and it falls as the temperature rises. The bleed (2 x 500 um rhigh, 2.7 Mohm) holds VSSA near VSS when the array barely leaks, where the clamp is idle. While awake, Psleep is off and Nwake ties the branch to VSS, so the clamp draws only leakage and cannot fight the footer. Cref (0.3 pF to VDDA) holds REF against supply steps and the charge that the clamp gate draws.
+
+Every attempt was run with the retention bench (`benches/macro.py retention`, schematic, 16 x 16 array holding the checkerboard) at ff MOS and 125 C unless stated.
+
+| # | Clamp and reference | VDDA - VSSA at 1.08 V | VSSA at 1.32 V | Cause of failure |
+|---|---|---|---|---|
+| 1 | NMOS sense device on VSSA driving an NMOS clamp, three PMOS diodes fed by a long NMOS from REF to VSSA, gate on VDDA | 0.80 V | 0.30 V | At 125 C an ff NMOS needs only 0.05 V of gate drive for 10 nA, so the sense device went into triode with the clamp gate at VSSA, and the reference had no headroom above VSSA. VSSA was set by the clamp acting as a diode, not by the loop |
+| 2 | PMOS clamp on three 0.15/12 PMOS diodes biased by an off NMOS, eight rppd resistors kept | 0.861 V | 0.353 V | The off NMOS bias lost saturation and gained drain-induced current as REF rose, so VSSA moved only 0.55 V per volt of VDDA, short of the 0.37 V that the hold row needs at 1.32 V. At sf_hot the slow NMOS bias and the fast PMOS diodes left the clamp idle |
+| 3 | Off PMOS bias, 0.15/24 diodes, 40 um clamp, 2.7 Mohm rhigh bleed | 0.880 V | 0.377 V | Kept |
+
+On the way to attempt 3, the hold bench failed with cell 0,0 off its state, because the uic start drew charge from REF into the clamp gate and the clamp then pulled VSSA down by 120 mV, which the array's leakage takes microseconds to restore. The macro decks now start every node of the retention switch at its operating-point value, Cref holds REF, and the hold run holds REF with the same bench switch that holds VSSA for its first 10 ns. The strike bench's awake operating point at ss_cold also stalled in gmin stepping while the branch floated, which Nwake removes. A bleed of 0.9 Mohm (the former resistor) took most of the current at 1.32 V and left the clamp's gate drive changing by 70 mV over the supply range, so the bleed was made three times weaker. The 20 um clamp of an intermediate step left 0.834 V at fs_hot, where the slow PMOS clamp carries the fast NMOS leakage.
+
+The landed switch gives the figures below (schematic). The retention voltage is least at fs_hot and 1.08 V, 18 mV above the 830 mV row and 12 mV under the 0.86 V aim. The clamp draws 4.5 nA at ff_hot.
+
+| Corner | VDDA - VSSA at 1.08 V | at 1.32 V | VSSA at 1.32 V |
+|---|---|---|---|
+| tt | 1.051 V | 1.267 V | 53 mV |
+| ss_cold | 1.075 V | 1.307 V | 13 mV |
+| ff_hot | 0.880 V | 0.943 V | 377 mV |
+| sf_hot | 0.907 V | 0.976 V | 344 mV |
+| fs_hot | 0.848 V | 0.986 V | 334 mV |
+
+The clamp's loop is checked by `benches/regulator.py loop`, which breaks the VSSA net between the array and the switch with a bench voltage source. The clamp senses and drives the same net, so the return ratio there is the switch's admittance over the array's, and the voltage injection measures it exactly. The start-up run (`benches/regulator.py startup`) starts from the awake operating point and lets SLEEP_N fall. Only the array's leakage lifts VSSA, against 256 S nodes with 22 fF each, so VSSA settles over tens of microseconds. The clamp never lets it overshoot.
+
 ## 4. Periphery first cut
 
 The decoder, column periphery and sequencer were each sized on a block bench (benches/decoder.sp, benches/column.sp, benches/sequencer_tran.sp) before the whole macro was assembled. The failures met on the way are below.
