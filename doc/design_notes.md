@@ -80,6 +80,21 @@ The landed switch gives the figures below (schematic). The retention voltage is 
 
 The clamp's loop is checked by `benches/regulator.py loop`, which breaks the VSSA net between the array and the switch with a bench voltage source. The clamp senses and drives the same net, so the return ratio there is the switch's admittance over the array's, and the voltage injection measures it exactly. The start-up run (`benches/regulator.py startup`) starts from the awake operating point and lets SLEEP_N fall. Only the array's leakage lifts VSSA, against 256 S nodes with 22 fF each, so VSSA settles over tens of microseconds. The clamp never lets it overshoot.
 
+The remaining rows and crossings on the landed switch are listed below (schematic, one run each).
+
+| Run | Corner | Figure |
+|---|---|---|
+| hold | ff_hot | 2.885 nA per bit, VSSA 377.5 mV after release against 377.1 mV at the operating point |
+| regloop | tt, ss_cold, ff_hot, sf_hot, fs_hot | phase margin 103.1, 91.9, 101.2, 94.5, 111.5 degrees; unity gain at 6.6, 4.3, 163.5, 69.7, 53.4 kHz |
+| regstart | tt, ss_cold, ff_hot, sf_hot, fs_hot | VSSA within 10 mV after 27.8, 0, 45.0, 51.6, 101.1 us, 780 to 790 points and 76 to 98 CPU seconds each |
+| strike | fs_hot | recovery 2.284 ns, Q-S0 pair 0.965 ns, VSSA in retention 232 mV |
+| strike | ss_cold | recovery 1.076 ns, Q-S0 pair 1.242 ns, VSSA in retention 4.8 mV |
+| retention | ff MOS, 125 C, 1.08 V, passives at bcs | 879.8 mV |
+| retention | ff MOS, 125 C, 1.08 V, passives at wcs | 877.4 mV |
+| retention | ss MOS, 125 C, passives at wcs, 1.08 and 1.32 V | 956.7 and 1167.9 mV |
+
+Where the clamp is idle (tt, ss_cold) the switch's admittance is the bleed and the off footer, so the phase margin there is that of a passive load and not of the clamp.
+
 ## 4. Periphery first cut
 
 The decoder, column periphery and sequencer were each sized on a block bench (benches/decoder.sp, benches/column.sp, benches/sequencer_tran.sp) before the whole macro was assembled. The failures met on the way are below.
