@@ -371,7 +371,7 @@ def hold_deck(name, levels, vssa, header, netlist, folder, stop_ns, switch=None)
     clamp = [f"Vclamp vssa_clamp 0 {vssa or 0.0:.6g}", f"Vrelease release 0 PWL(0 1 {HOLD_CLAMP_NS}n 1 {HOLD_CLAMP_NS + 0.1}n 0)",
              "Sclamp xdut.vssa vssa_clamp release 0 clamp", ".model clamp sw vt=0.5 vh=0.1 ron=1 roff=1e15"]
     if switch and "ref" in switch:
-        # the clamp reference is a nanoampere node, and the charge that the gates draw at the start would lift VSSA the same way
+        # REF is a nanoampere node: the charge that the gates draw at the start would drop it, and the clamp would then pull VSSA down
         clamp += [f"Vref_clamp ref_clamp 0 {switch['ref']:.6g}", "Sref xdut.xretention.ref ref_clamp release 0 clamp"]
     return write_macro_deck(name, sources + clamp, levels, vssa, header, netlist, folder, stop_ns, ["i(vvdd)", "i(vvdda)", "v(xdut.vssa)"], switch)
 
