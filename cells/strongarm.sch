@@ -21,7 +21,7 @@ C {lab_pin.sym} 20 0 2 0 {name=l4 sig_type=std_logic lab=VSS}
 T {tail, 3u; 4u loaded SAE more than it sped the decision} -40 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=NIP
 l=0.13u
-w=3.0u
+w=4.0u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -31,10 +31,10 @@ C {lab_pin.sym} 420 -30 2 0 {name=l5 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 380 0 0 1 {name=l6 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 420 30 2 0 {name=l7 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 420 0 2 0 {name=l8 sig_type=std_logic lab=VSS}
-T {input pair, 3u by 0.13u: offset sigma 13.7 mV at tt, 16.4 mV at 2u} 360 60 0 0 0.2 0.2 {}
+T {input pair, 4u by 0.13u: offset sigma 13.4 mV at ff_hot, 17.0 mV at 3u} 360 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=NIN
 l=0.13u
-w=3.0u
+w=4.0u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -44,10 +44,10 @@ C {lab_pin.sym} 820 -30 2 0 {name=l9 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 780 0 0 1 {name=l10 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 820 30 2 0 {name=l11 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 820 0 2 0 {name=l12 sig_type=std_logic lab=VSS}
-T {input pair, 3u by 0.13u: offset sigma 13.7 mV at tt, 16.4 mV at 2u} 760 60 0 0 0.2 0.2 {}
+T {input pair, 4u by 0.13u: offset sigma 13.4 mV at ff_hot, 17.0 mV at 3u} 760 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=NLP
 l=0.13u
-w=1.5u
+w=4.0u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -57,10 +57,10 @@ C {lab_pin.sym} 1220 -30 2 0 {name=l13 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1180 0 0 1 {name=l14 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1220 30 2 0 {name=l15 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 1220 0 2 0 {name=l16 sig_type=std_logic lab=VSS}
-T {latch NMOS, sets the regeneration time} 1160 60 0 0 0.2 0.2 {}
+T {latch NMOS, 4u: at ff_hot their mismatch reaches the input, 1.5u gave 17.0 mV} 1160 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=NLN
 l=0.13u
-w=1.5u
+w=4.0u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -70,7 +70,7 @@ C {lab_pin.sym} 20 270 2 0 {name=l17 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} -20 300 0 1 {name=l18 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 20 330 2 0 {name=l19 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 20 300 2 0 {name=l20 sig_type=std_logic lab=VSS}
-T {latch NMOS, sets the regeneration time} -40 360 0 0 0.2 0.2 {}
+T {latch NMOS, 4u: at ff_hot their mismatch reaches the input, 1.5u gave 17.0 mV} -40 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=PLP
 l=0.13u
 w=1.0u
