@@ -113,8 +113,8 @@ C {lab_pin.sym} 1220 330 2 0 {name=l31 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 1220 300 2 0 {name=l32 sig_type=std_logic lab=VSS}
 T {Q pull-down, narrow so a clamped S0 cannot pull Q} 1160 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=N5
-l=0.13u
-w=0.15u
+l=0.2u
+w=0.25u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -124,10 +124,10 @@ C {lab_pin.sym} 20 570 2 0 {name=l33 sig_type=std_logic lab=S0}
 C {lab_pin.sym} -20 600 0 1 {name=l34 sig_type=std_logic lab=WL}
 C {lab_pin.sym} 20 630 2 0 {name=l35 sig_type=std_logic lab=BLB}
 C {lab_pin.sym} 20 600 2 0 {name=l36 sig_type=std_logic lab=VSS}
-T {access, minimum width, weaker than N1 to N4} -40 660 0 0 0.2 0.2 {}
+T {access, 0.25u by 0.2u: gate area for the read-current sigma, still weaker than N1 to N4} -40 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=N6
-l=0.13u
-w=0.15u
+l=0.2u
+w=0.25u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -137,10 +137,10 @@ C {lab_pin.sym} 420 570 2 0 {name=l37 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 380 600 0 1 {name=l38 sig_type=std_logic lab=WL}
 C {lab_pin.sym} 420 630 2 0 {name=l39 sig_type=std_logic lab=BL}
 C {lab_pin.sym} 420 600 2 0 {name=l40 sig_type=std_logic lab=VSS}
-T {access, minimum width, weaker than N1 to N4} 360 660 0 0 0.2 0.2 {}
+T {access, 0.25u by 0.2u: gate area for the read-current sigma, still weaker than N1 to N4} 360 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=N7
-l=0.13u
-w=0.15u
+l=0.2u
+w=0.25u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -150,10 +150,10 @@ C {lab_pin.sym} 820 570 2 0 {name=l41 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 780 600 0 1 {name=l42 sig_type=std_logic lab=WL}
 C {lab_pin.sym} 820 630 2 0 {name=l43 sig_type=std_logic lab=BLB}
 C {lab_pin.sym} 820 600 2 0 {name=l44 sig_type=std_logic lab=VSS}
-T {access, minimum width, weaker than N1 to N4} 760 660 0 0 0.2 0.2 {}
+T {access, 0.25u by 0.2u: gate area for the read-current sigma, still weaker than N1 to N4} 760 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=N8
-l=0.13u
-w=0.15u
+l=0.2u
+w=0.25u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -163,7 +163,7 @@ C {lab_pin.sym} 1220 570 2 0 {name=l45 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 1180 600 0 1 {name=l46 sig_type=std_logic lab=WL}
 C {lab_pin.sym} 1220 630 2 0 {name=l47 sig_type=std_logic lab=BL}
 C {lab_pin.sym} 1220 600 2 0 {name=l48 sig_type=std_logic lab=VSS}
-T {access, minimum width, weaker than N1 to N4} 1160 660 0 0 0.2 0.2 {}
+T {access, 0.25u by 0.2u: gate area for the read-current sigma, still weaker than N1 to N4} 1160 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 300 0 0 {name=C0
 model=cap_cmim
 w=3.8e-6

@@ -8,7 +8,7 @@ import subprocess
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-NETLIST = ROOT / "build" / "xschem" / "bitcell.spice"
+CELLS = ("bitcell", "bitcell_lean")
 
 # drain, gate, source of each device, state Q = 0 holds QB = S0 = 1, S1 = 0
 # NMOS sources on VSSA, bodies on VSS
@@ -38,8 +38,9 @@ def parse(text):
         if words[0] == ".subckt":
             ports = words[2:]
         elif words[0][0] in "Xx":
-            params = dict(w.split("=", 1) for w in words[6:] if "=" in w)
-            devices[words[0][1:]] = {"nets": tuple(words[1:5]), "model": words[5], **params}
+            params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+            positional = [w for w in words[1:] if "=" not in w]
+            devices[words[0][1:]] = {"nets": tuple(positional[:-1]), "model": positional[-1], **params}
         elif not words[0].startswith("."):
             raise ValueError(f"unparsed line: {line}")
     if ports is None:
@@ -52,10 +53,11 @@ def um(value):
     return float(value[:-1])
 
 
-@pytest.fixture(scope="module")
-def cell():
-    subprocess.run(["make", "-C", str(ROOT), "build/xschem/bitcell.spice"], check=True)
-    return parse(NETLIST.read_text())
+@pytest.fixture(scope="module", params=CELLS)
+def cell(request):
+    netlist = f"build/xschem/{request.param}.spice"
+    subprocess.run(["make", "-C", str(ROOT), netlist], check=True)
+    return parse((ROOT / netlist).read_text())
 
 
 def test_ports(cell):
@@ -63,9 +65,13 @@ def test_ports(cell):
     assert ports == ["WL", "BL", "BLB", "VDDA", "VSSA", "VSS"]
 
 
+def transistors(devices):
+    return {name: d for name, d in devices.items() if d["model"].startswith("sg13_lv_")}
+
+
 def test_connections(cell):
     _, devices = cell
-    assert set(devices) == set(TABLE)
+    assert set(transistors(devices)) == set(TABLE)
     for name, (drain, gate, source) in TABLE.items():
         nets = devices[name]["nets"]
         kind = "pmos" if name[0] == "P" else "nmos"
@@ -77,10 +83,16 @@ def test_connections(cell):
 
 def test_sizing_relations(cell):
     _, devices = cell
-    w = {name: um(d["w"]) / um(d["l"]) for name, d in devices.items()}
+    ratio = {name: um(d["w"]) / um(d["l"]) for name, d in transistors(devices).items()}
     for access in ("N5", "N6", "N7", "N8"):
-        assert min(w["N1"], w["N2"], w["N3"], w["N4"]) > w[access]
-        assert w[access] > max(w["P1"], w["P2"], w["P3"], w["P4"])
+        assert min(ratio["N1"], ratio["N2"], ratio["N3"], ratio["N4"]) > ratio[access]
+        assert ratio[access] > max(ratio["P1"], ratio["P2"], ratio["P3"], ratio["P4"])
+
+
+def test_capacitors_hang_on_the_s_nodes(cell):
+    _, devices = cell
+    capacitors = {d["nets"] for d in devices.values() if d["model"] == "cap_cmim"}
+    assert capacitors in (set(), {("S0", "VSS"), ("S1", "VSS")})
 
 
 def test_parser_rejects_garbage():
