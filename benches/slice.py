@@ -46,17 +46,17 @@ WRITTEN = (ROW, 2 * BIT + 1)
 
 # Access-junction load of one left-out cell on each bitline, in fF. Measured
 # by `python3 benches/slice.py junction` at tt (1.2 V, 27 C), bitline at VDDA,
-# wordline low: 0.2735 fF on BL and on BLB in either state.
-JUNCTION_FF = 0.2735
+# wordline low: 0.4362 fF on BL and on BLB in either state (0.25 by 0.2 um
+# access NMOS).
+JUNCTION_FF = 0.4362
 
-# What the margin takes off each differential. Section 5 starts from 15 mV
-# of offset sigma and 5% of cell-current sigma and raises the subtraction with
-# the measured figures: the offset bench gave up to 17.0 mV (ff_hot, 50
-# samples) and the cellread bench up to 0.062 (ss_cold, 50 samples, stored 0),
-# so those are subtracted while their rows stay unmet.
-OFFSET_SIGMA_MV = 17.0
+# What the margin takes off each differential: six offset sigmas and 3.5
+# cell-current sigmas, at the worst figures that the offset bench (13.45 mV,
+# ff_hot) and the cellread bench (0.0367, ss_cold, either stored value) gave
+# over 50 samples at every corner.
+OFFSET_SIGMA_MV = 13.45
 OFFSET_SIGMAS = 6.0
-CELL_SIGMA = 0.062
+CELL_SIGMA = 0.0367
 CELL_SIGMAS = 3.5
 
 COMMIT_DELAY_NS = 2.0      # the written state is judged this long after WL falls

@@ -175,8 +175,8 @@ def test_a_decision_before_the_enable_does_not_count():
 
 @pytest.mark.parametrize("found", [[300.0, 200.0], [200.0, 300.0]])
 def test_margin_takes_the_smaller_less_the_budgets(found):
-    # 200 mV x (1 - 3.5 x 0.062) - 6 x 17.0 mV = 156.6 - 102.0
-    assert bench.margin(found, []) == pytest.approx(54.6)
+    # 200 mV x (1 - 3.5 x 0.0367) - 6 x 13.45 mV = 174.31 - 80.7
+    assert bench.margin(found, []) == pytest.approx(93.61)
 
 
 def test_margin_fails_on_a_wrong_read_or_a_missing_enable():
