@@ -8,8 +8,8 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .param vdd=1.08 vdda=1.08
-* VDDA - VSSA held by the retention_voltage row
-.param vret=0.91
+* VDDA - VSSA at the cold retention row's limit; the hot row sets its own
+.param vret=0.92
 
 .include ../build/xschem/bitcell_lean.spice
 

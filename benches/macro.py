@@ -351,7 +351,11 @@ def switch_levels(points):
     Under uic a node without an initial condition starts at 0 V, which would
     start the clamp's reference far from its settled level.
     """
-    return {key.split(".", 1)[1]: value for key, value in points.items() if re.fullmatch(r"xretention\.[\w.]+", key)}
+    # KLU stops on an .ic that names a node with no matrix entry of its own: the
+    # resistors' thermal nodes (dt) and the bleed's midpoints (bias), which only
+    # kit resistors touch. Neither holds charge, so neither needs a start value.
+    return {key.split(".", 1)[1]: value for key, value in points.items()
+            if re.fullmatch(r"xretention\.[\w.]+", key) and not key.endswith(".dt") and not re.fullmatch(r"xretention\.bias\d*", key)}
 
 
 def deck(name, steps, initial, levels, vssa, header, netlist, folder, probes=(), switch=None, nodes=("q",), max_step_ns=None):

@@ -38,10 +38,11 @@ The plan was read against the specification and the locked rows, with no simulat
 | DR9  | minor    | The read budget counted the decoder twice. | Budget recounted from the slow Liberty.    | Read bench at every corner (row read_access;  |
 |      |          |                                            |                                            | stretch row printed)                          |
 +------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
-| DR10 | minor    | A cell fault on a row that fails anyway    | The fault becomes an S-latch NMOS at the   | Planted fault slatch_at_access_width (signoff |
-|      |          | cannot turn a pass into a fail.            | access width, planted once the row passes. | faults check): with N1 and N2 at 0.15 um the  |
-|      |          |                                            |                                            | array strike bench flips the cell at ff_hot   |
-|      |          |                                            |                                            | and sf_hot, so seu_recovery fails             |
+| DR10 | minor    | A cell fault on a row that fails anyway    | The fault becomes an S-latch NMOS at       | Planted fault slatch_at_minimum_width         |
+|      |          | cannot turn a pass into a fail.            | minimum width, planted once the row        | (signoff faults check): with N1 and N2 at     |
+|      |          |                                            | passes.                                    | 0.15 um the lone-cell strike bench flips two  |
+|      |          |                                            |                                            | of its twenty cells at every corner, so       |
+|      |          |                                            |                                            | cell_recovery fails                           |
 +------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
 | DR11 | major    | Strikes on the S0 and S1 drains together   | Sensitive pairs derived from the strike    | Spacing bench on the drawn cell, not built    |
 |      |          | flip the cell for good, and the spacing    | polarities, S0-S1 among them.              |                                               |

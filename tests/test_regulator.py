@@ -70,5 +70,5 @@ def test_unsettled_and_missing_waveforms():
 
 def test_switch_levels_keep_only_the_switch_nodes():
     points = {"vssa": 0.4, "xretention.ref": 0.3, "xretention.xcref.1": 1.32, "xarray.xcell_0_0.q": 0.4,
-              "xretention.xpclamp.nsg13_lv_pmos#gp": 1e-9}
+              "xretention.xpclamp.nsg13_lv_pmos#gp": 1e-9, "xretention.xrbias1.dt": 0.0, "xretention.bias1": 0.19}
     assert macro.switch_levels(points) == {"ref": 0.3, "xcref.1": 1.32}
