@@ -2,7 +2,7 @@
 Simgard design review
 =====================
 
-The plan was read against the specification and the locked rows, with no simulation, and each fault below was fixed in the plan. DR11 to DR21 come from a second reading after the first cell runs, which also used lone-device operating points and lone-cell probes. The table gives the failing case, its severity, the fix and the test or run that covers it. A run named here that does not exist yet is marked as not built.
+The plan was read against the specification and the locked rows, with no simulation, and each fault below was fixed in the plan. DR11 to DR21 come from a second reading after the first cell runs, which also used lone-device operating points and lone-cell probes. DR22 to DR31 come from a third reading of the landed macro and its benches. The table gives the failing case, its severity, the fix and the test or run that covers it. A run named here that does not exist yet is marked as not built.
 
 +------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
 | ID   | Severity | Failing case                               | Fix                                        | Test or run                                   |
@@ -92,4 +92,52 @@ The plan was read against the specification and the locked rows, with no simulat
 |      |          | flips the cell at the 1.08 V corners.      | above the cell's least retention voltage.  | corner); array strike bench in the settled    |
 |      |          |                                            |                                            | retention state at every corner; lone-cell    |
 |      |          |                                            |                                            | strike bench in retention                     |
++------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
+| DR22 | critical | The resistor bias sets VSSA from the       | A VSSA clamp referenced to VDDA: a PMOS    | Retention bench at VDDA 1.08 V and 1.32 V at  |
+|      |          | array's leakage, not from VDDA: at ff MOS, | diode stack biased by an off PMOS sets     | every corner (rows retention_voltage and      |
+|      |          | 125 C and VDDA 1.08 V the cell keeps 689   | REF, a 40 um PMOS clamp follows it, and a  | retention_voltage_hot); hold bench (row       |
+|      |          | mV against its least retention voltage,    | 2.7 Mohm rhigh bleed holds VSSA when the   | hold_leakage); crossings ff_hot_low and       |
+|      |          | and no locked corner holds that point.     | array barely leaks.                        | ff_hot_low_wcs (make crossings)               |
++------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
+| DR23 | major    | The cell's retention margin was shown on a | Lone-cell retention strikes under 20       | Lone-cell retention strike bench (rows        |
+|      |          | nominal cell only, and the failure is a    | mismatch samples; each retention row's     | cell_recovery_retention_mismatch at ss_cold   |
+|      |          | cliff that recovery time does not          | limit is the least voltage at which its    | and cell_recovery_retention_mismatch_hot at   |
+|      |          | foretell.                                  | group of samples recovers within 2.5 ns    | sf_hot and fs_hot)                            |
+|      |          |                                            | (920 mV cold, 840 mV hot).                 |                                               |
++------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
+| DR24 | major    | SAE is timed by a delay chain after WLR,   | Replica bitline with k replica cells, the  | Not built; the read bench prints the          |
+|      |          | so the bitlines are fully discharged when  | wordline falling at SAE, and a shorter     | differential at SAE                           |
+|      |          | the amplifiers fire (1.07 to 1.29 V at     | front end.                                 |                                               |
+|      |          | every corner).                             |                                            |                                               |
++------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
+| DR25 | major    | Energy 2.92 pJ at tt against 2.0 pJ.       | Split wordline, replica timing and the     | Not built; the function bench prints the VDD  |
+|      |          |                                            | block budget of the plan.                  | and VDDA shares (row energy, listed)          |
++------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
+| DR26 | critical | CI took 89 to 120 minutes on 8 cores       | KLU; function parts of four words; a wake  | CI wall time printed at the end of every run; |
+|      |          | against its 120-minute limit, most of it   | part that reads the far-end words and      | CPU table in the README, section 5            |
+|      |          | in the function bench.                     | checks every cell node; a 64-access unique |                                               |
+|      |          |                                            | run; the S-latch fault on the lone-cell    |                                               |
+|      |          |                                            | strike row; a rerun with a 20 ps largest   |                                               |
+|      |          |                                            | step for a part that stalls.               |                                               |
++------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
+| DR27 | major    | The estimated wire loads assume an 80 um   | Loads redone from the drawn pitch.         | Not built (the array is not drawn)            |
+|      |          | array, but the MIM capacitors make it      |                                            |                                               |
+|      |          | about 97 um by 141 um.                     |                                            |                                               |
++------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
+| DR28 | major    | With one wordline a row, reads swing all   | Two wordlines a row, by column parity.     | Not built                                     |
+|      |          | sixteen bitlines and writes leave eight    |                                            |                                               |
+|      |          | half-selected columns.                     |                                            |                                               |
++------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
+| DR29 | major    | A replica discharged in a write fires SAE  | The replica cells see WLR on reads only.   | Not built                                     |
+|      |          | while the precharge restores it, and DOUT  |                                            |                                               |
+|      |          | changes outside a read.                    |                                            |                                               |
++------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
+| DR30 | major    | No passive bias referenced to VDDA gives   | The clamp of DR22, with its own loop-gain  | Clamp loop-gain bench (row                    |
+|      |          | VSSA the slope that the hold and retention | and start-up rows.                         | clamp_phase_margin, every corner); clamp      |
+|      |          | rows need together.                        |                                            | start-up bench (row clamp_startup, every      |
+|      |          |                                            |                                            | corner); hold bench                           |
++------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
+| DR31 | major    | The MIM landing rules make the cell about  | MIM landings drawn first.                  | Not built (the array is not drawn)            |
+|      |          | 50 um2, and a 4.4 um by 8.8 um cell fails  |                                            |                                               |
+|      |          | DRC.                                       |                                            |                                               |
 +------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
