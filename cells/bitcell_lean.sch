@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {bitcell_lean.sch : RHIRS-12T cell for retention bias} 0 -300 0 0 0.5 0.5 {}
-T {NMOS at minimum length: longer NMOS leak more on this kit} 0 -260 0 0 0.3 0.3 {}
+T {N1 to N4 at minimum length: longer NMOS leak more on this kit} 0 -260 0 0 0.3 0.3 {}
 T {NMOS sources on VSSA, bodies on VSS, so retention bias adds body effect} 0 -230 0 0 0.3 0.3 {}
 T {MIM plates on VSS, never VSSA: a falling VSSA would kick every S node at 1} 0 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=P1
@@ -124,7 +124,7 @@ C {lab_pin.sym} 20 570 2 0 {name=l33 sig_type=std_logic lab=S0}
 C {lab_pin.sym} -20 600 0 1 {name=l34 sig_type=std_logic lab=WL}
 C {lab_pin.sym} 20 630 2 0 {name=l35 sig_type=std_logic lab=BLB}
 C {lab_pin.sym} 20 600 2 0 {name=l36 sig_type=std_logic lab=VSS}
-T {access, 0.25u by 0.2u: gate area for the read-current sigma, still weaker than N1 to N4} -40 660 0 0 0.2 0.2 {}
+T {access, 0.25u by 0.2u for the read-current sigma, weaker than N1 to N4; WL below VSSA in retention hides the long-gate leakage} -40 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=N6
 l=0.2u
 w=0.25u
@@ -137,7 +137,7 @@ C {lab_pin.sym} 420 570 2 0 {name=l37 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 380 600 0 1 {name=l38 sig_type=std_logic lab=WL}
 C {lab_pin.sym} 420 630 2 0 {name=l39 sig_type=std_logic lab=BL}
 C {lab_pin.sym} 420 600 2 0 {name=l40 sig_type=std_logic lab=VSS}
-T {access, 0.25u by 0.2u: gate area for the read-current sigma, still weaker than N1 to N4} 360 660 0 0 0.2 0.2 {}
+T {access, 0.25u by 0.2u for the read-current sigma, weaker than N1 to N4; WL below VSSA in retention hides the long-gate leakage} 360 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=N7
 l=0.2u
 w=0.25u
@@ -150,7 +150,7 @@ C {lab_pin.sym} 820 570 2 0 {name=l41 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 780 600 0 1 {name=l42 sig_type=std_logic lab=WL}
 C {lab_pin.sym} 820 630 2 0 {name=l43 sig_type=std_logic lab=BLB}
 C {lab_pin.sym} 820 600 2 0 {name=l44 sig_type=std_logic lab=VSS}
-T {access, 0.25u by 0.2u: gate area for the read-current sigma, still weaker than N1 to N4} 760 660 0 0 0.2 0.2 {}
+T {access, 0.25u by 0.2u for the read-current sigma, weaker than N1 to N4; WL below VSSA in retention hides the long-gate leakage} 760 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=N8
 l=0.2u
 w=0.25u
@@ -163,7 +163,7 @@ C {lab_pin.sym} 1220 570 2 0 {name=l45 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 1180 600 0 1 {name=l46 sig_type=std_logic lab=WL}
 C {lab_pin.sym} 1220 630 2 0 {name=l47 sig_type=std_logic lab=BL}
 C {lab_pin.sym} 1220 600 2 0 {name=l48 sig_type=std_logic lab=VSS}
-T {access, 0.25u by 0.2u: gate area for the read-current sigma, still weaker than N1 to N4} 1160 660 0 0 0.2 0.2 {}
+T {access, 0.25u by 0.2u for the read-current sigma, weaker than N1 to N4; WL below VSSA in retention hides the long-gate leakage} 1160 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 300 0 0 {name=C0
 model=cap_cmim
 w=3.8e-6

@@ -110,7 +110,7 @@ The write bench writes the far-end cell (row 15, column 15) from 0 to 1 and back
 
 The hold bench first solves the operating point of the array and the retention switch holding the checkerboard, which is the settled retention state, then runs the whole macro idle with the clock stopped for 300 ns, once in retention and once awake. A bench source holds VSSA at its settled level through a switch for the first 10 ns, while the gate nodes inside the kit's MOS models charge from the initial conditions, and then lets it go; the bench fails if VSSA then moves by more than 10 mV, or if a current differs by more than 10% between the two halves of its window (100 to 300 ns).
 
-The sense bench runs bit 7 as a slice of the macro: the sequencer, the whole decoder with its replica wordline, the whole column block, the retention switch, row 15 and the columns 14 and 15 in full (46 cells), and on the other bitlines the junction load of the 15 cells left out (0.2735 fF a cell, measured by `python3 benches/slice.py junction`). Under mismatch it writes cell 15,15 to 1, reads it against a column whose other cells hold 0, writes it to 0, and reads a 0 from column 14 against a column whose other cells hold 1. margin_mv is the smaller differential at the amplifier's inputs at its enable, times 1 - 3.5 x 0.062, less 6 x 17.0 mV: the measured sigmas of the cellread and offset benches, which lie above the plan's 5% and 15 mV budgets. A wrong read prints -1000. write_failures counts the writes after which the cell does not hold the new value on all four nodes 2 ns after its wordline falls (row commit).
+The sense bench runs bit 7 as a slice of the macro: the sequencer, the whole decoder with its replica wordline, the whole column block, the retention switch, row 15 and the columns 14 and 15 in full (46 cells), and on the other bitlines the junction load of the 15 cells left out (0.4362 fF a cell, measured by `python3 benches/slice.py junction`). Under mismatch it writes cell 15,15 to 1, reads it against a column whose other cells hold 0, writes it to 0, and reads a 0 from column 14 against a column whose other cells hold 1. margin_mv is the smaller differential at the amplifier's inputs at its enable, times 1 - 3.5 x 0.0367, less 6 x 13.45 mV: the worst sigmas that the cellread and offset benches measure over their five corners, within the plan's 5% and 15 mV budgets. A wrong read prints -1000. write_failures counts the writes after which the cell does not hold the new value on all four nodes 2 ns after its wordline falls (row commit).
 
 The offset bench holds the selected bitlines 65 mV below VDDA with a difference between them, and bisects that difference within one run (nine steps, 1 mV) until the StrongARM's decision flips, once with the latch holding 0 and once holding 1; offset_mv is their mean and history_mv half their difference. The cellread bench reads one cell into bitlines held at VDDA, with the wordline at VDD. The snm bench reads the lean cell from the netlist that sign-off built, feeds every gate that a storage node drives through a series source in the direction that flips the cell, and sweeps the source in a DC run for each stored state; snm_mv is the largest value that both states survive.
 

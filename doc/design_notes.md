@@ -96,7 +96,9 @@ The read, write and hold benches run the whole macro (benches/macro.py); the sen
 | offset | The decision depends on the value that the SR latch holds: the offset moved by 79 mV at tt and 125 mV at ff_hot between the two held values (mean of 50 and 20 samples) | The NAND SR latch's input capacitance depended on its state: its stacked NMOS had floating sources and its PMOS drains sat at the held level, so one output of the StrongARM carried more load than the other, toward the previous read | The latch takes S_N and R_N through two identical inverters, which both return high every cycle, so the amplifier sees the same load whatever the latch holds; the set and reset pulses drive the output directly and weak keepers hold it. The held value now moves the offset by under 0.5 mV in every sample (offset bench: tt 50 samples, ss_cold and ff_hot 20). The bench still searches with the latch holding each value and prints half their difference as history_mv |
 | offset | Offset sigma 20.95 mV at tt over 50 samples, against the 15 mV budget | The 1 um by 0.13 um input pair alone gives about 15 mV; the cross-coupled pair and the load add the rest | Input pair widened to 3 um (first attempt): 13.7 mV at tt over 50 samples (2 um gave 16.4 mV); over 50 samples at the other corners 10.9 (ss_cold), 17.0 (ff_hot), 14.2 (sf_hot) and 13.9 mV (fs_hot), so the row stays unmet at ff_hot (offset bench, schematic). With the new latch the amplifier's outputs drive 1.5 um of gate instead of 4.5 um, so SAE to DOUT at ss_cold fell from 0.520 to 0.491 ns, still above the 0.45 ns of the plan; the column's read energy at tt rose from 0.732 to 0.762 pJ (column block bench, nominal models). The sense margin subtracts six times the measured 17.0 mV |
 | offset | Offset sigma 17.0 mV at ff_hot over 50 samples with the 3 um input pair, against 15 mV | At ff_hot the input pair's gates sit 65 mV below a 1.32 V VDDA, so its overdrive is large and the integration phase gives little gain before the cross-coupled NMOS take over; the mismatch of those 1.5 um NMOS then reaches the input almost undivided | Second attempt, not landed. Offset bench at ff_hot over 50 samples: a 0.2 um gate on the 3 um input pair alone gave 17.6 mV, worse; the latch NMOS widened from 1.5 to 4.5 um alone gave 15.15 mV; the latch NMOS and the input pair both at 4.5 um gave 12.7 mV at ff_hot, 10.4 (tt), 8.8 (ss_cold), 10.8 (sf_hot) and 10.2 mV (fs_hot), which meets the row. SAE to DOUT at ss_cold rose from 0.491 to 0.579 ns (column block bench, benches/column.sp with its corner lines set to ss_cold by hand). A whole CI run on that amplifier, with the sense margin subtracting the 15 mV budget, gave read access 3.50 ns at ss_cold (read bench), sense margin 274 mV at ss_cold (sense bench), energy 3.03 pJ at tt and no wrong read at tt, ss_cold, ff_hot and fs_hot (function bench), all schematic, but the function bench's part 3 at sf_hot stopped with 'timestep too small' 86 ns into its 365 ns, so the function row could not be judged and the amplifier was not kept. That part's deck, as the macro bench wrote it in that run, was run again by hand with the transient's largest step set to 20 ps (`tran 1n 365.000n 0 20p uic`): it ran to the end in 27.6 minutes of analysis time (the function parts of that run at the other corners averaged 19 to 23 CPU minutes), with its cells in their initial states before the first access and no wrong read, checked with the macro bench's own read_errors and check_states. The stall is thus the solver's, not the circuit's. Next: a largest step in the macro bench's transients, then the amplifier again and a whole CI run |
+| offset | Offset sigma 17.0 mV at ff_hot with the 3 um input pair and 1.5 um latch NMOS, against 15 mV | As in the row above: at ff_hot the mismatch of both pairs reaches the input | Third attempt, kept: the input pair and the latch NMOS both at 4 um. The ff_hot figures of the first two attempts fit a variance of 599/W_in + 134/W_latch (mV squared, widths in um), which gives 12.8 mV for the 4.5 um pairs against 12.7 mV measured. The fit puts both pairs at 3.5 um at 14.5 mV, too close to 15 mV for a sigma from 50 samples (whose own spread is about 10%), and at 4 um at 13.5 mV, so 4 um was simulated and 3.5 um was not. Offset bench over 50 samples, schematic: 13.45 mV at ff_hot, 11.01 (tt), 9.18 (ss_cold), 11.33 (sf_hot) and 10.74 mV (fs_hot). SAE to DOUT at ss_cold is 0.560 ns (column block bench with its corner lines set to ss_cold by hand), between the 0.491 ns of the 3 um pair and the 0.579 ns of 4.5 um, so the 0.45 ns of the plan stays unmet. With the lean cell of the row below, the read bench gave 3.48 ns at ss_cold, 2.57 ns at sf_hot and 2.64 ns at fs_hot, and the sense bench, subtracting six times 13.45 mV, a sense margin of 329 mV at ss_cold, 466 (tt), 592 (ff_hot), 449 (sf_hot) and 407 mV (fs_hot) (least of 10 samples, no failed write), all schematic. The function bench, whose sf_hot part stalled on the 4.5 um amplifier, was not rerun |
 | cellread | Read current sigma over mean 5.8% at ss_cold over 50 samples, against the 5% budget | The 0.15 um access NMOS set the read current and its mismatch: at ss_cold their overdrive is small, so their threshold mismatch (about 28 mV for 0.15 by 0.13 um, from the kit's mismatch model) counts in full | First attempt, not landed: all four access NMOS of the lean cell widened, and the lone-cell and array benches run on that copy of the cell with `signoff sim`. At 0.2 um: cellread 0.054 at ss_cold, still unmet. At 0.3 um: cellread 0.045 at ss_cold (0.023 to 0.045 over the corners, 50 samples); read_snm 128 mV at ff_hot (141 mV at fs_hot before; 30 samples); cell_hold 2.66 nA (2.65); cell_recovery 2.20 ns at fs_hot (2.19); retention_voltage 866 mV at fs_hot (866); seu_recovery 2.19 ns and seu_qs0_stretch 0.99 ns at fs_hot (strike bench, that corner only); write_time 0.207 ns and write_pulse 1.56 at ss_cold (write bench, that corner only). The function, unique, hold, read and sense rows and the other corners of strike and write were not run on it, so the cell stays at 0.15 um and the row stays unmet. The sense margin subtracts 3.5 times the measured figure |
+| cellread | Read current sigma over mean 0.058 at ss_cold with 0.15 by 0.13 um access NMOS, against 0.05 | As in the row above | Second attempt, kept. Each variant below was run at ss_cold on the cellread bench (50 samples), the snm bench (least of 30 samples), the cellhold bench (ff_hot) and, where noted, the write bench, all schematic. Access NMOS at 0.3 um alone gave 0.045, but they are then wider than N3 and N4 (0.2 um), which breaks the read relation of the cell, and read_snm fell to 128 mV at ff_hot. Access at 0.3 um with N3 and N4 at 0.4 um gave 0.0445 and 137 mV at ff_hot, but 2.92 nA of cell_hold against 2.7 nA, from the off current of the wider N3 and N4. Access at 0.15 by 0.26 um gave 0.039, 220 mV at ff_hot and 2.65 nA, but write_pulse 1.17 at ss_cold and 0.83 at sf_hot, because the weaker access devices slow the S0/S1 crossing. Access at 0.2 by 0.2 um gave 0.040, 183 mV at ff_hot, 161 mV at fs_hot, 2.65 nA, and write_pulse 1.38 at ss_cold and 1.08 at sf_hot. Access at 0.25 by 0.2 um is kept, because it has the best margin on every row that the variants moved. Cellread over 50 samples: 0.0367 at ss_cold, 0.026 (tt), 0.021 (ff_hot), 0.030 (sf_hot) and 0.027 (fs_hot), and the cell holding 0 within 0.001 of these; the read current at ss_cold is 69.4 uA against about 64 uA before. read_snm 148 mV at fs_hot, 164 (ff_hot), 191 (sf_hot), 218 (tt) and 231 mV (ss_cold); cell_hold 2.66 nA; cell_recovery 2.19 ns at fs_hot; retention_voltage 865 mV at fs_hot; write_pulse 1.22 at sf_hot and write_time 0.199 ns at ss_cold (write bench, every corner); seu_recovery 2.19 ns at fs_hot, 0.92 (tt), 1.07 (ss_cold), 1.48 (ff_hot) and 1.71 ns (sf_hot), and seu_qs0_stretch 1.22 ns at ss_cold (strike bench). The longer gate leaves the retention leakage where it was, because in retention the wordline is at 0 V and the low cell nodes at VSSA (0.42 V at ff_hot), so the access devices sit far below threshold. Each cell now adds 0.4362 fF to its bitlines instead of 0.2735 fF (slice bench, junction mode, tt), and the sense margin subtracts 3.5 times 0.0367 |
 | read | The bitline differential at the amplifiers' enable is 1.07 to 1.29 V at every corner (read bench, CI run of 2026-12-22): the read bitline is fully discharged when the amplifiers fire | The cell reads at 64 uA (ss_cold) to 154 uA (ff_hot) into a bitline of about 30 fF, 2 to 5 V/ns (cellread bench, means of 50 samples), while one delay cell after WLR was sized for the plan's 130 mV | Open. The read access row is met (3.43 ns at ss_cold against 4.0 ns); a shorter development delay would move the stretch row (missed at ss_cold, sf_hot and fs_hot) and the read energy, which the energy row needs |
 | strike | The first array strike runs read 0.69 ns for S0 pulled down awake, against 0.90 ns with a 10 ps step | ngspice sets no breakpoint at an EXP source's start, so the solver stepped past the strike and took 35 ps steps through its 5 ps rise at reltol 1e-3 | A PWL source on its own node with corners at the strike starts gives the breakpoints, and the deck runs at reltol 1e-4: 0.901 ns against 0.896 ns at a 10 ps step |
 | strike | Retention strikes that shared one transient lifted VSSA 2 to 6 mV each, 22 to 32 mV by the tenth, so later cases started deeper than the settled bias and mirror cases differed by 0.09 ns | In retention only the bias network holds VSSA, against about 5.6 pF of S-node capacitance, and the lift does not decay within a run | Each retention case has its own transient from the settled operating point; the mirror cases are now equal |
