@@ -12,8 +12,8 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .param vdd=1.2 vdda=1.2
-* least VDDA - VSSA that the retention bias leaves at any corner (0.866 V at
-* fs_hot); this cell flips below 0.83 V at ss_cold
+* a fixed probe between the hot and cold retention rows' limits (840 and
+* 920 mV); the mismatch bench holds each corner group at its own limit
 .param vret=0.86
 
 .include ../build/xschem/bitcell_lean.spice

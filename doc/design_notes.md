@@ -182,3 +182,27 @@ The read, write and hold benches run the whole macro (benches/macro.py); the sen
 | strike | Retention strikes that shared one transient lifted VSSA 2 to 6 mV each, 22 to 32 mV by the tenth, so later cases started deeper than the settled bias and mirror cases differed by 0.09 ns | In retention only the bias network holds VSSA, against about 5.6 pF of S-node capacitance, and the lift does not decay within a run | Each retention case has its own transient from the settled operating point; the mirror cases are now equal |
 | sense | Both slice runs at ff_hot and fs_hot failed at first: DOUT took a random value before the first read | Starting from `uic`, the sequencer's SAE pulsed to VDD at about 0.1 ns, so all eight amplifiers fired and overrode the latches' initial conditions | The latches get no initial condition; each read is judged by its amplifier's output falling after its own enable and by DOUT on the expected rail, and the two reads expect opposite data |
 | sense | Starting the slice from its operating point took 214 s against about 60 s | gmin stepping failed and source stepping was slow | The slice starts from `uic` with every cell node set |
+
+## 7. Crossings
+
+Each block's shortest bench was run once at the nine crossings of crossings/crossings.toml, points inside the specification's ranges that no locked corner holds, by `make crossings` (`signoff sim crossings/crossings.toml cellstrike cellread offset decoder column sequencer retention read write --out build/crossings`, run of 2026-12-23 on the sources of commit 7602ba9, schematic, no mismatch). MOS crossings keep the passives of their process's locked corner, and the last three set the passives against the transistors. The table gives the figures that the rows of that configuration judge, and the cell's read current and the clamp's VDDA - VSSA at VDDA as set by the crossing.
+
+| Crossing | Process, supply, temperature, passives | Lone-cell strike, ns | Cell read, uA | Decoder, ns | Column reads | Retention, mV | Read access, ns | Write time, ns | Write pulse ratio |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_hot_low | ss, 1.08 V, 125 C, wcs | 2.36 | 63.2 | 0.540 | 32 wrong, see below | 953.9 | 3.304 | 0.211 | 1.28 |
+| ss_hot_high | ss, 1.32 V, 125 C, wcs | 2.33 | 109.1 | 0.351 | 0 wrong | 1166.1 | 2.155 | 0.144 | 1.13 |
+| ff_cold | ff, 1.32 V, -40 C, bcs | 1.28 | 201.7 | 0.225 | 0 wrong | 1252.3 | 1.366 | 0.085 | 1.49 |
+| ff_hot_low | ff, 1.08 V, 125 C, bcs | 1.62 | 98.8 | 0.340 | 0 wrong | 879.4 | 2.054 | 0.136 | 1.36 |
+| tt_cold | tt, 1.20 V, -40 C, typical | 1.57 | 128.0 | 0.338 | 0 wrong | 1179.6 | 2.057 | 0.125 | 1.51 |
+| tt_hot | tt, 1.20 V, 125 C, typical | 1.96 | 106.5 | 0.346 | 0 wrong | 941.2 | 2.113 | 0.142 | 1.26 |
+| ff_hot_wcs | ff, 1.32 V, 125 C, wcs | 1.71 | 157.3 | 0.243 | 0 wrong | 934.1 | 1.483 | 0.103 | 1.05 |
+| ff_hot_low_wcs | ff, 1.08 V, 125 C, wcs | 1.73 | 98.8 | 0.340 | 0 wrong | 877.1 | 2.054 | 0.138 | 1.17 |
+| ss_cold_bcs | ss, 1.08 V, -40 C, bcs | flips, see below | 69.6 | 0.558 | 0 wrong | 1077.1 | 3.472 | 0.201 | 1.76 |
+
+That run judged the retention figure against one 830 mV limit; the configuration now holds the three cold crossings to 920 mV and the others to 840 mV, as the retention rows do, and the figures above meet both. The decoder bench drove no wrong wordline and the sequencer bench found no phase fault at any crossing, and the amplifier's offset without mismatch was within the bisection's 1 mV step at each. Two cases failed.
+
+| Crossing | Failure | Cause | What stands |
+|---|---|---|---|
+| ss_cold_bcs | The lone-cell strike bench flips the retention cells struck on a lifted S node (S1 in the state Q = 0, S0 in the state Q = 1) | The bench holds VDDA - VSSA at its fixed 0.86 V at every corner, below the 920 mV that the cold retention rows need, and the bcs MIM capacitors are smaller than at the locked ss_cold corner | At that crossing the clamp leaves 1077 mV, and the same bench at 920 mV recovers in 1.47 ns (`signoff sim crossings/crossings.toml cellstrike retention --corner ss_cold_bcs --at vret=0.92`). The cell and its bias hold there, so no change is made; the case stays listed in signoff/pending because the lone-cell row at 0.86 V is missed |
+| ss_hot_low | The column block bench reads every bit inverted (32 wrong of 32, bitline differential at its sense enable -137 mV) | Not analysed yet. The column bench sets its own precharge, wordline and sense timing from bench sources, and the cell reads at its least current of all crossings (63 uA) | The whole-macro read and write benches, whose timing comes from the sequencer, pass at the same crossing (3.30 ns and 0.211 ns). The case is listed in signoff/pending |
+
