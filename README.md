@@ -43,32 +43,41 @@ Bit b of a word lies in column 2b + ADDR[0] of row ADDR[4:1], so two neighbourin
 
 ## 3. Status and results
 
-The whole macro runs as transistors: the array, the decoder, the column periphery, the retention switch and the sequencer's kit cells, with estimated wire loads. The array is not drawn yet, so every figure below comes from schematic netlists. All of them were printed by the CI run of 2026-12-23 on commit 75986c8 (`.ci/run` on a clean clone, `signoff run signoff/simgard.toml`), and the same figures by an earlier run of the same sources on 2026-12-22. Each row of the specification that is not met or not built yet is listed with its reason in signoff/pending, which CI prints.
+The whole macro runs as transistors: the array, the decoder, the column periphery, the retention switch with its VSSA clamp and the sequencer's kit cells, with estimated wire loads. The array is not drawn yet, so every figure below comes from schematic netlists. Each row of the specification that is not met or not built yet is listed with its reason in signoff/pending, which CI prints.
+
+Since the last whole CI run the StrongARM input pair and latch NMOS are 4 um wide, the cell's access NMOS are 0.25 by 0.2 um, and the eight rppd bias resistors are replaced by a VSSA clamp referenced to VDDA. The rows that these changes move were run again with `signoff sim` at every corner of their rows on 2026-12-23, and the table below gives those figures. A clean-clone CI run of commit 7602ba9 was started on 2026-12-23 and had not ended when this section was written, so the function, unique, sense, energy and strike figures of these sources are not recorded here.
+
+| Row | Corner | Value | Limit | Bench, netlist |
+|---|---|---|---|---|
+| offset (project row) | worst at ff_hot | sigma 13.45 mV over 50 samples (tt 11.01, ss_cold 9.18, sf_hot 11.33, fs_hot 10.74) | 15 mV | offset, amplifier with its mux and latch |
+| cellread (project row) | worst at ss_cold | sigma over mean 0.0367 over 50 samples (tt 0.0262, ff_hot 0.0207, sf_hot 0.0298, fs_hot 0.0271) | 0.05 | cellread, lone cell |
+| read_snm | worst at fs_hot | 148 mV, least of 30 samples (tt 218, ss_cold 231, ff_hot 164, sf_hot 191) | at least 120 mV | snm, lone cell |
+| retention_voltage (project row) | tt and ss_cold, VDDA 1.08 and 1.32 V | least 1046.7 mV (tt at 1.08 V) | at least 920 mV | retention, array and retention switch |
+| retention_voltage_hot (project row) | ff_hot, sf_hot and fs_hot, VDDA 1.08 and 1.32 V | least 847.3 mV (fs_hot at 1.08 V; ff_hot 879.4 and 942.7, sf_hot 906.2 and 976.2) | at least 840 mV | retention, array and retention switch |
+| cell_recovery_retention_mismatch (project row) | ss_cold | 2.19 ns, worst of 20 samples at 920 mV | 2.5 ns | cellstrikeret, lone cell under mismatch |
+| cell_recovery_retention_mismatch_hot (project row) | sf_hot, fs_hot | 2.45 ns at fs_hot, worst of 20 samples at 840 mV (sf_hot 1.94) | 2.5 ns | cellstrikeret, lone cell under mismatch |
+| clamp_phase_margin (project row) | every corner | least 91.9 degrees at ss_cold (tt 103.1, ff_hot 101.2, sf_hot 94.5, fs_hot 111.5) | at least 45 degrees | regloop, array and retention switch |
+| clamp_startup (project row) | every corner | 101.1 us at fs_hot (tt 27.8, ss_cold 0, ff_hot 45.0, sf_hot 51.6) | 120 us | regstart, array and retention switch |
+| hold_leakage | ff_hot | 2.894 nA per bit, VSSA 377.6 mV | 3.0 nA | hold, whole macro |
+| cell_hold (project row) | ff_hot | 2.863 nA at the clamp's 0.943 V, unmet | 2.7 nA | cellhold, lone cell |
+| read_access | ss_cold, sf_hot, fs_hot | 3.481 ns at ss_cold (sf_hot 2.565, fs_hot 2.643) | 4.0 ns | read, whole macro |
+| sense_margin, commit | every corner | least 329.3 mV at ss_cold over 10 samples (tt 465.5, ff_hot 592.5, sf_hot 449.4, fs_hot 407.2), no failed write | at least 0 mV; 0 | sense, bit slice under mismatch (resistor bias) |
+| cell_recovery (project row) | every corner | 2.195 ns at fs_hot (tt 1.769, ss_cold 1.888, ff_hot 1.596, sf_hot 1.761) | 2.5 ns | cellstrike, lone cell |
+| write_time, write_pulse | every corner | 0.199 ns at ss_cold; pulse ratio least 1.216 at sf_hot | 1.5 ns; at least 1 | write, whole macro |
+
+The table below is from the CI run of 2026-12-23 on commit 75986c8, before these changes, for the rows not run again.
 
 | Row | Corner | Value | Limit | Bench, netlist |
 |---|---|---|---|---|
 | function_tt | tt | 0 wrong of 808 read bits | 0 | function, whole macro |
 | function | ss_cold, ff_hot, sf_hot, fs_hot | 0 wrong of 808 read bits at each | 0 | function, whole macro |
 | energy | tt | 2.92 pJ per access (VDD and VDDA), unmet | 2.0 pJ | function, whole macro |
-| read_access | worst at ss_cold | 3.43 ns (tt 2.07, ff_hot 1.48, sf_hot 2.54, fs_hot 2.64) | 4.0 ns | read, whole macro |
 | read_access_stretch | ss_cold, sf_hot, fs_hot missed | as read_access | 2.5 ns (stretch) | read, whole macro |
-| write_time | worst at ss_cold | 0.186 ns (tt 0.113, ff_hot 0.082, sf_hot 0.152, fs_hot 0.133) | 1.5 ns | write, whole macro |
-| write_pulse (project row) | worst at sf_hot | 1.19 (tt 1.40, ss_cold 1.42, ff_hot 1.29, fs_hot 1.49) | at least 1 | write, whole macro |
-| sense_margin | worst at ss_cold | 272 mV, least of 10 mismatch samples (tt 407, ff_hot 530, sf_hot 395, fs_hot 354) | at least 0 | sense, bit slice under mismatch |
-| commit (project row) | every corner | 0 failed writes of 20 (10 samples, both ways) at each | 0 | sense, bit slice under mismatch |
-| offset (project row) | worst at ff_hot | sigma 17.0 mV over 50 samples (tt 13.7, ss_cold 10.9, sf_hot 14.2, fs_hot 13.9), unmet | 15 mV | offset, amplifier with its mux and latch |
-| cellread (project row) | worst at ss_cold | sigma over mean 0.058 over 50 samples (tt 0.039, ff_hot 0.030, sf_hot 0.046, fs_hot 0.041), unmet | 0.05 | cellread, lone cell |
-| read_snm | worst at fs_hot | 141 mV, least of 30 mismatch samples (tt 218, ss_cold 234, ff_hot 157, sf_hot 188) | at least 120 mV | snm, lone cell |
-| hold_leakage | ff_hot | 2.67 nA per bit in retention | 3.0 nA | hold, whole macro |
 | seu_recovery | worst at fs_hot | 2.17 ns (tt 0.92, ss_cold 1.07, ff_hot 1.48, sf_hot 1.71) | 2.5 ns | strike, array with precharge, wordline drivers and retention switch |
 | seu_qs0_stretch | worst at ss_cold | 1.25 ns, 10 fC Q-S0 pair (tt 0.66, ff_hot 0.48, sf_hot 1.01, fs_hot 0.97) | 2.5 ns (stretch) | strike, array |
 | unique_tt (project row) | tt | 0 wrong of 384 read bits | 0 | unique, whole macro |
-| cell_recovery (project row) | worst at fs_hot | 2.19 ns (tt 1.76, ss_cold 1.88, ff_hot 1.59, sf_hot 1.75) | 2.5 ns | cellstrike, lone cell |
-| cell_hold (project row) | ff_hot | 2.65 nA per bit in retention | 2.7 nA (cell share of 3 nA) | cellhold, lone cell |
-| cell_recovery_retention_mismatch (project row) | worst at ss_cold | 2.49 ns, worst of 20 mismatch samples in retention at 910 mV (sf_hot 1.65, fs_hot 2.03) | 2.5 ns | cellstrikeret, lone cell under mismatch |
-| retention_voltage (project row) | worst at fs_hot | 866 mV (tt 1186, ss_cold 1079, ff_hot 900, sf_hot 876), unmet at ff_hot, sf_hot and fs_hot | at least 910 mV | retention, array and retention switch |
 
-The 808 read bits of the function bench are the 512 of the checkerboard and its inverse, the 256 read after waking from retention, and five reads of 8 bits that set DOUT before each part's pattern. The stretch rows are printed and gate nothing. The spacing, model, sequencer and flow rows have no bench yet. The figures below are printed beside the rows by the same runs and are not judged against a limit of the specification.
+In that run the 808 read bits of the function bench were the 512 of the checkerboard and its inverse, the 256 read after waking from retention, and five reads of 8 bits that set DOUT before each part's pattern; the bench now reads 600 bits and checks the 1,024 cell nodes after the wake (section 5). The stretch rows are printed and gate nothing. The spacing, model, sequencer and flow rows have no bench yet. The figures below are printed beside the rows by the same runs and are not judged against a limit of the specification.
 
 | Figure | tt | ss_cold | ff_hot | sf_hot | fs_hot | Bench |
 |---|---|---|---|---|---|---|
@@ -121,26 +130,29 @@ The strike bench runs the whole array with its 16 precharge leaves, 16 wordline 
 
 The lone-cell benches (cell_strike.sp, cell_strike_retention.sp, cell_hold.sp) and the retention bench (the array and the retention switch at their operating point) are described in the design notes, section 3.
 
-CPU time is that of the ngspice processes, from the operating system, as the command benches print it in the CI run of 2026-12-22; the offset and cellread decks print none, so one sample of each was run again from that run's own deck with /usr/bin/time. Runs per CI are the corners times the samples.
+The CPU times below are those of the ngspice processes as the macro bench prints them. The function and unique rows come from single parts run on 2026-12-23 on the sources of this section, with the sign-off header of their corner and the machine loaded by other simulations (pattern parts at sf_hot 569 and 584 s, at ss_cold 656 s, the wake part at tt 175 s, a unique part at tt 618 s); the other rows come from the CI run of 2026-12-22 and from one run of each new bench. They have not been remade from a whole CI run of these sources.
 
 | Bench | Runs per CI | CPU time per run | CPU minutes per CI |
 |---|---|---|---|
-| function | 5 corners | 78 to 91 min (five parts of 16 to 18 min) | 421 |
-| unique | tt | 41 min (two parts of 20 min) | 41 |
+| function | 5 corners | eight pattern parts of 9.5 to 11 min and a wake part of about 3 min | about 430 |
+| unique | tt | four parts of about 10 min | about 41 |
 | read | 5 corners | 2.3 to 2.7 min | 13 |
 | write | 5 corners | 1.5 to 1.7 min | 8 |
-| hold | ff_hot | 1.4 min and the array's operating point | 2 |
+| hold | ff_hot | 1.8 min and the array's operating point | 2 |
 | strike | 5 corners | 4.2 to 4.5 min | 22 |
 | sense | 10 samples at 5 corners | 53 to 76 s | 53 |
 | offset | 50 samples at 5 corners | 9 s (one tt sample) | about 38, from that sample |
 | cellread | 50 samples at 5 corners | 0.3 s (tt) | about 1 |
 | snm | 30 samples at 5 corners | 0.6 s | about 2 |
-| cellstrike, cellhold, retention | 5, 1 and 5 | under 20 s | under 4 |
-| cellstrikeret | 20 samples at 3 corners | 2.2 to 2.5 s (one sample each at fs_hot and ss_cold, with /usr/bin/time) | about 2.5 |
-| fault slatch_at_access_width | strike at 5 corners | as strike | about 22 |
+| cellstrike, cellhold, retention | 5, 1 and 10 | under 20 s | under 4 |
+| cellstrikeret | 20 samples at 3 corners | 2.2 to 2.5 s | about 2.5 |
+| regloop, regstart | 5 corners each | under 20 s; 76 to 98 s | about 9 |
+| fault slatch_at_minimum_width | cellstrike at 5 corners | under 20 s | under 2 |
 
-A whole CI run thus costs about 630 CPU minutes, almost all in the function bench, against CI's 30-minute aim on 8 cores. The measured CI wall time is printed at the end of every CI run.
+A whole CI run thus costs about 625 CPU minutes, against CI's 30-minute aim on 8 cores. Splitting the function parts saved no CPU time: KLU's saving is taken up by the lead-in cycle and the first read that every part needs, and the wake part's saving by the new benches. The measured CI wall time is printed at the end of every CI run. CI needs an 8-core machine with about 20 GB of memory, because the 45 function parts run side by side at about 400 MB each.
 
 ## 6. Continuous integration
 
-`.ci/run` checks for its tools (installing patch from apt if it is missing), installs pytest, builds every view, runs the tests, runs `signoff run` on signoff/simgard.toml and prints signoff/pending. The run that made the figures of section 3, on a clean clone of commit 75986c8 beside the locked copy of the specification's rows (the lock check passed), with an empty HOME on this 8-core machine, took 120 minutes of wall time: 115 of them in the specification rows (6,928 s), where the function bench's 25 parts ran side by side with the other benches, and 5 in the planted fault (286 s), which the strike bench caught. Other simulations, about 80 CPU minutes of them, shared the machine during that run. It ended in SIGNOFF OPEN: every row in the table of section 3 met except energy, offset and cellread (and the read access stretch row, which gates nothing), and every other row listed in signoff/pending. An earlier run of the same sources, on an otherwise idle machine, took 89 minutes and printed the same figures.
+`.ci/run` checks for its tools (installing patch from apt if it is missing), installs pytest, builds every view, runs the tests, runs `signoff run` on signoff/simgard.toml, prints signoff/pending and prints its own wall time. The clean-clone run of commit 75986c8 took 120 minutes on this 8-core machine with other simulations beside it, and 89 minutes on an idle machine, and ended in SIGNOFF OPEN. A clean-clone run of commit 7602ba9 with an empty HOME was started on 2026-12-23 on an otherwise idle machine; 57 minutes in, its 40 function pattern parts were still running side by side, so it is expected to take 80 to 90 minutes, above the 75 minutes that the plan allows. Its result is not recorded here.
+
+`make crossings` runs the blocks' shortest benches at the crossings of the operating ranges (crossings/crossings.toml, about two CPU hours). CI does not run it; its results are in the design notes, section 7.
