@@ -26,6 +26,8 @@ Usage, from the project root as a sign-off command bench:
 
 import bisect
 import concurrent.futures
+import contextlib
+import fcntl
 import os
 import pathlib
 import re
@@ -675,6 +677,35 @@ STALL = re.compile(r"timestep too small.*", re.I)
 STALL_STEP_NS = 0.02
 
 
+# Every corner's function and unique parts share these slots. Forty-five
+# whole-macro runs side by side on eight cores took 1.7 times the CPU time of
+# one run alone (cache and memory traffic), so at most PART_SLOTS of them run
+# at once and the other benches keep the remaining cores.
+PART_SLOTS = 6
+SLOT_FOLDER = ROOT / "build" / "part_slots"
+
+
+@contextlib.contextmanager
+def part_slot(folder=SLOT_FOLDER, slots=PART_SLOTS, poll_s=1.0):
+    """Hold one of the machine-wide slots for a macro part; the lock goes with the process."""
+    folder.mkdir(parents=True, exist_ok=True)
+    while True:
+        for number in range(slots):
+            handle = open(folder / f"slot{number}.lock", "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield number
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(poll_s)
+
+
 def simulate(path, minutes, failed=FAILED):
     """Run one deck; returns its log and the CPU seconds that ngspice used.
 
@@ -745,12 +776,14 @@ def run_part(name, steps, initial, retention, folder, minutes):
     nodes = CELL_NODES if retention else ("q",)
     path, timing = deck(name, steps, initial, levels, vssa, header, netlist, folder, switch=switch, nodes=nodes)
     try:
-        text, cpu = simulate(path, minutes)
+        with part_slot():
+            text, cpu = simulate(path, minutes)
     except StallError as stall:
         result["stall"], result["cpu_s"] = str(stall), result["cpu_s"] + stall.cpu_s
         path.with_suffix(".log").rename(path.with_suffix(".stalled.log"))
         path, timing = deck(name, steps, initial, levels, vssa, header, netlist, folder, switch=switch, nodes=nodes, max_step_ns=STALL_STEP_NS)
-        text, cpu = simulate(path, minutes)
+        with part_slot():
+            text, cpu = simulate(path, minutes)
     result["cpu_s"] += cpu
     table = read_table(folder / f"{name}.txt")
     edges = timing.access_edges()

@@ -544,3 +544,24 @@ def test_the_rerun_of_a_stalled_part_caps_its_step(tmp_path, monkeypatch):
     assert tran == ["tran 1n 60.500n uic"]
     tran = [line for line in capped.read_text().split("\n") if line.startswith("tran ")]
     assert tran == ["tran 1n 60.500n 0 20p uic"]
+
+
+def test_part_slots_let_no_more_runs_through_than_there_are_slots(tmp_path):
+    import threading
+    inside, most, lock = [0], [0], threading.Lock()
+
+    def part():
+        with macro.part_slot(tmp_path, slots=2, poll_s=0.01):
+            with lock:
+                inside[0] += 1
+                most[0] = max(most[0], inside[0])
+            __import__("time").sleep(0.1)
+            with lock:
+                inside[0] -= 1
+
+    threads = [threading.Thread(target=part) for _ in range(6)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert most[0] == 2 and inside[0] == 0

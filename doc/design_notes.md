@@ -177,6 +177,7 @@ The read, write and hold benches run the whole macro (benches/macro.py); the sen
 | cellread | Read current sigma over mean 5.8% at ss_cold over 50 samples, against the 5% budget | The 0.15 um access NMOS set the read current and its mismatch: at ss_cold their overdrive is small, so their threshold mismatch (about 28 mV for 0.15 by 0.13 um, from the kit's mismatch model) counts in full | First attempt, not landed: all four access NMOS of the lean cell widened, and the lone-cell and array benches run on that copy of the cell with `signoff sim`. At 0.2 um: cellread 0.054 at ss_cold, still unmet. At 0.3 um: cellread 0.045 at ss_cold (0.023 to 0.045 over the corners, 50 samples); read_snm 128 mV at ff_hot (141 mV at fs_hot before; 30 samples); cell_hold 2.66 nA (2.65); cell_recovery 2.20 ns at fs_hot (2.19); retention_voltage 866 mV at fs_hot (866); seu_recovery 2.19 ns and seu_qs0_stretch 0.99 ns at fs_hot (strike bench, that corner only); write_time 0.207 ns and write_pulse 1.56 at ss_cold (write bench, that corner only). The function, unique, hold, read and sense rows and the other corners of strike and write were not run on it, so the cell stays at 0.15 um and the row stays unmet. The sense margin subtracts 3.5 times the measured figure |
 | cellread | Read current sigma over mean 0.058 at ss_cold with 0.15 by 0.13 um access NMOS, against 0.05 | As in the row above | Second attempt, kept. Each variant below was run at ss_cold on the cellread bench (50 samples), the snm bench (least of 30 samples), the cellhold bench (ff_hot) and, where noted, the write bench, all schematic. Access NMOS at 0.3 um alone gave 0.045, but they are then wider than N3 and N4 (0.2 um), which breaks the read relation of the cell, and read_snm fell to 128 mV at ff_hot. Access at 0.3 um with N3 and N4 at 0.4 um gave 0.0445 and 137 mV at ff_hot, but 2.92 nA of cell_hold against 2.7 nA, from the off current of the wider N3 and N4. Access at 0.15 by 0.26 um gave 0.039, 220 mV at ff_hot and 2.65 nA, but write_pulse 1.17 at ss_cold and 0.83 at sf_hot, because the weaker access devices slow the S0/S1 crossing. Access at 0.2 by 0.2 um gave 0.040, 183 mV at ff_hot, 161 mV at fs_hot, 2.65 nA, and write_pulse 1.38 at ss_cold and 1.08 at sf_hot. Access at 0.25 by 0.2 um is kept, because it has the best margin on every row that the variants moved. Cellread over 50 samples: 0.0367 at ss_cold, 0.026 (tt), 0.021 (ff_hot), 0.030 (sf_hot) and 0.027 (fs_hot), and the cell holding 0 within 0.001 of these; the read current at ss_cold is 69.4 uA against about 64 uA before. read_snm 148 mV at fs_hot, 164 (ff_hot), 191 (sf_hot), 218 (tt) and 231 mV (ss_cold); cell_hold 2.66 nA; cell_recovery 2.19 ns at fs_hot; retention_voltage 865 mV at fs_hot; write_pulse 1.22 at sf_hot and write_time 0.199 ns at ss_cold (write bench, every corner); seu_recovery 2.19 ns at fs_hot, 0.92 (tt), 1.07 (ss_cold), 1.48 (ff_hot) and 1.71 ns (sf_hot), and seu_qs0_stretch 1.22 ns at ss_cold (strike bench). The longer gate leaves the retention leakage where it was, because in retention the wordline is at 0 V and the low cell nodes at VSSA (0.42 V at ff_hot), so the access devices sit far below threshold. Each cell now adds 0.4362 fF to its bitlines instead of 0.2735 fF (slice bench, junction mode, tt), and the sense margin subtracts 3.5 times 0.0367 |
 | function | On the amplifier with 4.5 um input pair and latch NMOS, the function bench's part 3 (words 24 to 31, 365 ns) at sf_hot stopped at 85.99 ns with 'Timestep too small; time = 8.59917e-08, timestep = 1.25e-21: trouble with node "clk"'. The deck that the bench wrote in that run, rerun by hand, stopped at the same time point with the sparse solver and with KLU | At that instant the end of a write releases the asynchronous reset of the two start registers (active and write, sg13g2_dfrbpq_1, each behind a clock gate on CLK): start_reset_n is between 0.44 and 0.84 V and the registers' internal nodes are mid-swing, one of them 1.25 V against the 1.08 V supply. The same deck with every node saved and the output starting at 84.9 ns accepted the same time point and took the next step of 0.108 ns to 86.1 ns without trouble, so the circuit has a solution there and the failure is ngspice's step control near that event, not a fault of the circuit | The function and unique parts are now four and eight words long and solved with KLU. On that amplifier at sf_hot the two parts that hold words 24 to 31 ran to the end with no wrong read (584 and 569 CPU seconds, 2,814 and 2,815 time points; scratch runs of the macro bench's run_part with the sign-off header of that corner). A part that still stalls is run once more with a 20 ps largest step, and the bench prints stalled_parts. That rerun cost 27.6 minutes of analysis for the 365 ns part against 19 to 23 minutes without the cap, about 1.3 times |
+| function | In the clean-clone CI run of commit 7602ba9 the 40 pattern parts and the other benches ran as 43 ngspice processes on 8 cores, and after 62 minutes each tt pattern part had used 11 CPU minutes without ending, against about 6.5 minutes for a part run with a few others beside it (the wake part at tt used 175 s for 80 ns) | Each whole-macro run holds about 400 MB, and 45 of them side by side share the caches and memory bandwidth of 8 cores, so each CPU second does less work | The function and unique parts take one of six machine-wide slots (lock files) before they start ngspice, so at most six run at once and the other benches keep the rest of the cores. Not yet measured in a whole CI run |
 | read | The bitline differential at the amplifiers' enable is 1.07 to 1.29 V at every corner (read bench, CI run of 2026-12-22): the read bitline is fully discharged when the amplifiers fire | The cell reads at 64 uA (ss_cold) to 154 uA (ff_hot) into a bitline of about 30 fF, 2 to 5 V/ns (cellread bench, means of 50 samples), while one delay cell after WLR was sized for the plan's 130 mV | Open. The read access row is met (3.43 ns at ss_cold against 4.0 ns); a shorter development delay would move the stretch row (missed at ss_cold, sf_hot and fs_hot) and the read energy, which the energy row needs |
 | strike | The first array strike runs read 0.69 ns for S0 pulled down awake, against 0.90 ns with a 10 ps step | ngspice sets no breakpoint at an EXP source's start, so the solver stepped past the strike and took 35 ps steps through its 5 ps rise at reltol 1e-3 | A PWL source on its own node with corners at the strike starts gives the breakpoints, and the deck runs at reltol 1e-4: 0.901 ns against 0.896 ns at a 10 ps step |
 | strike | Retention strikes that shared one transient lifted VSSA 2 to 6 mV each, 22 to 32 mV by the tenth, so later cases started deeper than the settled bias and mirror cases differed by 0.09 ns | In retention only the bias network holds VSSA, against about 5.6 pF of S-node capacitance, and the lift does not decay within a run | Each retention case has its own transient from the settled operating point; the mirror cases are now equal |
