@@ -678,7 +678,7 @@ STALL_STEP_NS = 0.02
 
 
 # Every corner's function and unique parts share these slots. Forty-five
-# whole-macro runs side by side on eight cores took 1.7 times the CPU time of
+# whole-macro runs side by side on eight cores took at least 1.7 times the CPU time of
 # one run alone (cache and memory traffic), so at most PART_SLOTS of them run
 # at once and the other benches keep the remaining cores.
 PART_SLOTS = 6

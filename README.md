@@ -114,7 +114,7 @@ Run the tests, the same command that CI calls:
 
 The function bench (benches/macro.py) writes and reads the checkerboard and its inverse at 100 MHz in eight independent parts of four words each. Each part starts from cell states that hold the opposite data, writes its words, and reads them back in an order that moves every bit of DOUT on every read. A ninth part starts in the settled retention state holding the checkerboard, wakes, reads words 31, 29 and 31, and at the end of the run checks all four nodes of every cell against the checkerboard, each within 10% of its rail. The parts run side by side, and no part is longer than 18.5 clock cycles, so each takes about ten CPU minutes. A bit counts as right only within 20% of its rail 9 ns after the read's clock edge, and errors counts wrong read bits and wrong cell nodes together. Energy is taken from VDD and VDDA over the 128 accesses of the eight pattern parts. The unique bench writes 32 different bytes, each word once, and reads each word once (64 accesses) in four parts of eight words, in an order where every read differs from the one before.
 
-The function and unique parts of every corner share six machine-wide slots (lock files under build/part_slots), so that at most six whole-macro runs go side by side and the other benches keep the remaining cores: 45 parts side by side took about 1.7 times the CPU time of one part alone. Every transient is solved with KLU (`[spice] options`). A part that stops with 'timestep too small' is run once more with a 20 ps largest step, and the bench prints how many did as stalled_parts (design notes, section 6).
+The function and unique parts of every corner share six machine-wide slots (lock files under build/part_slots), so that at most six whole-macro runs go side by side and the other benches keep the remaining cores: 45 parts side by side took at least 1.7 times the CPU time of one part alone (design notes, section 6). Every transient is solved with KLU (`[spice] options`). A part that stops with 'timestep too small' is run once more with a 20 ps largest step, and the bench prints how many did as stalled_parts (design notes, section 6).
 
 The read bench reads the far-end words 29 and 31 (rows 14 and 15, whose bit 7 lies in column 15) in turn, after a first read that only sets DOUT, so every bit of DOUT rises and falls across a row change. The access time runs from CLK 50% to DOUT 50% at the macro's pins; a bit that never reaches its level counts as the whole 10 ns cycle. The bench also prints the least bitline differential at the 50% rise of the amplifiers' enable.
 
