@@ -45,7 +45,7 @@ Bit b of a word lies in column 2b + ADDR[0] of row ADDR[4:1], so two neighbourin
 
 The whole macro runs as transistors: the array, the decoder, the column periphery, the retention switch with its VSSA clamp and the sequencer's kit cells, with estimated wire loads. The array is not drawn yet, so every figure below comes from schematic netlists. Each row of the specification that is not met or not built yet is listed with its reason in signoff/pending, which CI prints.
 
-Since the last whole CI run the StrongARM input pair and latch NMOS are 4 um wide, the cell's access NMOS are 0.25 by 0.2 um, and the eight rppd bias resistors are replaced by a VSSA clamp referenced to VDDA. The rows that these changes move were run again with `signoff sim` at every corner of their rows on 2026-12-23, and the table below gives those figures. A clean-clone CI run of commit 7602ba9 was started on 2026-12-23 and had not ended when this section was written, so the function, unique, sense, energy and strike figures of these sources are not recorded here.
+Since the last whole CI run the StrongARM input pair and latch NMOS are 4 um wide, the cell's access NMOS are 0.25 by 0.2 um, and the eight rppd bias resistors are replaced by a VSSA clamp referenced to VDDA. The rows that these changes move were run again with `signoff sim` at every corner of their rows on 2026-12-23, and the table below gives those figures. A clean-clone CI run of commit 7602ba9 was started on 2026-12-23 and had not ended when this section was written, so the function, unique and energy figures of these sources, and the strike figures at tt, ff_hot and sf_hot, are not recorded here. In that run the wake part read no wrong bit and found every cell node on its rail at all five corners, and the nine pattern parts that had ended by 66 minutes (fs_hot and sf_hot) read no wrong bit (checked from their waveforms with the bench's own read_errors and wrong_nodes).
 
 | Row | Corner | Value | Limit | Bench, netlist |
 |---|---|---|---|---|
@@ -63,6 +63,7 @@ Since the last whole CI run the StrongARM input pair and latch NMOS are 4 um wid
 | read_access | ss_cold, sf_hot, fs_hot | 3.481 ns at ss_cold (sf_hot 2.565, fs_hot 2.643) | 4.0 ns | read, whole macro |
 | sense_margin, commit | every corner | least 329.3 mV at ss_cold over 10 samples (tt 465.5, ff_hot 592.5, sf_hot 449.4, fs_hot 407.2), no failed write | at least 0 mV; 0 | sense, bit slice under mismatch (resistor bias) |
 | cell_recovery (project row) | every corner | 2.195 ns at fs_hot (tt 1.769, ss_cold 1.888, ff_hot 1.596, sf_hot 1.761) | 2.5 ns | cellstrike, lone cell |
+| seu_recovery, seu_qs0_stretch | fs_hot and ss_cold only | 2.294 ns at fs_hot (ss_cold 1.078); Q-S0 pair 1.227 ns at ss_cold (fs_hot 0.980) | 2.5 ns | strike, array with the retention switch and clamp |
 | write_time, write_pulse | every corner | 0.199 ns at ss_cold; pulse ratio least 1.216 at sf_hot | 1.5 ns; at least 1 | write, whole macro |
 
 The table below is from the CI run of 2026-12-23 on commit 75986c8, before these changes, for the rows not run again.
@@ -73,8 +74,6 @@ The table below is from the CI run of 2026-12-23 on commit 75986c8, before these
 | function | ss_cold, ff_hot, sf_hot, fs_hot | 0 wrong of 808 read bits at each | 0 | function, whole macro |
 | energy | tt | 2.92 pJ per access (VDD and VDDA), unmet | 2.0 pJ | function, whole macro |
 | read_access_stretch | ss_cold, sf_hot, fs_hot missed | as read_access | 2.5 ns (stretch) | read, whole macro |
-| seu_recovery | worst at fs_hot | 2.17 ns (tt 0.92, ss_cold 1.07, ff_hot 1.48, sf_hot 1.71) | 2.5 ns | strike, array with precharge, wordline drivers and retention switch |
-| seu_qs0_stretch | worst at ss_cold | 1.25 ns, 10 fC Q-S0 pair (tt 0.66, ff_hot 0.48, sf_hot 1.01, fs_hot 0.97) | 2.5 ns (stretch) | strike, array |
 | unique_tt (project row) | tt | 0 wrong of 384 read bits | 0 | unique, whole macro |
 
 In that run the 808 read bits of the function bench were the 512 of the checkerboard and its inverse, the 256 read after waking from retention, and five reads of 8 bits that set DOUT before each part's pattern; the bench now reads 600 bits and checks the 1,024 cell nodes after the wake (section 5). The stretch rows are printed and gate nothing. The spacing, model, sequencer and flow rows have no bench yet. The figures below are printed beside the rows by the same runs and are not judged against a limit of the specification.
