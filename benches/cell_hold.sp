@@ -9,8 +9,8 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ff
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .param vdd=1.32 vdda=1.32
-* VDDA - VSSA that the VSSA clamp settles to at ff_hot (VSSA 0.377 V)
-.param vret=0.943
+* VDDA - VSSA that the VSSA clamp settles to at ff_hot (VSSA 0.403 V)
+.param vret=0.917
 
 .include ../build/xschem/bitcell_lean.spice
 
