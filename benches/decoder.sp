@@ -2,7 +2,7 @@
 * decoder.sp : row decoder timing, glitch and energy bench
 * ==============================================================================
 * The decoder drives its 16 wordlines loaded as the array loads them: 64 access
-* gates and 16 fF of wire each, in four 20 um segments. Rows that the pattern
+* gates and 19.2 fF of wire each, in four 24 um segments. Rows that the pattern
 * selects carry real cells; the others carry sixteen access-device gates a
 * segment as one kit device with m=16. The inputs come through kit buffers on
 * a bench supply, and WLR drives two kit inputs. The pattern steps the address
@@ -52,264 +52,264 @@ Xbuf_wlen WLEN IN_WLEN VBENCH 0 sg13g2_buf_1
 Xdecoder A0 A1 A2 A3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11
 + WL12 WL13 WL14 WL15 WLR VDD 0 decoder
 
-* WLR load, two kit inputs and 20 um of wire
+* WLR load, two kit inputs and 24 um of wire
 Xwlr_load1 WLR_LOAD1 WLR VBENCH 0 sg13g2_inv_1
 Xwlr_load2 WLR_LOAD2 WLR VBENCH 0 sg13g2_inv_1
-Cwlr       WLR 0 4f
+Cwlr       WLR 0 4.8f
 
-* wordlines, four 20 um segments of Metal1 0.16 um wide at 0.11 ohm/sq
+* wordlines, four 24 um segments of Metal1 0.16 um wide at 0.11 ohm/sq
 * row 0, real cells
-Rwl0_1 WL0 WL0_1 14
-Cwl0_1 WL0_1 0 4f
+Rwl0_1 WL0 WL0_1 16.5
+Cwl0_1 WL0_1 0 4.8f
 Xcell_0_0 WL0_1 BL BLB VDDA 0 0 bitcell
 Xcell_0_1 WL0_1 BL BLB VDDA 0 0 bitcell
 Xcell_0_2 WL0_1 BL BLB VDDA 0 0 bitcell
 Xcell_0_3 WL0_1 BL BLB VDDA 0 0 bitcell
-Rwl0_2 WL0_1 WL0_2 14
-Cwl0_2 WL0_2 0 4f
+Rwl0_2 WL0_1 WL0_2 16.5
+Cwl0_2 WL0_2 0 4.8f
 Xcell_0_4 WL0_2 BL BLB VDDA 0 0 bitcell
 Xcell_0_5 WL0_2 BL BLB VDDA 0 0 bitcell
 Xcell_0_6 WL0_2 BL BLB VDDA 0 0 bitcell
 Xcell_0_7 WL0_2 BL BLB VDDA 0 0 bitcell
-Rwl0_3 WL0_2 WL0_3 14
-Cwl0_3 WL0_3 0 4f
+Rwl0_3 WL0_2 WL0_3 16.5
+Cwl0_3 WL0_3 0 4.8f
 Xcell_0_8 WL0_3 BL BLB VDDA 0 0 bitcell
 Xcell_0_9 WL0_3 BL BLB VDDA 0 0 bitcell
 Xcell_0_10 WL0_3 BL BLB VDDA 0 0 bitcell
 Xcell_0_11 WL0_3 BL BLB VDDA 0 0 bitcell
-Rwl0_4 WL0_3 WL0_4 14
-Cwl0_4 WL0_4 0 4f
+Rwl0_4 WL0_3 WL0_4 16.5
+Cwl0_4 WL0_4 0 4.8f
 Xcell_0_12 WL0_4 BL BLB VDDA 0 0 bitcell
 Xcell_0_13 WL0_4 BL BLB VDDA 0 0 bitcell
 Xcell_0_14 WL0_4 BL BLB VDDA 0 0 bitcell
 Xcell_0_15 WL0_4 BL BLB VDDA 0 0 bitcell
 * row 1, gate loads
-Rwl1_1 WL1 WL1_1 14
-Cwl1_1 WL1_1 0 4f
+Rwl1_1 WL1 WL1_1 16.5
+Cwl1_1 WL1_1 0 4.8f
 Xload1_1 0 WL1_1 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16
-Rwl1_2 WL1_1 WL1_2 14
-Cwl1_2 WL1_2 0 4f
+Rwl1_2 WL1_1 WL1_2 16.5
+Cwl1_2 WL1_2 0 4.8f
 Xload1_2 0 WL1_2 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16
-Rwl1_3 WL1_2 WL1_3 14
-Cwl1_3 WL1_3 0 4f
+Rwl1_3 WL1_2 WL1_3 16.5
+Cwl1_3 WL1_3 0 4.8f
 Xload1_3 0 WL1_3 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16
-Rwl1_4 WL1_3 WL1_4 14
-Cwl1_4 WL1_4 0 4f
+Rwl1_4 WL1_3 WL1_4 16.5
+Cwl1_4 WL1_4 0 4.8f
 Xload1_4 0 WL1_4 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16
 * row 2, gate loads
-Rwl2_1 WL2 WL2_1 14
-Cwl2_1 WL2_1 0 4f
+Rwl2_1 WL2 WL2_1 16.5
+Cwl2_1 WL2_1 0 4.8f
 Xload2_1 0 WL2_1 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16
-Rwl2_2 WL2_1 WL2_2 14
-Cwl2_2 WL2_2 0 4f
+Rwl2_2 WL2_1 WL2_2 16.5
+Cwl2_2 WL2_2 0 4.8f
 Xload2_2 0 WL2_2 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16
-Rwl2_3 WL2_2 WL2_3 14
-Cwl2_3 WL2_3 0 4f
+Rwl2_3 WL2_2 WL2_3 16.5
+Cwl2_3 WL2_3 0 4.8f
 Xload2_3 0 WL2_3 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16
-Rwl2_4 WL2_3 WL2_4 14
-Cwl2_4 WL2_4 0 4f
+Rwl2_4 WL2_3 WL2_4 16.5
+Cwl2_4 WL2_4 0 4.8f
 Xload2_4 0 WL2_4 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16
 * row 3, gate loads
-Rwl3_1 WL3 WL3_1 14
-Cwl3_1 WL3_1 0 4f
+Rwl3_1 WL3 WL3_1 16.5
+Cwl3_1 WL3_1 0 4.8f
 Xload3_1 0 WL3_1 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16
-Rwl3_2 WL3_1 WL3_2 14
-Cwl3_2 WL3_2 0 4f
+Rwl3_2 WL3_1 WL3_2 16.5
+Cwl3_2 WL3_2 0 4.8f
 Xload3_2 0 WL3_2 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16
-Rwl3_3 WL3_2 WL3_3 14
-Cwl3_3 WL3_3 0 4f
+Rwl3_3 WL3_2 WL3_3 16.5
+Cwl3_3 WL3_3 0 4.8f
 Xload3_3 0 WL3_3 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16
-Rwl3_4 WL3_3 WL3_4 14
-Cwl3_4 WL3_4 0 4f
+Rwl3_4 WL3_3 WL3_4 16.5
+Cwl3_4 WL3_4 0 4.8f
 Xload3_4 0 WL3_4 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16
 * row 4, gate loads
-Rwl4_1 WL4 WL4_1 14
-Cwl4_1 WL4_1 0 4f
+Rwl4_1 WL4 WL4_1 16.5
+Cwl4_1 WL4_1 0 4.8f
 Xload4_1 0 WL4_1 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16
-Rwl4_2 WL4_1 WL4_2 14
-Cwl4_2 WL4_2 0 4f
+Rwl4_2 WL4_1 WL4_2 16.5
+Cwl4_2 WL4_2 0 4.8f
 Xload4_2 0 WL4_2 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16
-Rwl4_3 WL4_2 WL4_3 14
-Cwl4_3 WL4_3 0 4f
+Rwl4_3 WL4_2 WL4_3 16.5
+Cwl4_3 WL4_3 0 4.8f
 Xload4_3 0 WL4_3 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16
-Rwl4_4 WL4_3 WL4_4 14
-Cwl4_4 WL4_4 0 4f
+Rwl4_4 WL4_3 WL4_4 16.5
+Cwl4_4 WL4_4 0 4.8f
 Xload4_4 0 WL4_4 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16
 * row 5, gate loads
-Rwl5_1 WL5 WL5_1 14
-Cwl5_1 WL5_1 0 4f
+Rwl5_1 WL5 WL5_1 16.5
+Cwl5_1 WL5_1 0 4.8f
 Xload5_1 0 WL5_1 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16
-Rwl5_2 WL5_1 WL5_2 14
-Cwl5_2 WL5_2 0 4f
+Rwl5_2 WL5_1 WL5_2 16.5
+Cwl5_2 WL5_2 0 4.8f
 Xload5_2 0 WL5_2 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16
-Rwl5_3 WL5_2 WL5_3 14
-Cwl5_3 WL5_3 0 4f
+Rwl5_3 WL5_2 WL5_3 16.5
+Cwl5_3 WL5_3 0 4.8f
 Xload5_3 0 WL5_3 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16
-Rwl5_4 WL5_3 WL5_4 14
-Cwl5_4 WL5_4 0 4f
+Rwl5_4 WL5_3 WL5_4 16.5
+Cwl5_4 WL5_4 0 4.8f
 Xload5_4 0 WL5_4 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16
 * row 6, real cells
-Rwl6_1 WL6 WL6_1 14
-Cwl6_1 WL6_1 0 4f
+Rwl6_1 WL6 WL6_1 16.5
+Cwl6_1 WL6_1 0 4.8f
 Xcell_6_0 WL6_1 BL BLB VDDA 0 0 bitcell
 Xcell_6_1 WL6_1 BL BLB VDDA 0 0 bitcell
 Xcell_6_2 WL6_1 BL BLB VDDA 0 0 bitcell
 Xcell_6_3 WL6_1 BL BLB VDDA 0 0 bitcell
-Rwl6_2 WL6_1 WL6_2 14
-Cwl6_2 WL6_2 0 4f
+Rwl6_2 WL6_1 WL6_2 16.5
+Cwl6_2 WL6_2 0 4.8f
 Xcell_6_4 WL6_2 BL BLB VDDA 0 0 bitcell
 Xcell_6_5 WL6_2 BL BLB VDDA 0 0 bitcell
 Xcell_6_6 WL6_2 BL BLB VDDA 0 0 bitcell
 Xcell_6_7 WL6_2 BL BLB VDDA 0 0 bitcell
-Rwl6_3 WL6_2 WL6_3 14
-Cwl6_3 WL6_3 0 4f
+Rwl6_3 WL6_2 WL6_3 16.5
+Cwl6_3 WL6_3 0 4.8f
 Xcell_6_8 WL6_3 BL BLB VDDA 0 0 bitcell
 Xcell_6_9 WL6_3 BL BLB VDDA 0 0 bitcell
 Xcell_6_10 WL6_3 BL BLB VDDA 0 0 bitcell
 Xcell_6_11 WL6_3 BL BLB VDDA 0 0 bitcell
-Rwl6_4 WL6_3 WL6_4 14
-Cwl6_4 WL6_4 0 4f
+Rwl6_4 WL6_3 WL6_4 16.5
+Cwl6_4 WL6_4 0 4.8f
 Xcell_6_12 WL6_4 BL BLB VDDA 0 0 bitcell
 Xcell_6_13 WL6_4 BL BLB VDDA 0 0 bitcell
 Xcell_6_14 WL6_4 BL BLB VDDA 0 0 bitcell
 Xcell_6_15 WL6_4 BL BLB VDDA 0 0 bitcell
 * row 7, gate loads
-Rwl7_1 WL7 WL7_1 14
-Cwl7_1 WL7_1 0 4f
+Rwl7_1 WL7 WL7_1 16.5
+Cwl7_1 WL7_1 0 4.8f
 Xload7_1 0 WL7_1 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16
-Rwl7_2 WL7_1 WL7_2 14
-Cwl7_2 WL7_2 0 4f
+Rwl7_2 WL7_1 WL7_2 16.5
+Cwl7_2 WL7_2 0 4.8f
 Xload7_2 0 WL7_2 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16
-Rwl7_3 WL7_2 WL7_3 14
-Cwl7_3 WL7_3 0 4f
+Rwl7_3 WL7_2 WL7_3 16.5
+Cwl7_3 WL7_3 0 4.8f
 Xload7_3 0 WL7_3 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16
-Rwl7_4 WL7_3 WL7_4 14
-Cwl7_4 WL7_4 0 4f
+Rwl7_4 WL7_3 WL7_4 16.5
+Cwl7_4 WL7_4 0 4.8f
 Xload7_4 0 WL7_4 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16
 * row 8, gate loads
-Rwl8_1 WL8 WL8_1 14
-Cwl8_1 WL8_1 0 4f
+Rwl8_1 WL8 WL8_1 16.5
+Cwl8_1 WL8_1 0 4.8f
 Xload8_1 0 WL8_1 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16
-Rwl8_2 WL8_1 WL8_2 14
-Cwl8_2 WL8_2 0 4f
+Rwl8_2 WL8_1 WL8_2 16.5
+Cwl8_2 WL8_2 0 4.8f
 Xload8_2 0 WL8_2 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16
-Rwl8_3 WL8_2 WL8_3 14
-Cwl8_3 WL8_3 0 4f
+Rwl8_3 WL8_2 WL8_3 16.5
+Cwl8_3 WL8_3 0 4.8f
 Xload8_3 0 WL8_3 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16
-Rwl8_4 WL8_3 WL8_4 14
-Cwl8_4 WL8_4 0 4f
+Rwl8_4 WL8_3 WL8_4 16.5
+Cwl8_4 WL8_4 0 4.8f
 Xload8_4 0 WL8_4 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16
 * row 9, real cells
-Rwl9_1 WL9 WL9_1 14
-Cwl9_1 WL9_1 0 4f
+Rwl9_1 WL9 WL9_1 16.5
+Cwl9_1 WL9_1 0 4.8f
 Xcell_9_0 WL9_1 BL BLB VDDA 0 0 bitcell
 Xcell_9_1 WL9_1 BL BLB VDDA 0 0 bitcell
 Xcell_9_2 WL9_1 BL BLB VDDA 0 0 bitcell
 Xcell_9_3 WL9_1 BL BLB VDDA 0 0 bitcell
-Rwl9_2 WL9_1 WL9_2 14
-Cwl9_2 WL9_2 0 4f
+Rwl9_2 WL9_1 WL9_2 16.5
+Cwl9_2 WL9_2 0 4.8f
 Xcell_9_4 WL9_2 BL BLB VDDA 0 0 bitcell
 Xcell_9_5 WL9_2 BL BLB VDDA 0 0 bitcell
 Xcell_9_6 WL9_2 BL BLB VDDA 0 0 bitcell
 Xcell_9_7 WL9_2 BL BLB VDDA 0 0 bitcell
-Rwl9_3 WL9_2 WL9_3 14
-Cwl9_3 WL9_3 0 4f
+Rwl9_3 WL9_2 WL9_3 16.5
+Cwl9_3 WL9_3 0 4.8f
 Xcell_9_8 WL9_3 BL BLB VDDA 0 0 bitcell
 Xcell_9_9 WL9_3 BL BLB VDDA 0 0 bitcell
 Xcell_9_10 WL9_3 BL BLB VDDA 0 0 bitcell
 Xcell_9_11 WL9_3 BL BLB VDDA 0 0 bitcell
-Rwl9_4 WL9_3 WL9_4 14
-Cwl9_4 WL9_4 0 4f
+Rwl9_4 WL9_3 WL9_4 16.5
+Cwl9_4 WL9_4 0 4.8f
 Xcell_9_12 WL9_4 BL BLB VDDA 0 0 bitcell
 Xcell_9_13 WL9_4 BL BLB VDDA 0 0 bitcell
 Xcell_9_14 WL9_4 BL BLB VDDA 0 0 bitcell
 Xcell_9_15 WL9_4 BL BLB VDDA 0 0 bitcell
 * row 10, gate loads
-Rwl10_1 WL10 WL10_1 14
-Cwl10_1 WL10_1 0 4f
+Rwl10_1 WL10 WL10_1 16.5
+Cwl10_1 WL10_1 0 4.8f
 Xload10_1 0 WL10_1 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16
-Rwl10_2 WL10_1 WL10_2 14
-Cwl10_2 WL10_2 0 4f
+Rwl10_2 WL10_1 WL10_2 16.5
+Cwl10_2 WL10_2 0 4.8f
 Xload10_2 0 WL10_2 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16
-Rwl10_3 WL10_2 WL10_3 14
-Cwl10_3 WL10_3 0 4f
+Rwl10_3 WL10_2 WL10_3 16.5
+Cwl10_3 WL10_3 0 4.8f
 Xload10_3 0 WL10_3 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16
-Rwl10_4 WL10_3 WL10_4 14
-Cwl10_4 WL10_4 0 4f
+Rwl10_4 WL10_3 WL10_4 16.5
+Cwl10_4 WL10_4 0 4.8f
 Xload10_4 0 WL10_4 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16
 * row 11, gate loads
-Rwl11_1 WL11 WL11_1 14
-Cwl11_1 WL11_1 0 4f
+Rwl11_1 WL11 WL11_1 16.5
+Cwl11_1 WL11_1 0 4.8f
 Xload11_1 0 WL11_1 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16
-Rwl11_2 WL11_1 WL11_2 14
-Cwl11_2 WL11_2 0 4f
+Rwl11_2 WL11_1 WL11_2 16.5
+Cwl11_2 WL11_2 0 4.8f
 Xload11_2 0 WL11_2 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16
-Rwl11_3 WL11_2 WL11_3 14
-Cwl11_3 WL11_3 0 4f
+Rwl11_3 WL11_2 WL11_3 16.5
+Cwl11_3 WL11_3 0 4.8f
 Xload11_3 0 WL11_3 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16
-Rwl11_4 WL11_3 WL11_4 14
-Cwl11_4 WL11_4 0 4f
+Rwl11_4 WL11_3 WL11_4 16.5
+Cwl11_4 WL11_4 0 4.8f
 Xload11_4 0 WL11_4 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16
 * row 12, gate loads
-Rwl12_1 WL12 WL12_1 14
-Cwl12_1 WL12_1 0 4f
+Rwl12_1 WL12 WL12_1 16.5
+Cwl12_1 WL12_1 0 4.8f
 Xload12_1 0 WL12_1 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16
-Rwl12_2 WL12_1 WL12_2 14
-Cwl12_2 WL12_2 0 4f
+Rwl12_2 WL12_1 WL12_2 16.5
+Cwl12_2 WL12_2 0 4.8f
 Xload12_2 0 WL12_2 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16
-Rwl12_3 WL12_2 WL12_3 14
-Cwl12_3 WL12_3 0 4f
+Rwl12_3 WL12_2 WL12_3 16.5
+Cwl12_3 WL12_3 0 4.8f
 Xload12_3 0 WL12_3 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16
-Rwl12_4 WL12_3 WL12_4 14
-Cwl12_4 WL12_4 0 4f
+Rwl12_4 WL12_3 WL12_4 16.5
+Cwl12_4 WL12_4 0 4.8f
 Xload12_4 0 WL12_4 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16
 * row 13, gate loads
-Rwl13_1 WL13 WL13_1 14
-Cwl13_1 WL13_1 0 4f
+Rwl13_1 WL13 WL13_1 16.5
+Cwl13_1 WL13_1 0 4.8f
 Xload13_1 0 WL13_1 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16
-Rwl13_2 WL13_1 WL13_2 14
-Cwl13_2 WL13_2 0 4f
+Rwl13_2 WL13_1 WL13_2 16.5
+Cwl13_2 WL13_2 0 4.8f
 Xload13_2 0 WL13_2 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16
-Rwl13_3 WL13_2 WL13_3 14
-Cwl13_3 WL13_3 0 4f
+Rwl13_3 WL13_2 WL13_3 16.5
+Cwl13_3 WL13_3 0 4.8f
 Xload13_3 0 WL13_3 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16
-Rwl13_4 WL13_3 WL13_4 14
-Cwl13_4 WL13_4 0 4f
+Rwl13_4 WL13_3 WL13_4 16.5
+Cwl13_4 WL13_4 0 4.8f
 Xload13_4 0 WL13_4 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16
 * row 14, gate loads
-Rwl14_1 WL14 WL14_1 14
-Cwl14_1 WL14_1 0 4f
+Rwl14_1 WL14 WL14_1 16.5
+Cwl14_1 WL14_1 0 4.8f
 Xload14_1 0 WL14_1 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16
-Rwl14_2 WL14_1 WL14_2 14
-Cwl14_2 WL14_2 0 4f
+Rwl14_2 WL14_1 WL14_2 16.5
+Cwl14_2 WL14_2 0 4.8f
 Xload14_2 0 WL14_2 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16
-Rwl14_3 WL14_2 WL14_3 14
-Cwl14_3 WL14_3 0 4f
+Rwl14_3 WL14_2 WL14_3 16.5
+Cwl14_3 WL14_3 0 4.8f
 Xload14_3 0 WL14_3 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16
-Rwl14_4 WL14_3 WL14_4 14
-Cwl14_4 WL14_4 0 4f
+Rwl14_4 WL14_3 WL14_4 16.5
+Cwl14_4 WL14_4 0 4.8f
 Xload14_4 0 WL14_4 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16
 * row 15, real cells
-Rwl15_1 WL15 WL15_1 14
-Cwl15_1 WL15_1 0 4f
+Rwl15_1 WL15 WL15_1 16.5
+Cwl15_1 WL15_1 0 4.8f
 Xcell_15_0 WL15_1 BL BLB VDDA 0 0 bitcell
 Xcell_15_1 WL15_1 BL BLB VDDA 0 0 bitcell
 Xcell_15_2 WL15_1 BL BLB VDDA 0 0 bitcell
 Xcell_15_3 WL15_1 BL BLB VDDA 0 0 bitcell
-Rwl15_2 WL15_1 WL15_2 14
-Cwl15_2 WL15_2 0 4f
+Rwl15_2 WL15_1 WL15_2 16.5
+Cwl15_2 WL15_2 0 4.8f
 Xcell_15_4 WL15_2 BL BLB VDDA 0 0 bitcell
 Xcell_15_5 WL15_2 BL BLB VDDA 0 0 bitcell
 Xcell_15_6 WL15_2 BL BLB VDDA 0 0 bitcell
 Xcell_15_7 WL15_2 BL BLB VDDA 0 0 bitcell
-Rwl15_3 WL15_2 WL15_3 14
-Cwl15_3 WL15_3 0 4f
+Rwl15_3 WL15_2 WL15_3 16.5
+Cwl15_3 WL15_3 0 4.8f
 Xcell_15_8 WL15_3 BL BLB VDDA 0 0 bitcell
 Xcell_15_9 WL15_3 BL BLB VDDA 0 0 bitcell
 Xcell_15_10 WL15_3 BL BLB VDDA 0 0 bitcell
 Xcell_15_11 WL15_3 BL BLB VDDA 0 0 bitcell
-Rwl15_4 WL15_3 WL15_4 14
-Cwl15_4 WL15_4 0 4f
+Rwl15_4 WL15_3 WL15_4 16.5
+Cwl15_4 WL15_4 0 4.8f
 Xcell_15_12 WL15_4 BL BLB VDDA 0 0 bitcell
 Xcell_15_13 WL15_4 BL BLB VDDA 0 0 bitcell
 Xcell_15_14 WL15_4 BL BLB VDDA 0 0 bitcell

@@ -2,10 +2,10 @@
 * decoder.sp : row decoder with replica wordline
 * ==============================================================================
 * Floorplan assumed for the wire estimates: the decoder is a column beside the
-* array, one row every 5 um, with the predecoders at its foot next to the
-* sequencer. A line PREAi_N reaches rows i, i+4, i+8 and i+12 and runs the full
-* 80 um; a line PREBj_N reaches rows 4j to 4j+3 and runs 20(j+1) um. Wire is
-* 0.2 fF/um. WLEN is the late input of every predecode NAND3, so an address
+* array, one row every 8.8 um, with the predecoders at its foot next to the
+* sequencer in four rows of the same pitch. A line PREAi_N reaches rows i, i+4,
+* i+8 and i+12 and runs the full 140.8 um; a line PREBj_N reaches rows 4j to
+* 4j+3 and runs 35.2(j+1) um. Wire is 0.2 fF/um. WLEN is the late input of every predecode NAND3, so an address
 * that settles while WLEN is low cannot glitch a wordline.
 
 .subckt decoder A0 A1 A2 A3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11
@@ -76,15 +76,15 @@ Xrepl_half1 REPL_N VDD REPL_OFF1 VDD VSS dec_nor2
 Xrepl_half2 REPL_N VDD REPL_OFF2 VDD VSS dec_nor2
 Xrepl_drv   REPL_ROW RWL0 VDD VSS dec_wldriver
 
-* replica wordline, four 20 um segments of Metal1 0.16 um wide at 0.11 ohm/sq
-Rrwl1 RWL0 RWL1 14
-Rrwl2 RWL1 RWL2 14
-Rrwl3 RWL2 RWL3 14
-Rrwl4 RWL3 RWL4 14
-Crwl1 RWL1 VSS 4f
-Crwl2 RWL2 VSS 4f
-Crwl3 RWL3 VSS 4f
-Crwl4 RWL4 VSS 4f
+* replica wordline, four 24 um segments of Metal1 0.16 um wide at 0.11 ohm/sq
+Rrwl1 RWL0 RWL1 16.5
+Rrwl2 RWL1 RWL2 16.5
+Rrwl3 RWL2 RWL3 16.5
+Rrwl4 RWL3 RWL4 16.5
+Crwl1 RWL1 VSS 4.8f
+Crwl2 RWL2 VSS 4.8f
+Crwl3 RWL3 VSS 4.8f
+Crwl4 RWL4 VSS 4.8f
 
 * replica cell loads, four a segment
 Xrload0  RWL1 VSS dec_rload
@@ -108,25 +108,25 @@ Xrload15 RWL4 VSS dec_rload
 Xrbuf1 RWL4  WLR_N VDD VSS dec_inv
 Xrbuf2 WLR_N WLR   VDD VSS dec_inv
 
-* predecode wire, 80 um for A lines, 20(j+1) um for B lines
-Cprea0 PREA0_N VSS 16f
-Cprea1 PREA1_N VSS 16f
-Cprea2 PREA2_N VSS 16f
-Cprea3 PREA3_N VSS 16f
-Cpreb0 PREB0_N VSS 4f
-Cpreb1 PREB1_N VSS 8f
-Cpreb2 PREB2_N VSS 12f
-Cpreb3 PREB3_N VSS 16f
+* predecode wire, 140.8 um for A lines, 35.2(j+1) um for B lines
+Cprea0 PREA0_N VSS 28.16f
+Cprea1 PREA1_N VSS 28.16f
+Cprea2 PREA2_N VSS 28.16f
+Cprea3 PREA3_N VSS 28.16f
+Cpreb0 PREB0_N VSS 7.04f
+Cpreb1 PREB1_N VSS 14.08f
+Cpreb2 PREB2_N VSS 21.12f
+Cpreb3 PREB3_N VSS 28.16f
 
-* input wire, 20 um each across the predecoders
-Cwlen  WLEN VSS 4f
-Ca0    A0   VSS 4f
-Ca1    A1   VSS 4f
-Ca2    A2   VSS 4f
-Ca3    A3   VSS 4f
-Ca0_n  A0_N VSS 4f
-Ca1_n  A1_N VSS 4f
-Ca2_n  A2_N VSS 4f
-Ca3_n  A3_N VSS 4f
+* input wire, 35.2 um each across the predecoders
+Cwlen  WLEN VSS 7.04f
+Ca0    A0   VSS 7.04f
+Ca1    A1   VSS 7.04f
+Ca2    A2   VSS 7.04f
+Ca3    A3   VSS 7.04f
+Ca0_n  A0_N VSS 7.04f
+Ca1_n  A1_N VSS 7.04f
+Ca2_n  A2_N VSS 7.04f
+Ca3_n  A3_N VSS 7.04f
 
 .ends decoder

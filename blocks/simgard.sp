@@ -30,30 +30,30 @@ Xcolumn PCH_N WDEN SAE SEL0 SEL1 D0 D1 D2 D3 D4 D5 D6 D7
 * retention switch
 Xretention SLEEP_N VSSA VDDA VSS retention_switch
 
-* control wires across the array width, 80 um at 0.2 fF/um
-Cpch_n  PCH_N  VSS 16f
-Csae    SAE    VSS 16f
-Cwden   WDEN   VSS 16f
-Csel0   SEL0   VSS 16f
-Csel1   SEL1   VSS 16f
-Csleep  SLEEP_N VSS 16f
+* control wires across the array width, 96 um at 0.2 fF/um
+Cpch_n  PCH_N  VSS 19.2f
+Csae    SAE    VSS 19.2f
+Cwden   WDEN   VSS 19.2f
+Csel0   SEL0   VSS 19.2f
+Csel1   SEL1   VSS 19.2f
+Csleep  SLEEP_N VSS 19.2f
 
-* decoder inputs along the array height, 80 um
-Ca0     A0     VSS 16f
-Ca1     A1     VSS 16f
-Ca2     A2     VSS 16f
-Ca3     A3     VSS 16f
-Cwlen   WLEN   VSS 16f
-Cwlr    WLR    VSS 16f
+* decoder inputs along the array height, 140.8 um
+Ca0     A0     VSS 28.16f
+Ca1     A1     VSS 28.16f
+Ca2     A2     VSS 28.16f
+Ca3     A3     VSS 28.16f
+Cwlen   WLEN   VSS 28.16f
+Cwlr    WLR    VSS 28.16f
 
-* write data, 40 um from the sequencer to each write driver
-Cd0     D0     VSS 8f
-Cd1     D1     VSS 8f
-Cd2     D2     VSS 8f
-Cd3     D3     VSS 8f
-Cd4     D4     VSS 8f
-Cd5     D5     VSS 8f
-Cd6     D6     VSS 8f
-Cd7     D7     VSS 8f
+* write data, 48 um from the sequencer to each write driver
+Cd0     D0     VSS 9.6f
+Cd1     D1     VSS 9.6f
+Cd2     D2     VSS 9.6f
+Cd3     D3     VSS 9.6f
+Cd4     D4     VSS 9.6f
+Cd5     D5     VSS 9.6f
+Cd6     D6     VSS 9.6f
+Cd7     D7     VSS 9.6f
 
 .ends simgard

@@ -176,6 +176,49 @@ def test_write_polarity(leaves):
     assert pulldown_inputs("BL0") == {"D", "WDEN_N"}
 
 
+def check_high_side(devices):
+    """Every bitline reaches its write node through an NMOS on its select and a PMOS on the inverted select,
+    and the write node is pulled up to VDD by a PMOS that shares the gate of its pull-down."""
+    nmos = [(d, g, s) for d, g, s, b in devices.values() if b == "VSS"]
+    pmos = [(d, g, s) for d, g, s, b in devices.values() if b == "VDD"]
+
+    def joins(kind, a, b, gate):
+        return [(d, g, s) for d, g, s in kind if {d, s} == {a, b} and g == gate]
+
+    for bitline, select in (("BL0", "WSEL0"), ("BLB0", "WSEL0"), ("BL1", "WSEL1"), ("BLB1", "WSEL1")):
+        passes = [(d, g, s) for d, g, s in nmos if bitline in (d, s) and g == select]
+        assert len(passes) == 1, f"{bitline}: {len(passes)} NMOS on {select}"
+        d, _, s = passes[0]
+        node = s if d == bitline else d
+        inverted = [g for d, g, s in pmos if {d, s} == {bitline, node}]
+        assert len(inverted) == 1, f"{bitline}: no PMOS beside the NMOS mux"
+        assert joins(pmos, inverted[0], "VDD", select) and joins(nmos, inverted[0], "VSS", select), \
+            f"{bitline}: PMOS mux gate {inverted[0]} is not the inverse of {select}"
+        pulldown = [g for d, g, s in nmos if {d, s} == {node, "VSS"}]
+        pullup = [g for d, g, s in pmos if {d, s} == {node, "VDD"}]
+        assert len(pulldown) == 1 and pullup == pulldown, f"{node}: pull-up gates {pullup}, pull-down gates {pulldown}"
+
+
+def test_high_side_is_driven_to_vdd(leaves):
+    _, devices = leaves["write_driver"]
+    check_high_side(devices)
+
+
+@pytest.mark.parametrize("name, pin, net", [
+    ("PM0", 1, "WSEL0"),    # PMOS mux on the select itself: never on while writing
+    ("PH0", 1, "WBLB"),     # cross-coupled holder: on only once the other side has fallen
+    ("PM2", 2, "WBLB"),     # PMOS mux to the wrong write node
+])
+def test_high_side_check_catches_slips(leaves, name, pin, net):
+    _, devices = leaves["write_driver"]
+    changed = dict(devices)
+    pins = list(changed[name])
+    pins[pin] = net
+    changed[name] = tuple(pins)
+    with pytest.raises(AssertionError):
+        check_high_side(changed)
+
+
 def test_sense_polarity(leaves):
     _, devices = leaves["strongarm"]
     node = next(d for d, g, s, _ in devices.values() if g == "INP")
