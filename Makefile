@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test function signoff crossings clean
+.PHONY: all netlists test function signoff crossings side-by-side clean
 
 all: netlists build/sequencer/sequencer.spice
 
@@ -30,7 +30,10 @@ build/sequencer/sequencer.spice: rtl/sequencer.sv syn/sequencer.tcl syn/kit_cell
 	python3 syn/kit_cells.py supplies --spice $(KIT)/spice/sg13g2_stdcell.spice \
 	    --raw $(@D)/sequencer_raw.spice --rtl rtl/sequencer.sv --out $@
 
+# pytest is the one package the tests import; a fresh machine lacks it
 test:
+	python3 -m pytest --version >/dev/null 2>&1 || \
+	    python3 -m pip install --quiet --disable-pip-version-check pytest
 	python3 -m pytest -q tests
 
 function: all
@@ -45,6 +48,11 @@ crossings: all
 	@mkdir -p build
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --out build/crossings > build/crossings.log 2>&1; \
 	    status=$$?; cat build/crossings.log; exit $$status
+
+# whole-macro runs side by side: how much this machine does with N at once (a few minutes)
+side-by-side: all
+	python3 scripts/side_by_side.py deck build/side_by_side/part.sp
+	python3 scripts/side_by_side.py run build/side_by_side/part.sp --counts 1,2,4,5,6,7,8,10
 
 clean:
 	rm -rf build

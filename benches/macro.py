@@ -89,16 +89,15 @@ def access(write, word, data=0):
 def checkerboard_part(first, count=8):
     """Write and read back the checkerboard, then its inverse, on words first .. first + count - 1.
 
-    A first read of the word first (which holds the inverse from the start)
-    sets DOUT to the complement of the first checkerboard read. Reads go in
-    the order 0, 1, 3, 2, 4, 5, 7, 6 for the checkerboard and 1, 0, 2, 3, 5,
-    4, 6, 7 for its inverse, so every read moves every bit of DOUT.
+    Reads go in the order 0, 1, 3, 2, 4, 5, 7, 6 for the checkerboard and 1,
+    0, 2, 3, 5, 4, 6, 7 for its inverse, so that every read moves every bit of
+    DOUT; the output latches start from the complement of the first read
+    (dout_start).
     """
     words = list(range(first, first + count))
     forward = [first + (offset ^ (offset >> 1 & 1)) for offset in range(count)]
     backward = [first + (offset ^ (~offset >> 1 & 1)) for offset in range(count)]
-    steps = [access(False, first, checkerboard(first, True))]
-    steps += [access(True, word, checkerboard(word)) for word in words]
+    steps = [access(True, word, checkerboard(word)) for word in words]
     steps += [access(False, word, checkerboard(word)) for word in forward]
     steps += [access(True, word, checkerboard(word, True)) for word in words]
     steps += [access(False, word, checkerboard(word, True)) for word in backward]
@@ -106,12 +105,19 @@ def checkerboard_part(first, count=8):
     return steps, initial
 
 
+def dout_start(steps):
+    """The output latches' state at the start of a run: the complement of its first read, so that that read moves every bit."""
+    return next(step["data"] for step in steps if not step["write"]) ^ 0xFF
+
+
 def wake_part():
     """Read the far-end words after waking from retention, the whole array holding the checkerboard.
 
     Words 29 and 31 differ in every bit, so the reads 31, 29, 31 move every
-    bit of DOUT after the first. The cells themselves are checked node by node
-    at the end of the run.
+    bit of DOUT after the first: the output latches' initial state does not
+    survive the start in retention at every corner (at ff_hot all eight fall
+    within 0.3 ns). The cells themselves are checked node by node at the end
+    of the run.
     """
     second, first = FAR_WORDS[1], FAR_WORDS[0]
     steps = [access(False, word, checkerboard(word)) for word in (second, first, second)]
@@ -152,8 +158,8 @@ def write_part():
     return steps, {word: checkerboard(word) for word in range(WORDS)}
 
 
-# Words a part: a part of four checkerboard words or eight unique words runs
-# about ten CPU minutes at tt, so the parts pack onto the cores evenly.
+# Words a part: a part of four checkerboard words or eight unique words (16
+# accesses) runs about eight CPU minutes at tt, so the parts pack onto the cores evenly.
 PATTERN_WORDS = 4
 UNIQUE_WORDS = 8
 
@@ -182,9 +188,9 @@ class Timing:
     """Edge k of CLK is at (k + 1) periods. Inputs move half a period before their edge."""
 
     # RST_N rises half a period before the first access, and the run ends
-    # just after the last access's cycle
+    # with the last access's cycle, as the next clock edge starts
     lead = 1
-    tail_ns = 0.5
+    tail_ns = 0.0
 
     def __init__(self, steps, sleep_cycles=0):
         self.steps = steps
@@ -300,7 +306,8 @@ def retention_deck(name, initial, header, netlist, folder):
     lines += [f"Vwl{row} wl{row} 0 0" for row in range(ROWS)]
     lines += ["Xarray " + " ".join(f"wl{row}" for row in range(ROWS)) + " " + " ".join(f"bl{column}" for column in range(16)),
               "+ " + " ".join(f"blb{column}" for column in range(16)) + " vdda vssa 0 array",
-              "Xretention sleep_n vssa vdda 0 retention_switch", ""]
+              "* the switch's own VDDA current", "Vswitch vdda vdda_switch 0",
+              "Xretention sleep_n vssa vdda_switch 0 retention_switch", ""]
     for (row, column), state in sorted(cell_states(initial).items()):
         lines.append(".nodeset " + " ".join(f"v({cell_node(row, column, node, '')})={{{value}*vdda}}" for node, value in state.items()))
     lines += ["", ".control", "op", f"print all > {name}.txt", ".endc", ".end"]
@@ -360,46 +367,72 @@ def switch_levels(points):
             if re.fullmatch(r"xretention\.[\w.]+", key) and not key.endswith(".dt") and not re.fullmatch(r"xretention\.bias\d*", key)}
 
 
-def deck(name, steps, initial, levels, vssa, header, netlist, folder, probes=(), switch=None, nodes=("q",), max_step_ns=None):
-    """The whole macro from initial conditions: levels give every cell node, vssa the array source."""
+def deck(name, steps, initial, levels, vssa, header, netlist, folder, probes=(), switch=None, nodes=("q",), max_step_ns=None, dout=None):
+    """The whole macro from initial conditions: levels give every cell node, vssa the array source, dout the output latches."""
     retention = vssa is not None
     timing = Timing(steps, sleep_cycles=2 if retention else 0)
     inputs = stimulus(timing, retention)
     sources = [f"Vclk_src clk_src 0 {clock(timing)}"]
     sources += [f"V{pin.lower()}_src {pin.lower()}_src 0 {pwl(value, timing, 'vdd')}" for pin, value in inputs.items()]
-    path = write_macro_deck(name, sources, levels, vssa, header, netlist, folder, timing.stop(), probes, switch, nodes, max_step_ns)
+    if retention:
+        sources += start_clamp(vssa, switch)
+    path = write_macro_deck(name, sources, levels, vssa, header, netlist, folder, timing.stop(), probes, switch, nodes, max_step_ns, dout)
     return path, timing
 
 
 def hold_deck(name, levels, vssa, header, netlist, folder, stop_ns, switch=None):
     """The idle macro with the clock stopped: reset for the first 5 ns, EN low, SLEEP high in retention.
 
-    The run starts from the cell states with uic, which leaves the gate nodes
-    inside every kit MOS at 0 V for the first tens of picoseconds; the charge
-    that they draw would lift VSSA far from its settled level, and VSSA takes
-    microseconds to return. So a bench source holds VSSA at the settled level
-    through a switch for the first HOLD_CLAMP_NS and then lets it go.
+    VSSA and REF are held for the first HOLD_CLAMP_NS (start_clamp).
     """
     sources = ["Vclk_src clk_src 0 0", "Vrst_n_src rst_n_src 0 PWL(0 0 5n 0 5.1n {vdd})"]
     sources += [f"Vsleep_src sleep_src 0 {'{vdd}' if vssa is not None else 0}"]
     sources += [f"V{pin.lower()}_src {pin.lower()}_src 0 0" for pin in INPUTS if pin not in ("CLK", "RST_N", "SLEEP")]
-    clamp = [f"Vclamp vssa_clamp 0 {vssa or 0.0:.6g}", f"Vrelease release 0 PWL(0 1 {HOLD_CLAMP_NS}n 1 {HOLD_CLAMP_NS + 0.1}n 0)",
+    clamp = start_clamp(vssa or 0.0, switch)
+    return write_macro_deck(name, sources + clamp, levels, vssa, header, netlist, folder, stop_ns, ["i(vvdd)", "i(vvdda)", "v(xdut.vssa)"], switch)
+
+
+def start_clamp(vssa, switch):
+    """Bench switches that hold VSSA, and REF where the switch has one, at their settled levels for the first HOLD_CLAMP_NS.
+
+    The run starts from the cell states with uic, which leaves the gate nodes
+    inside every kit MOS at 0 V for the first tens of picoseconds; the charge
+    that they draw would lift VSSA far from its settled level, and with the
+    footer off VSSA takes microseconds to return.
+    """
+    clamp = [f"Vclamp vssa_clamp 0 {vssa:.6g}", f"Vrelease release 0 PWL(0 1 {HOLD_CLAMP_NS}n 1 {HOLD_CLAMP_NS + 0.1}n 0)",
              "Sclamp xdut.vssa vssa_clamp release 0 clamp", ".model clamp sw vt=0.5 vh=0.1 ron=1 roff=1e15"]
     if switch and "ref" in switch:
         # REF is a nanoampere node: the charge that the gates draw at the start would drop it, and the clamp would then pull VSSA down
         clamp += [f"Vref_clamp ref_clamp 0 {switch['ref']:.6g}", "Sref xdut.xretention.ref ref_clamp release 0 clamp"]
-    return write_macro_deck(name, sources + clamp, levels, vssa, header, netlist, folder, stop_ns, ["i(vvdd)", "i(vvdda)", "v(xdut.vssa)"], switch)
+    return clamp
 
 
 CELL_NODES = ("q", "qb", "s0", "s1")
+PREDECODE_LINES = [f"prea{n}_n" for n in range(4)] + [f"preb{n}_n" for n in range(4)] + ["repl_n"]
 HOLD_CLAMP_NS = 10.0
 HOLD_DRIFT = 0.01    # volts that VSSA may move from its settled level over the run
+
+
+def output_latches(dout):
+    """.ic cards that start each bit's output latch holding bit b of dout, its amplifier precharged.
+
+    The amplifier's outputs start high, so that neither input of the latch is
+    active at the start; Q, QB and DOUT start at the held value.
+    """
+    cards = []
+    for bit in range(BITS):
+        held = "{vdd}" if dout >> bit & 1 else "0"
+        other = "0" if dout >> bit & 1 else "{vdd}"
+        cards.append(f".ic v(xdut.xcolumn.set_n{bit})={{vdd}} v(xdut.xcolumn.reset_n{bit})={{vdd}} "
+                     f"v(xdut.xcolumn.xlatch{bit}.q)={held} v(xdut.xcolumn.xlatch{bit}.qb)={other} v(dout{bit})={held}")
+    return cards
 
 
 INPUTS = ["CLK", "RST_N", "EN", "SLEEP", "WE"] + [f"ADDR{n}" for n in range(5)] + [f"DIN{n}" for n in range(BITS)]
 
 
-def write_macro_deck(name, sources, levels, vssa, header, netlist, folder, stop_ns, probes, switch=None, nodes=("q",), max_step_ns=None):
+def write_macro_deck(name, sources, levels, vssa, header, netlist, folder, stop_ns, probes, switch=None, nodes=("q",), max_step_ns=None, dout=None):
     """The macro deck: inputs through kit buffers on the bench supply, DOUT loads, cell states, and the run.
 
     probes are the waveforms written to NAME.txt; the given nodes of every
@@ -412,7 +445,10 @@ def write_macro_deck(name, sources, levels, vssa, header, netlist, folder, stop_
     for bit in range(BITS):
         loads += [f"Xload{bit} load_q{bit} 0 DOUT{bit} vbench vbench 0 sg13g2_dfrbpq_1", f"Cload{bit} DOUT{bit} 0 10f"]
     bitlines = ".ic " + " ".join(f"v(xdut.{line}{column})={{vdda}}" for line in ("bl", "blb") for column in range(16))
+    # At 0 V the predecode lines would select every row and raise all 16 wordlines for the first 0.2 ns
+    predecode = ".ic " + " ".join(f"v(xdut.xdecoder.{line})={{vdd}}" for line in PREDECODE_LINES)
     source = [f".ic v(xdut.vssa)={vssa:.6g}"] if vssa is not None else []
+    latches = output_latches(dout) if dout is not None else []
     if switch:
         source.append(".ic " + " ".join(f"v(xdut.xretention.{node})={value:.6g}" for node, value in sorted(switch.items())))
     states = [f"v({cell_node(row, column, node)})" for (row, column) in sorted(levels) for node in nodes]
@@ -426,7 +462,7 @@ def write_macro_deck(name, sources, levels, vssa, header, netlist, folder, stop_
     lines += ["", "* inputs through kit buffers on the bench supply", *sources, *buffers]
     lines += ["", "* macro", f"Xdut {' '.join(INPUTS)} {outputs} vdd vdda 0 simgard"]
     lines += ["", "* output loads: a kit register input and 10 fF", *loads]
-    lines += ["", "* cell states, precharged bitlines and the array source", *initial_conditions(levels), bitlines, *source]
+    lines += ["", "* cell states, precharged bitlines, idle predecode and the array source", *initial_conditions(levels), bitlines, predecode, *source, *latches]
     lines += ["", ".control", *control, ".endc", ".end"]
     path = pathlib.Path(folder) / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")
@@ -467,8 +503,14 @@ def read_table(path):
     return dict(zip(names, columns))
 
 
+def within_run(times, time):
+    """A time at the run's stop may pass its last point by a rounding error (the table holds seven digits): it is that point."""
+    return times[-1] if times and times[-1] < time <= times[-1] * (1 + 1e-9) else time
+
+
 def value_at(times, values, time):
-    """Linear interpolation; a time outside the run can't be read."""
+    """Linear interpolation; a time outside the run can't be read (within_run)."""
+    time = within_run(times, time)
     if not times or time < times[0] or time > times[-1]:
         raise BenchError(f"no simulated point at {time * 1e9:.3f} ns")
     high = min(max(bisect.bisect_right(times, time), 1), len(times) - 1)
@@ -479,19 +521,26 @@ def value_at(times, values, time):
     return values[low] + share * (values[high] - values[low])
 
 
+def wrong_bits(table, time_ns, data, vdd):
+    """The bits of DOUT that are not within READ_LEVEL of their rail in data at the given time."""
+    levels = [value_at(table["time"], table[f"v(dout{bit})"], time_ns * 1e-9) / vdd for bit in range(BITS)]
+    return [bit for bit, level in enumerate(levels) if abs(level - (data >> bit & 1)) > READ_LEVEL]
+
+
+def start_wrong(table, dout, time_ns, vdd):
+    """The bits of DOUT that are not on the rail of dout, the output latches' initial state, at the given time."""
+    return wrong_bits(table, time_ns, dout, vdd)
+
+
 def read_errors(table, steps, edges, vdd):
     """Wrong bits over every read: a bit counts as right only within READ_LEVEL of its expected rail."""
     errors, wrong = 0, []
     for step, edge in zip(steps, edges):
         if step["write"]:
             continue
-        when = (edge + SAMPLE_NS) * 1e-9
-        for bit in range(BITS):
-            level = value_at(table["time"], table[f"v(dout{bit})"], when) / vdd
-            expected = step["data"] >> bit & 1
-            if abs(level - expected) > READ_LEVEL:
-                errors += 1
-                wrong.append((step["word"], bit))
+        bits = wrong_bits(table, edge + SAMPLE_NS, step["data"], vdd)
+        errors += len(bits)
+        wrong += [(step["word"], bit) for bit in bits]
     return errors, wrong
 
 
@@ -530,7 +579,8 @@ def energy(table, start_ns, stop_ns, vdd, vdda):
 
 
 def crossing(times, values, level, start, stop, rising):
-    """The first time in [start, stop] (seconds) at which a waveform crosses level in one direction, or None."""
+    """The first time in [start, stop] (seconds) at which a waveform crosses level in one direction, or None (within_run)."""
+    stop = within_run(times, stop)
     if not times or start < times[0] or stop > times[-1]:
         raise BenchError(f"crossing window {start * 1e9:.3f}..{stop * 1e9:.3f} ns lies outside the run")
     sign = 1 if rising else -1
@@ -601,14 +651,7 @@ def write_figures(table, steps, edges, vdd, vdda):
     times, found = table["time"], []
     row, column = FAR_CELL
     nodes = {node: table[f"v({cell_node(row, column, node)})"] for node in ("q", "qb", "s0", "s1")}
-    wordline = table[f"v(xdut.wl{row})"]
-    for step, edge in zip(steps, edges):
-        if not step["write"]:
-            continue
-        bit = step["data"] >> 7 & 1
-        start, stop = edge * 1e-9, (edge + PERIOD_NS) * 1e-9 - 1e-12
-        rise = crossing(times, wordline, vdd / 2, start, stop, True)
-        fall = crossing(times, wordline, vdd / 2, rise, stop, False) if rise else None
+    for bit, stop, rise, fall in write_pulses(table, steps, edges, vdd):
         cell = []
         if rise is not None:
             # the new value drives Q - QB and S1 - S0 positive for a 1, negative for a 0
@@ -623,6 +666,20 @@ def write_figures(table, steps, edges, vdd, vdda):
                    for node, level in (("q", bit), ("qb", 1 - bit), ("s0", 1 - bit), ("s1", bit)))
         pulse = (fall - rise) * 1e9 if rise is not None and fall is not None else None
         found.append((bit, cell[0], cell[1], pulse, held))
+    return found
+
+
+def write_pulses(table, steps, edges, vdd):
+    """For every write: the data bit, the end of its cycle and the far wordline's 50% rise and fall, in seconds or None."""
+    times, found = table["time"], []
+    wordline = table[f"v(xdut.wl{FAR_CELL[0]})"]
+    for step, edge in zip(steps, edges):
+        if not step["write"]:
+            continue
+        start, stop = edge * 1e-9, (edge + PERIOD_NS) * 1e-9 - 1e-12
+        rise = crossing(times, wordline, vdd / 2, start, stop, True)
+        fall = crossing(times, wordline, vdd / 2, rise, stop, False) if rise else None
+        found.append((step["data"] >> 7 & 1, stop, rise, fall))
     if not found:
         raise BenchError("the write run holds no write")
     return found
@@ -641,6 +698,32 @@ def pulse_ratio(found):
             return 0.0
         ratios.append(pulse / (2 * max(q, s)))
     return min(ratios)
+
+
+def high_bitline(table, steps, edges, vdd):
+    """The least voltage of the far cell's bitline that the driver holds high, between WL 50% rise and fall of every write.
+
+    Returns a list of (data bit, volts), with None for a write whose
+    wordline does not both rise and fall. A 1 is written with BL high.
+    """
+    times, found = table["time"], []
+    column = FAR_CELL[1]
+    for bit, _, rise, fall in write_pulses(table, steps, edges, vdd):
+        name = f"v(xdut.{'bl' if bit else 'blb'}{column})"
+        if name not in table:
+            raise BenchError(f"no waveform {name}")
+        if fall is None:
+            found.append((bit, None))
+            continue
+        values = table[name]
+        inside = [value for time, value in zip(times, values) if rise <= time <= fall]
+        found.append((bit, min(inside + [value_at(times, values, rise), value_at(times, values, fall)])))
+    return found
+
+
+def least_high_bitline(found):
+    """The lowest of the high bitlines; a write without a whole wordline pulse reports 0 V."""
+    return min(0.0 if least is None else least for _, least in found)
 
 
 def settled_average(table, name, start_ns, stop_ns, tolerance=0.1):
@@ -677,11 +760,11 @@ STALL = re.compile(r"timestep too small.*", re.I)
 STALL_STEP_NS = 0.02
 
 
-# Every corner's function and unique parts share these slots. Forty-five
-# whole-macro runs side by side on eight cores took at least 1.7 times the CPU time of
-# one run alone (cache and memory traffic), so at most PART_SLOTS of them run
-# at once and the other benches keep the remaining cores.
-PART_SLOTS = 6
+# Every corner's function and unique parts share one slot a core. Forty-five
+# whole-macro runs side by side on eight cores took at least 1.7 times the CPU
+# time of one run alone (cache and memory traffic). Fewer slots than cores left
+# cores idle once the other benches had ended, so the slots match the cores.
+PART_SLOTS = os.cpu_count() or 1
 SLOT_FOLDER = ROOT / "build" / "part_slots"
 
 
@@ -774,14 +857,16 @@ def run_part(name, steps, initial, retention, folder, minutes):
         switch = switch_levels(points)
         result["vssa_mv"] = 1e3 * vssa
     nodes = CELL_NODES if retention else ("q",)
-    path, timing = deck(name, steps, initial, levels, vssa, header, netlist, folder, switch=switch, nodes=nodes)
+    dout = dout_start(steps)
+    path, timing = deck(name, steps, initial, levels, vssa, header, netlist, folder, switch=switch, nodes=nodes, dout=dout)
     try:
         with part_slot():
             text, cpu = simulate(path, minutes)
     except StallError as stall:
         result["stall"], result["cpu_s"] = str(stall), result["cpu_s"] + stall.cpu_s
         path.with_suffix(".log").rename(path.with_suffix(".stalled.log"))
-        path, timing = deck(name, steps, initial, levels, vssa, header, netlist, folder, switch=switch, nodes=nodes, max_step_ns=STALL_STEP_NS)
+        path, timing = deck(name, steps, initial, levels, vssa, header, netlist, folder, switch=switch, nodes=nodes, max_step_ns=STALL_STEP_NS,
+                            dout=dout)
         with part_slot():
             text, cpu = simulate(path, minutes)
     result["cpu_s"] += cpu
@@ -799,10 +884,10 @@ def run_part(name, steps, initial, retention, folder, minutes):
         result["cells_wrong"] = wrong_nodes(cells, initial, cells["time"][-1], vdda, 0.0, CELL_NODES)
         result["errors"] += len(result["cells_wrong"])
     if not retention:
-        # the pattern proper starts after the first read, which only sets DOUT
-        result["energy"] = energy(table, edges[1], edges[-1] + PERIOD_NS, vdd, vdda)
-        result["accesses"] = len(steps) - 1
-        result["vssa_peak"] = peak(table, "v(xdut.vssa)", edges[1], edges[-1] + PERIOD_NS)
+        result["start_wrong"] = start_wrong(table, dout, edges[0] - 0.5, vdd)
+        result["energy"] = energy(table, edges[0], edges[-1] + PERIOD_NS, vdd, vdda)
+        result["accesses"] = len(steps)
+        result["vssa_peak"] = peak(table, "v(xdut.vssa)", edges[0], edges[-1] + PERIOD_NS)
     points = re.search(r"Transient timepoints = (\d+)", text)
     result["points"] = int(points[1]) if points else 0
     return result
@@ -816,6 +901,13 @@ def array_leakage(points):
     return -sum(points[name] for name in names) / (ROWS * 16)
 
 
+def switch_current(points):
+    """Current that the retention switch draws from VDDA, in amperes; part of the array leakage."""
+    if "vswitch#branch" not in points:
+        raise BenchError("the retention operating point has no switch current")
+    return points["vswitch#branch"]
+
+
 def retention(folder, minutes):
     """The settled retention state of the array holding the checkerboard: VSSA, the cell voltage and the leakage."""
     _, vdda = supplies()
@@ -826,6 +918,7 @@ def retention(folder, minutes):
     print(f"vssa_mv = {1e3 * vssa:.2f}")
     print(f"vret_mv = {1e3 * (vdda - vssa):.2f}")
     print(f"array_leak_na_per_bit = {1e9 * array_leakage(points):.4f}")
+    print(f"switch_vdda_na = {1e9 * switch_current(points):.3f}")
 
 
 def timed_run(name, steps, initial, probes, folder, minutes):
@@ -868,16 +961,22 @@ def write(folder, minutes):
     steps, initial = write_part()
     row, column = FAR_CELL
     probes = [f"v(xdut.wl{row})"] + [f"v({cell_node(row, column, node)})" for node in ("q", "qb", "s0", "s1")]
+    probes += [f"v(xdut.bl{column})", f"v(xdut.blb{column})"]
     table, edges, cpu = timed_run("write", steps, initial, probes, folder, minutes)
     found = write_figures(table, steps, edges, vdd, vdda)
     for bit, q, s, pulse, held in found:
         shown = ", ".join("none" if value is None else f"{value:.4f} ns" for value in (q, s, pulse))
         print(f"write {bit}: Q/QB, S0/S1 crossings and WL pulse {shown}, " + ("holds" if held else "does not hold"))
+    high = high_bitline(table, steps, edges, vdd)
+    for bit, least in high:
+        print(f"write {bit}: high bitline least " + ("none" if least is None else f"{least:.4f} V") + " while WL is up")
     slowest = max((max(q, s) for _, q, s, _, _ in found if q is not None and s is not None), default=PERIOD_NS)
     print(f"twrite_ns = {write_time(found):.4f}")
     print(f"tcommit_ns = {slowest:.4f}")
     print(f"wl_pulse_ns = {min(PERIOD_NS if pulse is None else pulse for _, _, _, pulse, _ in found):.4f}")
     print(f"pulse_ratio = {pulse_ratio(found):.3f}")
+    print(f"bl_high_min_mv = {1e3 * least_high_bitline(high):.1f}")
+    print(f"bl_high_min_ratio = {least_high_bitline(high) / vdda:.4f}")
     print(f"cpu_minutes = {cpu / 60:.1f}")
 
 
@@ -937,6 +1036,8 @@ def main(bench):
     print(f"errors = {sum(result['errors'] for result in results)}")
     print(f"stalled_parts = {sum('stall' in result for result in results)}")
     print(f"reads = {sum(result['reads'] for result in results)}")
+    # the awake parts' output latches start from the complement of their first read, so that it moves every bit
+    print(f"dout_start_wrong = {sum(len(result['start_wrong']) for result in results if 'start_wrong' in result)}")
     patterned = [result for result in results if "energy" in result]
     if bench == "function":
         accesses = sum(result["accesses"] for result in patterned)

@@ -52,19 +52,19 @@ Xdrive_sel1  SEL1  SEL1_SRC  VBENCH 0 sg13g2_buf_1
 Xdrive_wden  WDEN  WDEN_SRC  VBENCH 0 sg13g2_buf_1
 Xdrive_sae   SAE   SAE_SRC   VBENCH 0 sg13g2_buf_1
 
-* column control and its wires, 80 um each
+* column control and its wires, 96 um each across eight 12 um bit slices
 Xcontrol   SEL0 SEL1 WDEN SAE SEL0_N SEL1_N WSEL0 WSEL1 WDEN_N SAE_DRIVE VDD 0 col_control
-Csel0n     SEL0_N     0  16f
-Csel1n     SEL1_N     0  16f
-Cwsel0     WSEL0      0  16f
-Cwsel1     WSEL1      0  16f
-Cwdenn     WDEN_N     0  16f
-Csaedrive  SAE_DRIVE  0  16f
+Csel0n     SEL0_N     0  19.2f
+Csel1n     SEL1_N     0  19.2f
+Cwsel0     WSEL0      0  19.2f
+Cwsel1     WSEL1      0  19.2f
+Cwdenn     WDEN_N     0  19.2f
+Csaedrive  SAE_DRIVE  0  19.2f
 
-* read path of bit 0; read lines 10 um
+* read path of bit 0; read lines 12 um
 Xmux     SEL0_N SEL1_N BL0 BLB0 BL1 BLB1 RBL RBLB VDD read_mux
-Crbl     RBL   0  2f
-Crblb    RBLB  0  2f
+Crbl     RBL   0  2.4f
+Crblb    RBLB  0  2.4f
 Xsense   SAE_DRIVE RBL RBLB RESET_N SET_N VDD 0 strongarm
 Xlatch   SET_N RESET_N DOUT VDD 0 sr_latch
 

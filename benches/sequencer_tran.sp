@@ -71,18 +71,18 @@ CR3 r3  0  10f
 CR4 r4  0  10f
 
 * output loads, estimated
-* 80 um wire across the array at 0.2 fF/um is 16 fF; the rest is gate load
-CPCH   pch_n   0  90f   $ 80 um wire, 48 precharge and equalise PMOS gates
-CWLEN  wlen    0  50f   $ 80 um wire, predecode NAND and replica gates
-CWDEN  wden    0  50f   $ 80 um wire, 8 write drivers
-CSAE   sae     0  60f   $ 80 um wire, 8 StrongARM tails and resets
-CSLEEP sleep_n 0  50f   $ 40 um wire, footer gate
-CSEL0  sel0    0  30f   $ 80 um wire, 8 column mux pairs
-CSEL1  sel1    0  30f   $ 80 um wire, 8 column mux pairs
-CA0    a0      0  20f   $ 40 um wire, predecoder inputs
-CA1    a1      0  20f   $ 40 um wire, predecoder inputs
-CA2    a2      0  20f   $ 40 um wire, predecoder inputs
-CA3    a3      0  20f   $ 40 um wire, predecoder inputs
+* 96 um wire across the array at 0.2 fF/um is 19.2 fF; the rest is gate load
+CPCH   pch_n   0  93.2f $ 96 um wire, 48 precharge and equalise PMOS gates
+CWLEN  wlen    0  53.2f $ 96 um wire, predecode NAND and replica gates
+CWDEN  wden    0  53.2f $ 96 um wire, 8 write drivers
+CSAE   sae     0  63.2f $ 96 um wire, 8 StrongARM tails and resets
+CSLEEP sleep_n 0  51.6f $ 48 um wire, footer gate
+CSEL0  sel0    0  33.2f $ 96 um wire, 8 column mux pairs
+CSEL1  sel1    0  33.2f $ 96 um wire, 8 column mux pairs
+CA0    a0      0  21.6f $ 48 um wire, predecoder inputs
+CA1    a1      0  21.6f $ 48 um wire, predecoder inputs
+CA2    a2      0  21.6f $ 48 um wire, predecoder inputs
+CA3    a3      0  21.6f $ 48 um wire, predecoder inputs
 CD0    d0      0  10f   $ 20 um wire, one write driver
 CD1    d1      0  10f   $ 20 um wire, one write driver
 CD2    d2      0  10f   $ 20 um wire, one write driver

@@ -49,12 +49,13 @@ WRITTEN = (ROW, 2 * BIT + 1)
 # wordline low: 0.4362 fF on BL and on BLB in either state (0.25 by 0.2 um
 # access NMOS).
 JUNCTION_FF = 0.4362
+ABSTOL_A = 1e-13
 
 # What the margin takes off each differential: six offset sigmas and 3.5
-# cell-current sigmas, at the worst figures that the offset bench (13.45 mV,
+# cell-current sigmas, at the worst figures that the offset bench (13.51 mV,
 # ff_hot) and the cellread bench (0.0367, ss_cold, either stored value) gave
 # over 50 samples at every corner.
-OFFSET_SIGMA_MV = 13.45
+OFFSET_SIGMA_MV = 13.51
 OFFSET_SIGMAS = 6.0
 CELL_SIGMA = 0.0367
 CELL_SIGMAS = 3.5
@@ -93,7 +94,7 @@ def array_netlist(junction_ff=JUNCTION_FF):
         f"* {junction_ff:.4g} fF, measured by the junction mode of benches/slice.py at tt.",
         "* Wordlines 0..14 stay low in every access, so their left-out gate load is",
         "* not replaced.",
-        "* Wire loads assume a 5 um by 5 um cell, 80 um lines at 0.2 fF/um.",
+        *gen_array.load_note(),
         "",
         ".subckt array_slice " + " ".join(f"WL{row}" for row in range(rows)),
         "+ " + " ".join(f"BL{column}" for column in range(columns)),
@@ -104,11 +105,7 @@ def array_netlist(junction_ff=JUNCTION_FF):
         lines += ["", f"* row {row}"]
         lines += [f"Xcell_{row}_{column:<2} WL{row:<2} BL{column:<2} BLB{column:<2} VDDA VSSA VSS {gen_array.CELL}"
                   for column in cells]
-    lines += ["", "* wordline wire"]
-    lines += [f"Cwl{row:<2}  WL{row:<2}  VSS {gen_array.WIRE_FF}f" for row in range(rows)]
-    lines += ["", "* bitline wire"]
-    for column in range(columns):
-        lines += [f"Cbl{column:<2}  BL{column:<2}  VSS {gen_array.WIRE_FF}f", f"Cblb{column:<2} BLB{column:<2} VSS {gen_array.WIRE_FF}f"]
+    lines += gen_array.wire_lines(rows, columns)
     lines += ["", f"* junctions of the {missing} left-out cells, {junction_ff:.4g} fF each as measured"]
     for column in range(columns):
         if column not in COLUMNS:
@@ -182,6 +179,8 @@ def deck(name, header, netlist, folder):
     lines += [f".include {folder.resolve()}/slice_array.sp", f".include {folder.resolve()}/slice_top.sp",
               f".include {ROOT}/build/sequencer/sequencer.spice",
               f".include {os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]
+    # At the default 1 pA one mismatch sample at ss_cold stopped with 'timestep too small' in a quiet stretch of its run
+    lines += ["", "* current tolerance below the default", f".option abstol={ABSTOL_A:g}"]
     lines += ["", "* supplies", "Vvdd vdd 0 {vdd}", "Vvdda vdda 0 {vdda}", "Vbench vbench 0 {vdd}"]
     lines += ["", "* inputs through kit buffers on the bench supply", f"Vclk_src clk_src 0 {macro.clock(timing)}", *sources, *buffers]
     lines += ["", "* bit slice", f"Xdut {pins} {outputs} vdd vdda 0 simgard_slice"]

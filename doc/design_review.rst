@@ -2,7 +2,7 @@
 Simgard design review
 =====================
 
-The plan was read against the specification and the locked rows, with no simulation, and each fault below was fixed in the plan. DR11 to DR21 come from a second reading after the first cell runs, which also used lone-device operating points and lone-cell probes. DR22 to DR31 come from a third reading of the landed macro and its benches. The table gives the failing case, its severity, the fix and the test or run that covers it. A run named here that does not exist yet is marked as not built.
+The plan was read against the specification and the locked rows, with no simulation, and each fault below was fixed in the plan. DR11 to DR21 come from a second reading after the first cell runs, which also used lone-device operating points and lone-cell probes. DR22 to DR31 come from a third reading of the landed macro and its benches, and DR32 to DR36 from a fourth. The table gives the failing case, its severity, the fix and the test or run that covers it. A run named here that does not exist yet is marked as not built.
 
 +------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
 | ID   | Severity | Failing case                               | Fix                                        | Test or run                                   |
@@ -114,14 +114,16 @@ The plan was read against the specification and the locked rows, with no simulat
 |      |          |                                            | block budget of the plan.                  | and VDDA shares (row energy, listed)          |
 +------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
 | DR26 | critical | CI took 89 to 120 minutes on 8 cores       | KLU; function parts of four words; a wake  | CI wall time printed at the end of every run; |
-|      |          | against its 120-minute limit, most of it   | part that reads the far-end words and      | CPU table in the README, section 5            |
-|      |          | in the function bench.                     | checks every cell node; a 64-access unique |                                               |
-|      |          |                                            | run; the S-latch fault on the lone-cell    |                                               |
-|      |          |                                            | strike row; a rerun with a 20 ps largest   |                                               |
-|      |          |                                            | step for a part that stalls.               |                                               |
+|      |          | against its 120-minute limit, most of it   | part that reads the far-end words and      | CPU table in the README, section 5. Not met:  |
+|      |          | in the function bench.                     | checks every cell node; a 64-access unique | 80 minutes 39 seconds in the clean-clone CI   |
+|      |          |                                            | run; the S-latch fault on the lone-cell    | of commit 4dbb1c0 against 75 (design notes,   |
+|      |          |                                            | strike row; whole-macro parts limited to   | section 6.1)                                  |
+|      |          |                                            | one a core. A stalled part's rerun cannot  |                                               |
+|      |          |                                            | pass sign-off, which voids a run that      |                                               |
+|      |          |                                            | printed a stall.                           |                                               |
 +------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
-| DR27 | major    | The estimated wire loads assume an 80 um   | Loads redone from the drawn pitch.         | Not built (the array is not drawn)            |
-|      |          | array, but the MIM capacitors make it      |                                            |                                               |
+| DR27 | major    | The estimated wire loads assume an 80 um   | Loads redone from the drawn pitch.         | Loads from the 6.0 by 8.8 um pitch (DR36);    |
+|      |          | array, but the MIM capacitors make it      |                                            | the extracted loads are not built yet         |
 |      |          | about 97 um by 141 um.                     |                                            |                                               |
 +------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
 | DR28 | major    | With one wordline a row, reads swing all   | Two wordlines a row, by column parity.     | Not built                                     |
@@ -140,4 +142,35 @@ The plan was read against the specification and the locked rows, with no simulat
 | DR31 | major    | The MIM landing rules make the cell about  | MIM landings drawn first.                  | Not built (the array is not drawn)            |
 |      |          | 50 um2, and a 4.4 um by 8.8 um cell fails  |                                            |                                               |
 |      |          | DRC.                                       |                                            |                                               |
++------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
+| DR32 | critical | The clamp's reference repeats the          | Four copies of the diode stack and its     | Row retention_voltage_mismatch_hot (20        |
+|      |          | threshold mismatch of one small bias PMOS  | bias in parallel, a 96/0.5 um clamp. A     | samples at ff_hot, sf_hot and fs_hot, 1.08    |
+|      |          | in each of its three diodes, so VDDA -     | regulator with an error amplifier was      | V): least 847.4 mV; hold bench 2.725 nA per   |
+|      |          | VSSA spreads by 5.6 to 10.3 mV sigma at    | estimated and not built (design notes,     | bit; retention bench at ff_hot, 1.32 V, 20    |
+|      |          | 1.08 V and a macro in ten falls below the  | section 3.3).                              | samples, worst 2.969 nA per bit               |
+|      |          | hot retention row at fs_hot.               |                                            |                                               |
++------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
+| DR33 | major    | After power-up Cref holds REF near VDDA    | Two stacked NMOS hold REF at VSS while     | regstart from a 1 us VDDA ramp, every switch  |
+|      |          | and only leakage discharges it, so         | awake.                                     | node from zero (row clamp_startup, least 12.8 |
+|      |          | retention entered in the first tens of     |                                            | us to 42.6 us); rows                          |
+|      |          | microseconds finds the clamp off.          |                                            | startup_retention_voltage and                 |
+|      |          |                                            |                                            | startup_retention_voltage_hot                 |
++------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
+| DR34 | major    | The clamp is a follower with no gain       | The switch stays a follower, so the loop   | regloop at 1.08 V, 1.32 V and the corner's    |
+|      |          | stage, so its loop run cannot fail, and    | run still measures a loop with no gain     | supply (row clamp_phase_margin, least 147.8   |
+|      |          | the start-up figure at ss_cold read 0 us.  | stage. Four 1.6 pF MIM from VSSA to VDDA   | deg); regstep, 100 mV in 1 ns both ways (rows |
+|      |          |                                            | carry fast supply steps; the start-up band | step_retention_voltage,                       |
+|      |          |                                            | is narrowed where the start lies inside    | step_retention_voltage_hot, step_ringing)     |
+|      |          |                                            | it.                                        |                                               |
++------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
+| DR35 | major    | At ss MOS, 1.08 V, 125 C the bitline that  | A 2 um PMOS pull-up on each write node and | Write bench (high bitline at least 921 mV at  |
+|      |          | the write holds high sags to 0.36 V        | a 2 um PMOS beside each mux NMOS; the      | every corner); column bench at the nine       |
+|      |          | through the NMOS mux, and the column bench | column bench takes the sequencer's pulse   | crossings (no wrong bit); row commit_ss_hot   |
+|      |          | reads every bit inverted.                  | at its crossing.                           | (sense bench at ss_cold and 125 C); row       |
+|      |          |                                            |                                            | write_pulse                                   |
++------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
+| DR36 | major    | The wire loads assumed a 5 um by 5 um cell | Loads derived from the 6.0 by 8.8 um pitch | read, write, sense and function rows on the   |
+|      |          | and 80 um lines, while the MIM landings    | in the array generator, the periphery, the | new loads (design notes, section 5.1);        |
+|      |          | make the cell about 6.0 um by 8.8 um.      | sense bench's reduced array and the block  | tests/test_array.py ties each load to the     |
+|      |          |                                            | benches.                                   | pitch                                         |
 +------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+

@@ -15,14 +15,36 @@ import macro  # noqa: E402
 # Patterns
 # ------------------------------------------------------------------------------
 
-def complement_of_first_read(steps):
-    return next(step["data"] for step in steps if not step["write"]) ^ 0xFF
-
-
 @pytest.mark.parametrize("bench", ["function", "unique"])
 def test_every_read_moves_dout(bench):
     for name, steps, initial, _ in macro.parts(bench):
-        assert all(macro.observable(steps, complement_of_first_read(steps))), name
+        assert all(macro.observable(steps, macro.dout_start(steps))), name
+
+
+def test_dout_start_is_the_complement_of_the_first_read():
+    steps = [macro.access(True, 3, 0x12), macro.access(False, 5, 0xA5), macro.access(False, 6, 0x0F)]
+    assert macro.dout_start(steps) == 0x5A
+
+
+def test_start_wrong_finds_the_bits_off_their_start_value():
+    # bit 0 starts high and holds, bit 1 should start low but sits high, the rest low as they should
+    table = {"time": [0.0, 20e-9]}
+    for bit in range(8):
+        table[f"v(dout{bit})"] = [1.2, 1.2] if bit in (0, 1) else [0.0, 0.0]
+    assert macro.start_wrong(table, 0x01, 19.5, 1.2) == [1]
+    assert macro.start_wrong(table, 0x03, 19.5, 1.2) == []
+    assert macro.start_wrong(table, 0xFC, 19.5, 1.2) == [0, 1, 2, 3, 4, 5, 6, 7]
+    with pytest.raises(macro.BenchError):
+        macro.start_wrong(table, 0x01, 25.0, 1.2)
+
+
+def test_output_latches_hold_the_start_value():
+    cards = macro.output_latches(0x01)
+    assert len(cards) == 8
+    assert "v(xdut.xcolumn.xlatch0.q)={vdd}" in cards[0] and "v(xdut.xcolumn.xlatch0.qb)=0" in cards[0]
+    assert "v(xdut.xcolumn.xlatch1.q)=0" in cards[1] and "v(xdut.xcolumn.xlatch1.qb)={vdd}" in cards[1]
+    assert "v(dout0)={vdd}" in cards[0] and "v(dout1)=0" in cards[1]
+    assert all("set_n" in card and "reset_n" in card for card in cards)
 
 
 def test_checkerboard_is_physical():
@@ -38,7 +60,7 @@ def test_checkerboard_is_physical():
 def test_checkerboard_parts_cover_128_accesses_and_every_word():
     parts = [part for part in macro.parts("function") if part[0].startswith("pattern")]
     writes = [step for _, steps, _, _ in parts for step in steps if step["write"]]
-    reads = [step for _, steps, _, _ in parts for step in steps[1:] if not step["write"]]
+    reads = [step for _, steps, _, _ in parts for step in steps if not step["write"]]
     assert len(writes) + len(reads) == 128
     assert sorted(step["word"] for step in writes) == sorted(list(range(32)) * 2)
     assert sorted(step["word"] for step in reads) == sorted(list(range(32)) * 2)
@@ -66,7 +88,7 @@ def test_wake_reads_the_far_end_words_from_the_checkerboard():
 def test_no_part_is_much_longer_than_another():
     for bench in ("function", "unique"):
         lengths = [len(steps) for name, steps, _, retention in macro.parts(bench) if not retention]
-        assert max(lengths) <= 17, bench
+        assert max(lengths) <= 16, bench
 
 
 def test_unique_bytes_differ():
@@ -214,6 +236,19 @@ def test_garbled_table_fails(tmp_path):
 def test_sample_outside_the_run_fails():
     with pytest.raises(macro.BenchError):
         macro.value_at([0.0, 1e-9], [0.0, 1.0], 2e-9)
+
+
+def test_the_stop_time_reads_the_last_point_despite_rounding():
+    assert macro.value_at([0.0, 1.8e-07], [0.0, 1.0], 180.0 * 1e-9) == 1.0
+    with pytest.raises(macro.BenchError):
+        macro.value_at([0.0, 1.8e-07], [0.0, 1.0], 180.001 * 1e-9)
+
+
+def test_a_crossing_window_that_ends_at_the_stop_time_reads_despite_rounding():
+    times, values = [0.0, 5e-8, 6e-08], [0.0, 0.0, 1.0]
+    assert macro.crossing(times, values, 0.5, 4.75e-8, 60.0 * 1e-9, True) == pytest.approx(5.5e-8)
+    with pytest.raises(macro.BenchError):
+        macro.crossing(times, values, 0.5, 4.75e-8, 60.01 * 1e-9, True)
 
 
 def test_interpolation_known_answer():
@@ -541,9 +576,9 @@ def test_the_rerun_of_a_stalled_part_caps_its_step(tmp_path, monkeypatch):
     plain, _ = macro.deck("plain", steps, initial, levels, None, "h.spice", "n.spice", tmp_path)
     capped, _ = macro.deck("capped", steps, initial, levels, None, "h.spice", "n.spice", tmp_path, max_step_ns=0.02)
     tran = [line for line in plain.read_text().split("\n") if line.startswith("tran ")]
-    assert tran == ["tran 1n 60.500n uic"]
+    assert tran == ["tran 1n 60.000n uic"]
     tran = [line for line in capped.read_text().split("\n") if line.startswith("tran ")]
-    assert tran == ["tran 1n 60.500n 0 20p uic"]
+    assert tran == ["tran 1n 60.000n 0 20p uic"]
 
 
 def test_part_slots_let_no_more_runs_through_than_there_are_slots(tmp_path):
@@ -565,3 +600,102 @@ def test_part_slots_let_no_more_runs_through_than_there_are_slots(tmp_path):
     for thread in threads:
         thread.join()
     assert most[0] == 2 and inside[0] == 0
+
+
+def test_switch_current_known_answer_and_missing(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text("vssa = 0.4\nvswitch#branch = 2.15e-08\nvvdda#branch = -7.4e-07\n")
+    assert macro.switch_current(macro.read_points(path)) == pytest.approx(21.5e-9)
+    path.write_text("vssa = 0.4\nvvdda#branch = -7.4e-07\n")
+    with pytest.raises(macro.BenchError):
+        macro.switch_current(macro.read_points(path))
+
+
+def test_retention_deck_measures_the_switch_supply(tmp_path):
+    path = macro.retention_deck("ret", {0: 0}, "header.spice", "cells.spice", tmp_path)
+    deck = path.read_text()
+    assert "Vswitch vdda vdda_switch 0" in deck and "Xretention sleep_n vssa vdda_switch 0 retention_switch" in deck
+
+
+def test_the_wake_deck_holds_vssa_and_ref_until_before_sleep_falls(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/nokit")
+    steps, initial = macro.wake_part()
+    levels = macro.awake_levels(initial)
+    path, timing = macro.deck("wake", steps, initial, levels, 0.4, "h.spice", "n.spice", tmp_path, switch={"ref": 0.3})
+    text = path.read_text()
+    assert "Vclamp vssa_clamp 0 0.4" in text and "Sclamp xdut.vssa vssa_clamp release 0 clamp" in text
+    assert "Vref_clamp ref_clamp 0 0.3" in text
+    assert macro.HOLD_CLAMP_NS + 1 < timing.sleep_fall() - 1
+
+
+def test_an_awake_deck_has_no_start_clamp(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/nokit")
+    steps, initial = macro.read_part()
+    path, _ = macro.deck("read", steps, initial, macro.awake_levels(initial), None, "h.spice", "n.spice", tmp_path)
+    assert "Sclamp" not in path.read_text()
+
+
+def test_every_deck_starts_the_predecode_lines_idle(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/nokit")
+    steps, initial = macro.read_part()
+    path, _ = macro.deck("read", steps, initial, macro.awake_levels(initial), None, "h.spice", "n.spice", tmp_path)
+    cards = [line for line in path.read_text().split("\n") if "xdecoder" in line]
+    assert len(cards) == 1
+    for line in ["prea0_n", "prea3_n", "preb0_n", "preb3_n", "repl_n"]:
+        assert f"v(xdut.xdecoder.{line})={{vdd}}" in cards[0]
+
+
+def high_case(tmp_path, dips, pulse_ns=2.0, names=("bl", "blb")):
+    """Two writes of the far cell (1 then 0) at edges 10 and 20 ns, WL rising 1 ns after each edge.
+
+    dips[n] = (volts on BL, volts on BLB) reached in the middle of write n's
+    pulse; each line is back at 1.2 V before the wordline falls. A bitline
+    also dips to 0.1 V at 15 ns, while no wordline is up.
+    """
+    row, column = macro.FAR_CELL
+    steps = [macro.access(True, 31, 0xFF), macro.access(True, 31, 0x00)]
+    edges = [10.0, 20.0]
+    wordline = [(0, 0.0)]
+    lines = {"bl": [(0, 1.2), (14.9, 1.2), (15.0, 0.1), (15.1, 1.2)], "blb": [(0, 1.2)]}
+    for edge, dip in zip(edges, dips):
+        rise = edge + 1.0
+        wordline += [(rise - 0.05, 0.0), (rise + 0.05, 1.2), (rise + pulse_ns - 0.05, 1.2), (rise + pulse_ns + 0.05, 0.0)]
+        for line, volts in zip(("bl", "blb"), dip):
+            lines[line] += [(rise + 0.2, 1.2), (rise + pulse_ns / 2, volts), (rise + pulse_ns - 0.2, 1.2)]
+    columns = {f"v(xdut.wl{row})": wordline + [(50, 0.0)]}
+    columns |= {f"v(xdut.{name}{column})": sorted(lines[line]) + [(50, 1.2)] for name, line in zip(names, ("bl", "blb"))}
+    table = ramp_table(tmp_path, columns)
+    return macro.high_bitline(table, steps, edges, 1.2)
+
+
+def test_high_bitline_known_answer(tmp_path):
+    # writing 1 holds BL high, writing 0 holds BLB high; the low side's 0 V is not counted
+    found = high_case(tmp_path, [(0.9, 0.0), (0.0, 1.1)])
+    assert [bit for bit, _ in found] == [1, 0]
+    assert found[0][1] == pytest.approx(0.9, abs=2e-3)
+    assert found[1][1] == pytest.approx(1.1, abs=2e-3)
+    assert macro.least_high_bitline(found) == pytest.approx(0.9, abs=2e-3)
+
+
+def test_high_bitline_least_in_both_orders(tmp_path):
+    assert macro.least_high_bitline(high_case(tmp_path, [(0.4, 0.0), (0.0, 0.8)])) == pytest.approx(0.4, abs=2e-3)
+    assert macro.least_high_bitline(high_case(tmp_path, [(0.8, 0.0), (0.0, 0.4)])) == pytest.approx(0.4, abs=2e-3)
+
+
+def test_high_bitline_with_swapped_lines_reads_the_low_side(tmp_path):
+    found = high_case(tmp_path, [(0.9, 0.0), (0.0, 1.1)], names=("blb", "bl"))
+    assert macro.least_high_bitline(found) == pytest.approx(0.0, abs=2e-3)
+
+
+def test_high_bitline_without_a_wordline_fall_reports_zero(tmp_path):
+    # a 9.5 ns pulse falls only after its cycle has ended
+    found = high_case(tmp_path, [(0.9, 0.0), (0.0, 1.1)], pulse_ns=9.5)
+    assert [least for _, least in found] == [None, None]
+    assert macro.least_high_bitline(found) == 0.0
+
+
+def test_high_bitline_needs_its_waveform(tmp_path):
+    row, _ = macro.FAR_CELL
+    table = ramp_table(tmp_path, {f"v(xdut.wl{row})": [(0, 0.0), (50, 0.0)]})
+    with pytest.raises(macro.BenchError):
+        macro.high_bitline(table, [macro.access(True, 31, 0xFF)], [10.0], 1.2)

@@ -33,11 +33,18 @@ def test_reduced_array_keeps_row_15_and_columns_14_and_15():
 
 def test_reduced_array_has_the_full_wire_and_the_left_out_junctions():
     text = bench.array_netlist(junction_ff=0.5)
-    assert len(re.findall(r"^Cwl\d+\s+WL\d+\s+VSS 16f$", text, re.M)) == 16
-    assert len(re.findall(r"^Cblb?\d+\s+BLB?\d+\s+VSS 16f$", text, re.M)) == 32
+    assert len(re.findall(r"^Cwl\d+\s+WL\d+\s+VSS 19.2f$", text, re.M)) == 16
+    assert len(re.findall(r"^Cblb?\d+\s+BLB?\d+\s+VSS 28.16f$", text, re.M)) == 32
     junctions = dict(re.findall(r"^Cjblb?\d+\s+(BLB?\d+)\s+VSS (\S+)$", text, re.M))
     assert sorted(junctions) == sorted([f"BL{n}" for n in range(14)] + [f"BLB{n}" for n in range(14)])
     assert set(junctions.values()) == {"7.5000f"}
+
+
+def test_reduced_array_wire_matches_the_whole_array():
+    whole = (bench.ROOT / "blocks" / "array.sp").read_text()
+    wire = re.compile(r"^(Cwl\d+|Cblb?\d+)\s+(\S+)\s+VSS (\S+)$", re.M)
+    assert wire.findall(bench.array_netlist()) == wire.findall(whole)
+    assert "140.8 um" in bench.array_netlist() and "140.8 um" in whole
 
 
 def test_reduced_array_ports_match_the_whole_array():
@@ -175,8 +182,8 @@ def test_a_decision_before_the_enable_does_not_count():
 
 @pytest.mark.parametrize("found", [[300.0, 200.0], [200.0, 300.0]])
 def test_margin_takes_the_smaller_less_the_budgets(found):
-    # 200 mV x (1 - 3.5 x 0.0367) - 6 x 13.45 mV = 174.31 - 80.7
-    assert bench.margin(found, []) == pytest.approx(93.61)
+    # 200 mV x (1 - 3.5 x 0.0367) - 6 x 13.51 mV = 174.31 - 81.06
+    assert bench.margin(found, []) == pytest.approx(93.25)
 
 
 def test_margin_fails_on_a_wrong_read_or_a_missing_enable():
@@ -258,3 +265,10 @@ def test_junction_deck_drives_one_bitline_of_each_cell(tmp_path):
     assert len(names) == 4 and text.count(" ac 1") == 4
     assert re.search(r"^Vbl0 bl0 0 \{vdda\} ac 1$", text, re.M) and re.search(r"^Vblb0 blb0 0 \{vdda\}$", text, re.M)
     assert "v(xcell3.q)={1*vdda}" in text and "v(xcell0.q)={0*vdda}" in text
+
+
+def test_deck_tightens_the_current_tolerance_after_the_corner_header(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
+    path, _ = bench.deck("slice", "header.spice", "cells.spice", tmp_path)
+    lines = path.read_text().split("\n")
+    assert lines.index(".option abstol=1e-13") > lines.index(".include header.spice")

@@ -104,7 +104,7 @@ Every attempt was run with the retention bench (`benches/macro.py retention`, sc
 
 On the way to attempt 3, the hold bench failed with cell 0,0 off its state, because the uic start drew charge from REF into the clamp gate and the clamp then pulled VSSA down by 120 mV, which the array's leakage takes microseconds to restore. The macro decks now start every node of the retention switch at its operating-point value, Cref holds REF, and the hold run holds REF with the same bench switch that holds VSSA for its first 10 ns. The strike bench's awake operating point at ss_cold also stalled in gmin stepping while the branch floated, which Nwake removes. A bleed of 0.9 Mohm (the former resistor) took most of the current at 1.32 V and left the clamp's gate drive changing by 70 mV over the supply range, so the bleed was made three times weaker. The 20 um clamp of an intermediate step left 0.834 V at fs_hot, where the slow PMOS clamp carries the fast NMOS leakage.
 
-The landed switch gives the figures below (schematic). The retention voltage is least at fs_hot and 1.08 V, 18 mV above the 830 mV row and 12 mV under the 0.86 V aim. The clamp draws 4.5 nA at ff_hot.
+The switch of this section gave the figures below (schematic). The retention voltage was least at fs_hot and 1.08 V, 18 mV above the 830 mV row of that time and 12 mV under the 0.86 V aim. The clamp draws 4.5 nA at ff_hot.
 
 | Corner | VDDA - VSSA at 1.08 V | at 1.32 V | VSSA at 1.32 V |
 |---|---|---|---|
@@ -116,7 +116,7 @@ The landed switch gives the figures below (schematic). The retention voltage is 
 
 The clamp's loop is checked by `benches/regulator.py loop`, which breaks the VSSA net between the array and the switch with a bench voltage source. The clamp senses and drives the same net, so the return ratio there is the switch's admittance over the array's, and the voltage injection measures it exactly. The start-up run (`benches/regulator.py startup`) starts from the awake operating point and lets SLEEP_N fall. Only the array's leakage lifts VSSA, against 256 S nodes with 22 fF each, so VSSA settles over tens of microseconds. The clamp never lets it overshoot.
 
-The remaining rows and crossings on the landed switch are listed below (schematic, one run each).
+The remaining rows and crossings on that switch are listed below (schematic, one run each).
 
 | Run | Corner | Figure |
 |---|---|---|
@@ -131,6 +131,50 @@ The remaining rows and crossings on the landed switch are listed below (schemati
 
 Where the clamp is idle (tt, ss_cold) the switch's admittance is the bleed and the off footer, so the phase margin there is that of a passive load and not of the clamp.
 
+### 3.3 Averaged reference, power-up and supply steps
+
+Under mismatch the clamp of section 3.2 spread by 5.6 to 10.3 mV sigma at VDDA 1.08 V (retention bench, 10 samples at ff_hot, sf_hot and fs_hot), because its three diodes repeat the threshold mismatch of the one small bias PMOS, and one macro in ten fell below the hot retention row at fs_hot. After power-up, Cref had coupled REF up to VDDA, the diodes were reverse-biased while awake and only the bias PMOS's off current discharged REF, so retention entered in the first tens of microseconds found the clamp off.
+
+The reference now holds four copies of that stack, each three 0.15/24 um PMOS diodes on a 2.6/0.3 um off PMOS, tied in parallel. The copies average the threshold mismatch, and the one geometry keeps the tracking between the bias and the diodes at ff, sf and fs. The clamp is 96/0.5 um, whose longer gate makes its gate-source voltage move less with the VSSA that the supply sets. While awake, two stacked minimum NMOS (Nref1, Nref2, gates on SLEEP_N) hold REF at VSS, so retention entered at any time after power-up starts with the clamp on. Stacked, they leak less off REF in retention than one device. Four 1.6 pF MIM capacitors from VSSA to VDDA (Cstep1 to Cstep4) make VSSA follow part of a fast supply step, so the cell voltage dips less before the clamp acts. They add about 4,100 um2 of MIM beside the array, which the floorplan must place.
+
+Attempts 1 to 4 ran the retention deck with the switch netlist edited, at the corner's models, and attempts 5 to 9 ran the retention and regstep benches (schematic).
+
+| # | Change | Result | Cause and fix |
+|---|---|---|---|
+| 1 | Bias 5.2/0.6, diodes 0.3/48, clamp 80/0.5 | sigma 2.74 mV at fs_hot, 1.08 V (12 samples); fs_hot 846 mV, ff_hot 886 mV | A longer bias leaks relatively more at ff, so REF no longer tracks between ff and fs |
+| 2 | Bias 10.4/1.2, diodes 0.6/96 | sigma 1.57 mV; ff_hot at 1.32 V 1002 mV and 3.24 nA per bit | The same loss of tracking; the hold row breaks |
+| 3 | Bias as four series off PMOS of 10.4/0.3 | fs_hot 895 to 1051 mV, ff_hot 930 to 1131 mV over the supply range | Each device holds only a fraction of REF, under 3 kT/q, so the bias current follows REF and the supply |
+| 4 | Bias 10.4/0.3, diodes 0.6/24 | fs_hot at 1.08 V 819 mV | The 0.15 um diode width is part of the tracking (narrow-width effect) |
+| 5 | Four copies of the landed reference, clamp 120/0.5 | sigma 1.6 mV (12 samples); fs_hot 862 mV, ff_hot at 1.32 V 919 mV | Kept as the basis |
+| 6 | One minimum NMOS from REF to VSS while awake | ff_hot at 1.32 V rose to 932 mV, 2.894 nA per bit | About 2 nA leaks off REF in retention against 20 nA of bias; two stacked devices give 925 mV |
+| 7 | Clamp 120 to 96 um | ff_hot at 1.32 V 917 mV; worst of 20 samples 2.969 nA per bit | Kept |
+| 8 | Supply-step run on attempt 7 | least 818.8 mV at fs_hot, 828.6 at sf_hot, 834.0 at ff_hot | VSSA holds about 15 pF to VSS, so the cell voltage fell almost the whole 100 mV before the clamp moved VSSA. Cstep added: 855.7 mV |
+| 9 | Ringing taken as the largest pass beyond the new level | 14.5 mV at ss_cold | That measure counted the step's capacitive kick, which then decays through the bleed. The figure is now the swing back through the new level after the largest excursion |
+
+A regulator with an error amplifier, the plan's preferred form, was estimated from its poles and not simulated. VSSA carries about 15 pF, and its pole moves with the clamp current from nanoamperes at ss_cold to microamperes at ff_hot. For a gain of 10 with the second pole above the loop's unity-gain frequency at ff_hot, the amplifier needs about 70 nA, while the hold row leaves about 25 nA. At tt and ss_cold the leakage cannot lift VSSA to a regulated level within the 120 us start-up row, and an amplifier saturated there gives no unity-gain crossing. The switch therefore stays a follower, and its loop run still measures a loop with no gain stage.
+
+The figures below come from `signoff sim signoff/simgard.toml retention regloop regstart regstep` at the corners of their rows and `signoff sim signoff/simgard.toml hold --corner ff_hot`, on the sources of this section (schematic). VDDA - VSSA is given at both supplies.
+
+| Corner | VDDA - VSSA at 1.08 V | at 1.32 V | Switch VDDA current at 1.08 / 1.32 V |
+|---|---|---|---|
+| tt | 1046.6 mV | 1264.7 mV | 0.09 / 0.12 nA |
+| ss_cold | 1075.2 mV | 1306.8 mV | 0.003 / 0.007 nA |
+| ff_hot | 861.6 mV | 917.3 mV | 20.1 / 21.7 nA |
+| sf_hot | 889.3 mV | 954.4 mV | 9.9 / 10.6 nA |
+| fs_hot | 861.4 mV | 988.2 mV | 3.9 / 4.4 nA |
+
+Over the hot corners and both supplies VDDA - VSSA spans 861.4 to 988.2 mV (847 to 986 mV before). Under mismatch at 1.08 V (20 samples, row retention_voltage_mismatch_hot) it spans 847.4 to 867.7 mV at ff_hot (sigma 5.19 mV), 875.8 to 895.0 mV at sf_hot (4.73 mV) and 849.1 to 864.0 mV at fs_hot (3.84 mV), against 10.3, 9.1 and 5.56 mV sigma before. At ff_hot and 1.32 V over 20 samples (`signoff sim signoff/simgard.toml retention --corner ff_hot --at vdda=1.32 --samples 20`), VDDA - VSSA spans 901.0 to 923.2 mV and the array's VDDA and bitline current with the switch's own 20.0 to 25.1 nA is 2.834 to 2.969 nA per bit, under the 3.0 nA hold row by 1% in the worst sample. The hold bench gives 2.725 nA per bit with VSSA at 403.6 mV after release (402.7 mV at the operating point).
+
+| Corner | Phase margin, worse supply | Start-up settle | Least VDDA - VSSA after SLEEP | REF when SLEEP rises | Least VDDA - VSSA in the supply step | Step settle | Ringing |
+|---|---|---|---|---|---|---|---|
+| tt | 157.55 deg (1.20 V) | 42.63 us | 1158.1 mV | 3.7 mV | 1065.5 mV | 52.3 us | 0 mV |
+| ss_cold | 151.18 deg (1.08 V) | 42.55 us (3.51 mV band) | 1076.0 mV | 1.1 mV | 1075.2 mV | 112.2 us | 0 mV |
+| ff_hot | 151.06 deg (1.32 V) | 12.79 us | 917.3 mV | 8.2 mV | 871.31 mV | 2.31 us | 0.26 mV |
+| sf_hot | 147.80 deg (1.32 V) | 18.02 us | 888.57 mV | 3.3 mV | 867.41 mV | 6.04 us | 0.13 mV |
+| fs_hot | 158.67 deg (1.08 V) | 20.41 us | 861.44 mV | 2.0 mV | 855.65 mV | 0.001 us | 0 mV |
+
+The start-up bench ramps VDDA, SLEEP_N and the bitlines from 0 V in 1 us with every node from zero, and the cells' stored nodes start 10 mV up so that each cell powers into a chosen state; the bench fails if a cell is left unresolved. SLEEP_N falls 5 us after the ramp starts, and settle_us counts from then until VSSA stays within 10 mV of its operating-point level, a band narrowed to half the move where the start already lies inside it (ss_cold). The supply-step bench starts in the settled retention state and moves VDDA and the bitlines by 100 mV in 1 ns, and back 200 us later, stepping down first where the range allows (tt, ff_hot) and up first at the 1.08 V corners. The strike bench gives 2.208 ns of recovery at fs_hot (2.294 ns before) and 1.078 ns at ss_cold, and VSSA moves 2.2 and 3.1 mV after a strike in retention.
+
 ## 4. Periphery first cut
 
 The decoder, column periphery and sequencer were each sized on a block bench (benches/decoder.sp, benches/column.sp, benches/sequencer_tran.sp) before the whole macro was assembled. The failures met on the way are below.
@@ -142,10 +186,35 @@ The decoder, column periphery and sequencer were each sized on a block bench (be
 | Decoder | Energy 0.30 pJ per access at tt against the 0.15 pJ budget of the plan | Two wordlines (real and replica, about 33 fF each) and the 80 um predecode lines | Not fixed; the total energy row is judged on the whole macro |
 | Column | SAE to DOUT 0.72 ns at ss_cold | A 2u/4u SAE driver and a three-stage latch path | 4u/12u SAE driver, an output NAND that repeats the latch gate, 3 um tail, 1.5 um cross-coupled NMOS; 0.52 ns at ss_cold, still above the 0.45 ns of the plan |
 | Column | Bitline fully discharged at SAE in the block bench | The cell reads at 136 uA, two access devices pulling each bitline | SAE timed closer to the wordline in the block bench; in the macro the sequencer times it from WLR |
-| Column | The unwritten bitline droops to 0.66 V during a write at tt | The NMOS write mux passes the PMOS holder's level only up to VDD less a threshold | Open; writes still complete, at a cost in bitline energy |
+| Column | The unwritten bitline droops to 0.66 V during a write at tt | The NMOS write mux passes the PMOS holder's level only up to VDD less a threshold | Fixed by the write driver of section 4.1 |
 | Sequencer | SAE fired during a write in the RTL bench | The write flag cleared while WLR was still high | The access ends only after WLEN and WLR are both low |
 | Sequencer | The SPICE netlist's ports came out in another order | read_slang does not keep the module's port order | syn/kit_cells.py writes the .subckt line in the RTL's order, and a test checks it |
 | Sequencer | Energy about 1.0 pJ per access at tt against the 0.75 pJ budget | 17 registers at about 37 fJ each per clock | Not fixed; pulsed latches for the address and data registers are the next lever |
+
+### 4.1 High side of a write
+
+At ss MOS, 1.08 V and 125 C the column block bench read every bit inverted (-137 mV at its sense enable), because the writes before the reads never committed: the bitline that the driver held high sagged from 1.1 V to 0.36 V while its partner fell, the NMOS mux passing VDD less a threshold and the 0.3 um holder losing to the cell's two access devices. The write driver now holds the side that is written high at VDD. Each write node has a 2.0 um PMOS pull-up that shares the gate of its 1.0 um pull-down, so the node is at VDD unless it is written low and the two never conduct together. Beside each 1.0 um NMOS of the mux is a 2.0 um PMOS, gated by the select inverted inside the driver, so the bitline receives the full VDD. An idle write node sits at VDD, so the off mux has no voltage across it. The column bench now writes with the sequencer's shortest pulse at its crossing (`wl_pulse_ns` in crossings/crossings.toml, from `signoff sim crossings/crossings.toml write`, rounded down), and the commit row is also run at ss, 1.08 V and 125 C (row commit_ss_hot).
+
+The write bench prints the high bitline's least level while the wordline is up. The table gives it before and after the change (`signoff sim signoff/simgard.toml write --corner tt,ss_cold,ff_hot,sf_hot,fs_hot`, and `--corner ss_cold --at temp=125` for the crossing, schematic, before the loads of section 5.1).
+
+| Corner | High bitline, before | after | Write time after | Pulse ratio, before | after |
+|---|---|---|---|---|---|
+| tt | 560.8 mV | 1036.7 mV | 0.1255 ns | 1.435 | 1.501 |
+| ss_cold | 537.9 mV | 964.5 mV | 0.1983 ns | 1.545 | 1.565 |
+| ff_hot | 639.2 mV | 1135.8 mV | 0.0997 ns | 1.225 | 1.315 |
+| sf_hot | 525.8 mV | 965.2 mV | 0.1771 ns | 1.216 | 1.269 |
+| fs_hot | 504.3 mV | 921.0 mV | 0.1579 ns | 1.433 | 1.488 |
+| ss, 1.08 V, 125 C | 505.5 mV | 950.2 mV | 0.2068 ns | 1.281 | 1.335 |
+
+At the nine crossings the write bench gives a pulse ratio of at least 1.146 (ff_hot_wcs) and a high bitline of 935 to 1140 mV, and the column bench reads no wrong bit, with 129.4 mV at its sense enable at ss_hot_low and 134.0 mV at ss_cold_bcs (`signoff sim crossings/crossings.toml write column`, before the loads of section 5.1). On the merged sources with those loads, `signoff sim crossings/crossings.toml column --corner ss_hot_low` reads no wrong bit, with 85.7 mV at its sense enable and the high bitline at least 894.5 mV; the other crossings were not run again. The sense bench at every corner gave no failed write in 50 samples and a least margin of 332.2 mV at ss_cold. On the merged sources with the loads of section 5.1, `signoff sim signoff/simgard.toml sense --corner ss_cold --at temp=125` gave no failed write in 10 samples and a least margin of 383.6 mV. In the column bench at tt_hot a write cycle draws 1.877 pJ against 1.612 pJ with the former driver, and a read cycle 1.323 against 1.315 pJ, partly because the driver now restores the low bitline from VDD before the precharge returns.
+
+| Attempt | Result | Cause | Fix |
+|---|---|---|---|
+| Cross-coupled 1.0 um PMOS keeper on each bitline pair in the precharge cell, NMOS mux kept | Column bench at ss_hot_low with a 0.8 ns pulse: high bitline least 621 mV, 32 wrong | The keeper turns on only as the partner bitline falls, and there the partner falls while the wordline rises | Replaced by a driven path |
+| 1.0 um PMOS mux beside the NMOS, 1.0 um pull-up gated like its pull-down | 733 mV, 32 wrong | Two 1.0 um PMOS in series against the written cell's two access devices | Pull-up and PMOS mux at 2.0 um |
+| 2.0 um pull-up and PMOS mux | 894 mV, still 32 wrong with the 0.8 ns pulse | The cell, not the bitline, limits there: the write needs 0.72 ns to its S0/S1 crossing, and the bench's 0.8 ns pulse was far shorter than the sequencer's 1.93 ns | The column bench takes its pulse from the crossing: no wrong bit, 129 mV at the sense enable. The former driver also passes with that pulse, with its high bitline at 343 mV |
+
+In the first sense run at ss, 1.08 V and 125 C, on the write branch before the loads of section 5.1, sample 2 stopped with 'timestep too small' at 27.6 ns in the bench's clock buffer, and the row was not measured. The sense bench has no rerun for a stalled sample. The merged sources ran all ten samples of that crossing without a stall.
 
 ## 5. Whole macro
 
@@ -160,6 +229,42 @@ The function bench (benches/macro.py) simulates the whole macro on transistors: 
 | VSSA rises 22.6 mV at ff_hot with 16 columns reading, against the 20 mV footer budget of the plan | The 48 um footer | Not fixed. A 64 um footer lowers VSSA in retention at ff_hot from 420 mV to 386 mV through its own off current, which raises the array's hold leakage from 2.65 to 2.81 nA per bit; nine bias resistors instead of eight then give 2.72 nA and leave 0.862 V on the cell at sf_hot. The hold leakage row is the binding one, so the 48 um footer stays |
 
 The function bench measures energy at 2.89 pJ per access at tt, above the 2.0 pJ row. It is listed as unmet. The block benches put the excess in the sequencer's registers, the SAE net with eight amplifiers, and the half-selected bitlines, which swing fully during a write (section 4).
+
+### 5.1 Wire loads from the cell pitch
+
+The estimated wire loads were redone from the pitch that the MIM landings set, 6.0 um by 8.8 um a cell (architecture, section 8). A wordline runs along a row for 96 um and a bitline along a column for 140.8 um, at 0.2 fF/um, which gives 19.2 fF and 28.16 fF where the netlists had 16 fF for both. scripts/gen_array.py holds the pitch and derives every array line from it, and the sense bench's reduced array takes the same capacitors. The kit's routing RC fit for its digital flow (0.169 fF/um on Metal2, 0.183 fF/um on Metal3) averages routed standard-cell nets, so it was not used for lines at array pitch beside their neighbours. The periphery follows the same pitch, as the table shows.
+
+| Line | Length | Wire |
+|---|---|---|
+| Column control lines across eight bit slices of 12 um | 96 um | 19.2 fF |
+| Read line, mux to amplifier | 12 um | 2.4 fF |
+| PREAi_N | 140.8 um | 28.16 fF |
+| PREBj_N | 35.2(j+1) um | 7.04 to 28.16 fF |
+| Decoder input wires | 35.2 um | 7.04 fF |
+| Replica wordline, four segments | 24 um each | 4.8 fF and 16.5 ohm each |
+| Top-level controls across the width | 96 um | 19.2 fF |
+| Decoder inputs and WLR along the height | 140.8 um | 28.16 fF |
+| Write data | 48 um | 9.6 fF |
+
+The offset, decoder and sequencer block benches carry the same wire. The loads move the figures as below (`signoff sim signoff/simgard.toml BENCH --corner tt,ss_cold,ff_hot,sf_hot,fs_hot` on the new loads and the switch of section 3.2, schematic; the figures before are those of README section 3 before this change).
+
+| Bench | Figure | Before | After |
+|---|---|---|---|
+| read | read access at ss_cold (tt, ff_hot, sf_hot, fs_hot) | 3.481 ns (2.077, 1.485, 2.569, 2.647) | 3.658 ns (2.201, 1.548, 2.699, 2.785) |
+| read | least differential at SAE, sf_hot | 1036 mV | 907 mV |
+| write | write time at ss_cold | 0.204 ns | 0.205 ns |
+| write | least pulse ratio, sf_hot | 1.216 | 1.347 |
+| sense | least margin, ss_cold, 10 samples | 329.3 mV | 318.2 mV |
+| offset | sigma at ff_hot, 50 samples | 13.45 mV | 13.51 mV |
+| strike | recovery at fs_hot | 2.294 ns | 2.294 ns |
+| function, tt | energy (VDD, VDDA) | 3.10 pJ (2.16, 0.94) | 3.48 pJ (2.25, 1.24) |
+
+The tt energy is the function bench's own arithmetic over its eight pattern parts, which read every bit right; most of the 0.38 pJ rise is bitline wire on VDDA (16 lines of 12.16 fF more, swung about 1.1 V at 1.2 V, 0.26 pJ). The wake part of that run stopped at its start check, and its cause is in the table below.
+
+| Bench | Failure | Cause | Fix |
+|---|---|---|---|
+| function, tt | The wake part stopped with 'cell 0,0 lost its initial state before the first access' | Under uic the predecode lines started at 0 V, so every row was selected and all 16 wordlines rose for about 0.2 ns, and the gate nodes inside the kit's MOS drew charge at the first steps; with the footer off, VSSA went from 42 mV at the operating point to 193 mV (141 mV on the old loads), against the state check's 10% of the cell's supply | Every macro deck now starts the predecode lines at VDD, their idle level, and the wake part holds VSSA and REF at their operating-point levels through a bench switch for its first 10 ns, as the hold bench does, 15 ns before SLEEP falls |
+| decoder | WLR now leads the far-end wordline by up to 43 ps at ss_cold, where it lagged by 28 to 81 ps | The replica predecode line REPL_N carries no wire, while the real predecode lines are heavier | Open. 29.92 fF on REPL_N (a replica row above row 15) gave a lag of 104 to 269 ps and 0.04 pJ more decoder energy, and was not kept. The lead costs no sense margin here (318 mV least), and the replica bitline of the sense timing replaces this path |
 
 ## 6. Benches for the timing, stability, leakage and upset rows
 
@@ -177,12 +282,33 @@ The read, write and hold benches run the whole macro (benches/macro.py); the sen
 | cellread | Read current sigma over mean 5.8% at ss_cold over 50 samples, against the 5% budget | The 0.15 um access NMOS set the read current and its mismatch: at ss_cold their overdrive is small, so their threshold mismatch (about 28 mV for 0.15 by 0.13 um, from the kit's mismatch model) counts in full | First attempt, not landed: all four access NMOS of the lean cell widened, and the lone-cell and array benches run on that copy of the cell with `signoff sim`. At 0.2 um: cellread 0.054 at ss_cold, still unmet. At 0.3 um: cellread 0.045 at ss_cold (0.023 to 0.045 over the corners, 50 samples); read_snm 128 mV at ff_hot (141 mV at fs_hot before; 30 samples); cell_hold 2.66 nA (2.65); cell_recovery 2.20 ns at fs_hot (2.19); retention_voltage 866 mV at fs_hot (866); seu_recovery 2.19 ns and seu_qs0_stretch 0.99 ns at fs_hot (strike bench, that corner only); write_time 0.207 ns and write_pulse 1.56 at ss_cold (write bench, that corner only). The function, unique, hold, read and sense rows and the other corners of strike and write were not run on it, so the cell stays at 0.15 um and the row stays unmet. The sense margin subtracts 3.5 times the measured figure |
 | cellread | Read current sigma over mean 0.058 at ss_cold with 0.15 by 0.13 um access NMOS, against 0.05 | As in the row above | Second attempt, kept. Each variant below was run at ss_cold on the cellread bench (50 samples), the snm bench (least of 30 samples), the cellhold bench (ff_hot) and, where noted, the write bench, all schematic. Access NMOS at 0.3 um alone gave 0.045, but they are then wider than N3 and N4 (0.2 um), which breaks the read relation of the cell, and read_snm fell to 128 mV at ff_hot. Access at 0.3 um with N3 and N4 at 0.4 um gave 0.0445 and 137 mV at ff_hot, but 2.92 nA of cell_hold against 2.7 nA, from the off current of the wider N3 and N4. Access at 0.15 by 0.26 um gave 0.039, 220 mV at ff_hot and 2.65 nA, but write_pulse 1.17 at ss_cold and 0.83 at sf_hot, because the weaker access devices slow the S0/S1 crossing. Access at 0.2 by 0.2 um gave 0.040, 183 mV at ff_hot, 161 mV at fs_hot, 2.65 nA, and write_pulse 1.38 at ss_cold and 1.08 at sf_hot. Access at 0.25 by 0.2 um is kept, because it has the best margin on every row that the variants moved. Cellread over 50 samples: 0.0367 at ss_cold, 0.026 (tt), 0.021 (ff_hot), 0.030 (sf_hot) and 0.027 (fs_hot), and the cell holding 0 within 0.001 of these; the read current at ss_cold is 69.4 uA against about 64 uA before. read_snm 148 mV at fs_hot, 164 (ff_hot), 191 (sf_hot), 218 (tt) and 231 mV (ss_cold); cell_hold 2.66 nA; cell_recovery 2.19 ns at fs_hot; retention_voltage 865 mV at fs_hot; write_pulse 1.22 at sf_hot and write_time 0.199 ns at ss_cold (write bench, every corner); seu_recovery 2.19 ns at fs_hot, 0.92 (tt), 1.07 (ss_cold), 1.48 (ff_hot) and 1.71 ns (sf_hot), and seu_qs0_stretch 1.22 ns at ss_cold (strike bench). The longer gate leaves the retention leakage where it was, because in retention the wordline is at 0 V and the low cell nodes at VSSA (0.42 V at ff_hot), so the access devices sit far below threshold. Each cell now adds 0.4362 fF to its bitlines instead of 0.2735 fF (slice bench, junction mode, tt), and the sense margin subtracts 3.5 times 0.0367 |
 | function | On the amplifier with 4.5 um input pair and latch NMOS, the function bench's part 3 (words 24 to 31, 365 ns) at sf_hot stopped at 85.99 ns with 'Timestep too small; time = 8.59917e-08, timestep = 1.25e-21: trouble with node "clk"'. The deck that the bench wrote in that run, rerun by hand, stopped at the same time point with the sparse solver and with KLU | At that instant the end of a write releases the asynchronous reset of the two start registers (active and write, sg13g2_dfrbpq_1, each behind a clock gate on CLK): start_reset_n is between 0.44 and 0.84 V and the registers' internal nodes are mid-swing, one of them 1.25 V against the 1.08 V supply. The same deck with every node saved and the output starting at 84.9 ns accepted the same time point and took the next step of 0.108 ns to 86.1 ns without trouble, so the circuit has a solution there and the failure is ngspice's step control near that event, not a fault of the circuit | The function and unique parts are now four and eight words long and solved with KLU. On that amplifier at sf_hot the two parts that hold words 24 to 31 ran to the end with no wrong read (584 and 569 CPU seconds, 2,814 and 2,815 time points; scratch runs of the macro bench's run_part with the sign-off header of that corner). A part that still stalls is run once more with a 20 ps largest step, and the bench prints stalled_parts. That rerun cost 27.6 minutes of analysis for the 365 ns part against 19 to 23 minutes without the cap, about 1.3 times |
-| function | In the clean-clone CI run of commit 7602ba9 the 40 pattern parts and the other benches ran as 43 ngspice processes on 8 cores, and after 62 minutes each tt pattern part had used 11 CPU minutes without ending, against about 6.5 minutes for a part run with a few others beside it (the wake part at tt used 175 s for 80 ns) | Each whole-macro run holds about 400 MB, and 45 of them side by side share the caches and memory bandwidth of 8 cores, so each CPU second does less work | The function and unique parts take one of six machine-wide slots (lock files) before they start ngspice, so at most six run at once and the other benches keep the rest of the cores. Not yet measured in a whole CI run |
+| function | In the clean-clone CI run of commit 7602ba9 the 40 pattern parts and the other benches ran as 43 ngspice processes on 8 cores, and after 62 minutes each tt pattern part had used 11 CPU minutes without ending, against about 6.5 minutes for a part run with a few others beside it (the wake part at tt used 175 s for 80 ns) | Each whole-macro run holds about 400 MB, and 45 of them side by side share the caches and memory bandwidth of 8 cores, so each CPU second does less work | The function and unique parts take one of six machine-wide slots (lock files) before they start ngspice, so at most six run at once and the other benches keep the rest of the cores. Now one slot a core (section 6.1) |
 | read | The bitline differential at the amplifiers' enable is 1.07 to 1.29 V at every corner (read bench, CI run of 2026-12-22): the read bitline is fully discharged when the amplifiers fire | The cell reads at 64 uA (ss_cold) to 154 uA (ff_hot) into a bitline of about 30 fF, 2 to 5 V/ns (cellread bench, means of 50 samples), while one delay cell after WLR was sized for the plan's 130 mV | Open. The read access row is met (3.43 ns at ss_cold against 4.0 ns); a shorter development delay would move the stretch row (missed at ss_cold, sf_hot and fs_hot) and the read energy, which the energy row needs |
 | strike | The first array strike runs read 0.69 ns for S0 pulled down awake, against 0.90 ns with a 10 ps step | ngspice sets no breakpoint at an EXP source's start, so the solver stepped past the strike and took 35 ps steps through its 5 ps rise at reltol 1e-3 | A PWL source on its own node with corners at the strike starts gives the breakpoints, and the deck runs at reltol 1e-4: 0.901 ns against 0.896 ns at a 10 ps step |
 | strike | Retention strikes that shared one transient lifted VSSA 2 to 6 mV each, 22 to 32 mV by the tenth, so later cases started deeper than the settled bias and mirror cases differed by 0.09 ns | In retention only the bias network holds VSSA, against about 5.6 pF of S-node capacitance, and the lift does not decay within a run | Each retention case has its own transient from the settled operating point; the mirror cases are now equal |
 | sense | Both slice runs at ff_hot and fs_hot failed at first: DOUT took a random value before the first read | Starting from `uic`, the sequencer's SAE pulsed to VDD at about 0.1 ns, so all eight amplifiers fired and overrode the latches' initial conditions | The latches get no initial condition; each read is judged by its amplifier's output falling after its own enable and by DOUT on the expected rail, and the two reads expect opposite data |
 | sense | Starting the slice from its operating point took 214 s against about 60 s | gmin stepping failed and source stepping was slow | The slice starts from `uic` with every cell node set |
+| sense | In the clean-clone CI run of 2026-12-24, sample 3 at ss_cold stopped with 'Timestep too small; time = 4.83316e-08, timestep = 1.25e-21: trouble with node "xdrive_clk.net1"', and sign-off voided the corner's sense and commit rows | Not found. The deck, rerun by hand, stops at the same accepted point with KLU, with the sparse solver (which names node "clk") and with `rshunt=1e12`, while the circuit is quiet: the bench's CLK buffer input is low, its internal node at VDD, and the last wordline fell 1 ns before. At that point 45 nodes sit above the 1.08 V supply, all high-impedance internal nodes: the NOR2 PMOS midpoints of the deselected rows at up to 1.37 V, the output registers' internal nodes at up to 1.34 V, and the write drivers' gate nodes at 1.25 V. Their currents are picoamperes, the size of the default current tolerance | The slice deck sets `abstol=1e-13`, which ran that sample to its end (818 time points, 78 s of analysis; a 0.1 ns largest step also did, with 994 points). The other benches keep the default |
+| offset | With the search changed to set its input difference by `alter` on two half sources, without a new parse between transients (2026-12-24), the clean-clone CI run's ss_cold samples failed: 'singular matrix: check node n.xlatch.xpko.nsg13_lv_pmos#GP', gmin and source stepping failed and 'Transient op failed, timestep too small', so the search read no vectors; some runs had not ended after 10 minutes. The same change gave the same figures as before at ff_hot on two samples, in 8.1 s against 19.4 s | Without `reset`, each transient's operating point starts from the solution that the previous transient left, with the latch decided, and at -40 C it does not converge from there | Not kept: the search uses alterparam and reset again, which parse the deck anew (about 0.3 s of each 0.36 s transient) and solve each operating point afresh |
+| function | With the output latches started by initial conditions instead of a first read, the wake part at ff_hot (CI run of 2026-12-24) had all eight DOUT bits fall to 0 within 0.3 ns of the start, so its first read did not move DOUT; in the same run every pattern part at every corner held its start value until its first access (the unique parts were not checked this way) | Not traced; the part starts in retention, with VSSA and REF held by the bench for 10 ns and the sequencer in reset | The wake part claims only that its reads after the first move DOUT, as before; the bench prints dout_start_wrong, the awake parts' DOUT bits off their start value 0.5 ns before the first access |
+
+### 6.1 CI time
+
+CI's wall time is set by the whole-macro parts. The figures below were measured on 2026-12-23 on the 8-core machine that runs CI (AMD EPYC, 8 MB of L3 shared by the cores), with hand runs of the decks that `signoff sim signoff/simgard.toml function --corner tt` writes, some cut short by their stop time or given one option line more.
+
+- Alone, the first 45 ns of the tt pattern part took 612 time points, 3,069 Newton iterations and 124.5 s of matrix load, which is 40.6 ms an iteration. Four copies side by side took 1.1 to 1.2 times as long; eight side by side were not measured this way.
+- A whole tt pattern part (190.5 ns) takes 3,100 to 3,180 time points, a quarter of them rejected, and 5.1 iterations a point. About 108 of the accepted points lie in the first 5 ns of each cycle, while the access moves, and about 24 in the second half. The reset cycle at the start takes 91.
+- Solver settings on the 45 ns deck: `itl4` of 25 or 50 and `maxord=3` changed no iteration; `abstol=1e-10 vntol=1e-5` saved 2% of the iterations; `trtol=10` saved 9.5%. On the whole tt part `trtol=10` took 14,518 iterations against 16,129, read every bit right, drew 0.6% less energy from VDDA and moved the DOUT crossings by up to 12.6 ps. It is not used, because a tenth of the function bench does not bring CI to its aim, and the looser step control would apply to every figure of that bench.
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | KLU, four-word function parts, a wake part that checks every cell node instead of reading 32 words, a 64-access unique run, the planted fault on the lone-cell bench | With attempt 2, the landed CI of commit 3bca34f passed in 98 minutes |
+| 2 | At most six whole-macro parts at once, through machine-wide slots | In a clean-clone run of the six-slot revision (2026-12-23), signoff ran eight jobs, five of them function corners, and kept 7.6 cores busy; that run was stopped after 37 minutes |
+| 3 | One slot a core, and a kit inverter in place of the register on each DOUT pin (30 fewer MOS on each of 8 pins, 5% of the devices) | Clean-clone CI of that revision (2026-12-23): 104 minutes, SIGNOFF FAIL. The pattern parts took 664 to 833 CPU seconds. At sf_hot the part of words 24 to 27 stopped with 'timestep too small' at 36.0 ns on the internal node of the bench's CLK buffer (xdrive_clk.net1); its rerun with a 20 ps largest step read every bit right but took 1,606 CPU seconds with 9,765 points, about twice a part, and ran alone at the end. Sign-off voids a run whose output holds ngspice's stall message, so the function row failed at sf_hot. The register load is back, since the landed deck of commit 3bca34f ran every part without a stall, and with it `signoff sim signoff/simgard.toml function --corner sf_hot` ran every part with no stall and no wrong bit; the slots stay |
+| 4 | One slot a core with the register load back, on the sources with the averaged clamp reference, the write driver that holds the high bitline, the wire loads of the drawn pitch, the predecode lines started idle and the wake part's start clamp | Clean-clone CI of commit 4dbb1c0 (2026-12-24): 80 minutes 39 seconds, SIGNOFF OPEN. The pattern parts took 493 to 666 CPU seconds and the function bench 395 CPU minutes in all. No function or unique part stalled |
+| 5 | The output latches start from initial conditions instead of a first read that only set DOUT (16 accesses a pattern part instead of 17), and every whole-macro run ends with its last access's cycle instead of 0.5 ns into the next | Clean-clone CI of commit bb37128 (2026-12-24): 59 minutes 44 seconds (printed as 59 min), SIGNOFF FAIL. The pattern parts took 331 to 501 CPU seconds, the function bench 281 CPU minutes and the unique bench 31. The read bench failed at every corner with 'crossing window 47.500..60.000 ns lies outside the run': its window now ends at the run's stop time, which passes the table's last point by a rounding error. The crossing and interpolation now read the last point there; the read bench, rerun alone at every corner after that fix (`signoff sim signoff/simgard.toml read --corner tt,ss_cold,ff_hot,sf_hot,fs_hot -j 5`), gave the same figures as the CI run of attempt 4 (3.6573 ns at ss_cold). The whole CI was not run again after the fix. Every other row passed or stood on the pending list, and dout_start_wrong was 0 at every corner and in the unique bench |
+
+In the run of attempt 3 the whole CI cost about 850 CPU minutes, of which the 40 pattern parts took about 570, which at full use of 8 cores would have been 106 minutes, and the conclusion drawn then was that 75 minutes could not be reached. The run of attempt 4 took 80 minutes 39 seconds with the pattern parts at 493 to 666 CPU seconds instead of 664 to 833, so that conclusion does not hold. The cause of the faster parts was not isolated: the sources of the two runs differ in the decks' start (predecode lines idle, the wake part held for 10 ns), the write driver and the loads. In attempt 4 the function parts ran from the start to minute 79, the last of them a sf_hot pattern part that took its slot late, and the unique bench's four parts from minute 54 to 80, so the last 25 minutes ran with fewer whole-macro parts than cores for part of the time. Starting the unique parts and the long function parts ahead of the short benches is the next step toward 75 minutes; it has not been tried. Attempt 5 took a different road, fewer simulated points, and reached 59 minutes; the pattern parts' CPU time fell by more than their 6% fewer points (331 to 501 s against 493 to 666 s), so the crowding of the machine also changed between the runs, which was not isolated. Hand runs of eight, six and five copies of a cut tt part side by side on this machine (2026-12-24) did about as much work a minute from five copies up, and more than twice the time a run of one alone; `make side-by-side` (scripts/side_by_side.py) makes those runs, but its own table was not recorded in this round, so no figure of them is given here. The 8 MB given above is the L2 of all eight cores together; lscpu on 2026-12-24 gives 1 MB of L2 a core and 32 MB of L3 shared.
 
 ## 7. Crossings
 
@@ -205,5 +331,5 @@ That run judged the retention figure against one 830 mV limit; the configuration
 | Crossing | Failure | Cause | What stands |
 |---|---|---|---|
 | ss_cold_bcs | The lone-cell strike bench flips the retention cells struck on a lifted S node (S1 in the state Q = 0, S0 in the state Q = 1) | The bench holds VDDA - VSSA at its fixed 0.86 V at every corner, below the 920 mV that the cold retention rows need, and the bcs MIM capacitors are smaller than at the locked ss_cold corner | At that crossing the clamp leaves 1077 mV, and the same bench at 920 mV recovers in 1.47 ns (`signoff sim crossings/crossings.toml cellstrike retention --corner ss_cold_bcs --at vret=0.92`). The cell and its bias hold there, so no change is made; the case stays listed in signoff/pending because the lone-cell row at 0.86 V is missed |
-| ss_hot_low | The column block bench reads every bit inverted (32 wrong of 32, bitline differential at its sense enable -137 mV) | Not analysed yet. The column bench sets its own precharge, wordline and sense timing from bench sources, and the cell reads at its least current of all crossings (63 uA) | The whole-macro read and write benches, whose timing comes from the sequencer, pass at the same crossing (3.30 ns and 0.211 ns). The case is listed in signoff/pending |
+| ss_hot_low | The column block bench reads every bit inverted (32 wrong of 32, bitline differential at its sense enable -137 mV) | The writes before the reads never committed: the high bitline sagged to 0.36 V through the NMOS mux, and the bench's 0.8 ns wordline was shorter than the 0.72 ns that the cell needs there to its S0/S1 crossing, twice over | Mended by the write driver and the crossing's own pulse of section 4.1: the column bench reads no wrong bit at all nine crossings (`signoff sim crossings/crossings.toml column`), and the row commit_ss_hot runs the commit check at that crossing in CI |
 
