@@ -154,6 +154,6 @@ The function bench's 40 pattern parts, the specification's 128 accesses at five 
 
 ## 6. Continuous integration
 
-`.ci/run` checks for its tools (installing patch from apt if it is missing), installs pytest, builds every view, runs the tests, runs `signoff run` on signoff/simgard.toml, prints signoff/pending and prints its own wall time. The clean-clone run of commit bb37128 on 2026-12-24, with an empty HOME on this otherwise idle 8-core machine, took 59 minutes 44 seconds (printed as 59 min) and ended in SIGNOFF FAIL: the read bench stopped at every corner on a crossing window that passed the run's last point by a rounding error, after the whole-macro runs were made to end with the last access's cycle. That is fixed in the next commit, and the read bench alone, rerun at every corner, gave the figures of section 3 again; the whole CI was not run after the fix. Every other row of that run passed or stood on the pending list, with the figures of section 3 except energy, which the function bench now takes over each pattern part's 16 accesses from its first: 3.6105 pJ at tt. The CPU table below is from the earlier run of commit 4dbb1c0 (80 minutes 39 seconds); in the run of bb37128 the function bench took 281 CPU minutes (pattern parts 331 to 501 s) and the unique bench 31 (design notes, section 6.1).
+`.ci/run` checks for its tools (installing patch from apt if it is missing), installs pytest, builds every view, runs the tests, runs `signoff run` on signoff/simgard.toml, prints signoff/pending and prints its own wall time. The clean-clone run of commit dad5046 on 2026-12-24, with an empty HOME on this otherwise idle 8-core machine, took 93 minutes 32 seconds (printed as 93 min), exited 0 and ended in SIGNOFF OPEN: 27 of the 37 specification items passed, and the ten others are the rows on the pending list, with the figures of section 3 (energy 3.6105 pJ at tt). That is over the 75 minutes that this project set for CI. The earlier run of commit bb37128, whose benches and parts are the same and which differed in the read bench's crossing rounding, two shared helper functions and the documents, took 59 minutes 44 seconds on the machine of that day. The machine of this run is slower for one run alone: `make side-by-side` with one run (`--counts 1`) gave 51.6 s of analysis for the cut part, where a hand measurement of the same kind of run on the earlier machine, before the script was committed, gave 37.5 s, and the function bench's pattern parts took up to about 900 s each, where they took 331 to 501 s before. Nothing was cut from CI to bring the time back under 75 minutes. The CPU table below is from the earlier run of commit 4dbb1c0 (80 minutes 39 seconds); in the run of bb37128 the function bench took 281 CPU minutes (pattern parts 331 to 501 s) and the unique bench 31 (design notes, section 6.1).
 
 `make crossings` runs the blocks' shortest benches at the crossings of the operating ranges (crossings/crossings.toml, about two CPU hours). CI does not run it; its results are in the design notes, section 7.
