@@ -158,7 +158,7 @@ set num_threads=1
 dc Vsweep 0 1.4 1m
 let half = 0.5*v(vdd)[0]
 let vth = -1
-meas dc vth find v(sweep) when v(level)=$&half
+meas dc vth find v(sweep) when v(level)=$&half > /dev/null
 set level = $&vth
 
 save VDDA WL WLR RBLR BL BLB SAE SAE_DRIVE xreplica.rwl vreplica#branch
@@ -174,11 +174,27 @@ let threshold_mv = 1000*vth
 let t_wlr = -1
 let t_cross = -1
 let t_sae = -1
-meas tran t_wlr   when v(wlr)=$&half rise=1
-meas tran t_cross when v(rblr)=$&vth fall=1 td=0.9n
-meas tran t_sae   when v(sae_drive)=$&half rise=1
+meas tran t_wlr   when v(wlr)=$&half rise=1 > /dev/null
+meas tran t_cross when v(rblr)=$&vth fall=1 td=0.9n > /dev/null
+meas tran t_sae   when v(sae_drive)=$&half rise=1 > /dev/null
+let t_rwl = -1
+let t_gate = -1
+meas tran t_rwl   when v(xreplica.rwl)=$&half rise=1 td=0.9n > /dev/null
+meas tran t_gate  when v(sae)=$&half rise=1 > /dev/null
 let rblr_delay_ps = 1000
 let sae_delay_ps = 1000
+let wordline_lag_ps = 1000
+let sense_path_ps = 1000
+let threshold_gate_ps = 1000
+if (t_wlr gt 0) & (t_rwl gt t_wlr)
+  let wordline_lag_ps = 1e12*(t_rwl - t_wlr)
+end
+if (t_cross gt 0) & (t_sae gt t_cross)
+  let sense_path_ps = 1e12*(t_sae - t_cross)
+end
+if (t_cross gt 0) & (t_gate gt t_cross)
+  let threshold_gate_ps = 1e12*(t_gate - t_cross)
+end
 if (t_wlr gt 0) & (t_cross gt t_wlr)
   let rblr_delay_ps = 1e12*(t_cross - t_wlr)
 end
@@ -192,40 +208,43 @@ let dv_sae_mv = 0
 let bl_slope_v_per_ns = 0
 if t_cross gt 0
   let sample = -1
-  meas tran sample find v(bl) at=$&t_cross
+  meas tran sample find v(bl) at=$&t_cross > /dev/null
   let bl_drop_mv = 1000*(supply - sample)
 end
 if t_sae gt 0
   let sample = -1
-  meas tran sample find v(blb) at=$&t_sae
+  meas tran sample find v(blb) at=$&t_sae > /dev/null
   let upper = sample
   let sample = -1
-  meas tran sample find v(bl) at=$&t_sae
+  meas tran sample find v(bl) at=$&t_sae > /dev/null
   let lower = sample
   let dv_sae_mv = 1000*(upper - lower)
   let t_before = t_sae - 20p
   let sample = -1
-  meas tran sample find v(bl) at=$&t_before
+  meas tran sample find v(bl) at=$&t_before > /dev/null
   let bl_slope_v_per_ns = 1e-9*(sample - lower)/20p
 end
 
 * replica energy of the read, through the restore
 let charge = 1
-meas tran charge integ vreplica#branch from=0.9n to=5.5n
+meas tran charge integ vreplica#branch from=0.9n to=5.5n > /dev/null
 let energy_fj = -1e15*charge*supply
 
 * write: WLR high with READ low, RBLR held high and no sense start
 let rblr_write_min_mv = 0
 let sample = -1
-meas tran sample min v(rblr) from=5.9n to=10n
+meas tran sample min v(rblr) from=5.9n to=10n > /dev/null
 let rblr_write_min_mv = 1000*sample
 let sample = 99
-meas tran sample max v(sae) from=5.9n to=10n
+meas tran sample max v(sae) from=5.9n to=10n > /dev/null
 let sae_write_mv = 1000*sample
 
 echo "threshold_mv = $&threshold_mv"
 echo "rblr_delay_ps = $&rblr_delay_ps"
 echo "bl_drop_mv = $&bl_drop_mv"
+echo "wordline_lag_ps = $&wordline_lag_ps"
+echo "threshold_gate_ps = $&threshold_gate_ps"
+echo "sense_path_ps = $&sense_path_ps"
 echo "sae_delay_ps = $&sae_delay_ps"
 echo "dv_sae_mv = $&dv_sae_mv"
 echo "bl_slope_v_per_ns = $&bl_slope_v_per_ns"
