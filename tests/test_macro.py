@@ -499,7 +499,7 @@ def write_case(tmp_path, crossings, pulse_ns=2.0, undo=False):
                 nodes[name] += [(rise + at - 0.05, 1.2 * (1 - level)), (rise + at + 0.05, 1.2 * level)]
                 if undo and number == 1:
                     nodes[name] += [(rise + pulse_ns + 0.5, 1.2 * level), (rise + pulse_ns + 0.7, 1.2 * (1 - level))]
-    columns = {f"v(xdut.wl{row})": wordline + [(50, 0.0)]}
+    columns = {f"v(xdut.wl{macro.wordline_of(*macro.FAR_CELL)})": wordline + [(50, 0.0)]}
     columns |= {f"v({macro.cell_node(row, column, name)})": points + [(50, points[-1][1])] for name, points in nodes.items()}
     return macro.write_figures(ramp_table(tmp_path, columns), steps, edges, 1.2, 1.2)
 
@@ -662,7 +662,7 @@ def high_case(tmp_path, dips, pulse_ns=2.0, names=("bl", "blb")):
         wordline += [(rise - 0.05, 0.0), (rise + 0.05, 1.2), (rise + pulse_ns - 0.05, 1.2), (rise + pulse_ns + 0.05, 0.0)]
         for line, volts in zip(("bl", "blb"), dip):
             lines[line] += [(rise + 0.2, 1.2), (rise + pulse_ns / 2, volts), (rise + pulse_ns - 0.2, 1.2)]
-    columns = {f"v(xdut.wl{row})": wordline + [(50, 0.0)]}
+    columns = {f"v(xdut.wl{macro.wordline_of(*macro.FAR_CELL)})": wordline + [(50, 0.0)]}
     columns |= {f"v(xdut.{name}{column})": sorted(lines[line]) + [(50, 1.2)] for name, line in zip(names, ("bl", "blb"))}
     table = ramp_table(tmp_path, columns)
     return macro.high_bitline(table, steps, edges, 1.2)
@@ -696,6 +696,11 @@ def test_high_bitline_without_a_wordline_fall_reports_zero(tmp_path):
 
 def test_high_bitline_needs_its_waveform(tmp_path):
     row, _ = macro.FAR_CELL
-    table = ramp_table(tmp_path, {f"v(xdut.wl{row})": [(0, 0.0), (50, 0.0)]})
+    table = ramp_table(tmp_path, {f"v(xdut.wl{macro.wordline_of(*macro.FAR_CELL)})": [(0, 0.0), (50, 0.0)]})
     with pytest.raises(macro.BenchError):
         macro.high_bitline(table, [macro.access(True, 31, 0xFF)], [10.0], 1.2)
+
+
+def test_far_cell_wordline_is_the_odd_one_of_its_row():
+    assert macro.wordline_of(*macro.FAR_CELL) == 31
+    assert macro.wordline_of(15, 14) == 30 and macro.wordline_of(0, 0) == 0
