@@ -543,6 +543,17 @@ def start_wrong(table, dout, time_ns, vdd):
     return wrong_bits(table, time_ns, dout, vdd)
 
 
+def write_changes(table, steps, edges, vdd, dout):
+    """Bits of DOUT that a write moved: DOUT must hold the last read (dout before the first) at the end of every write cycle."""
+    held, changed = dout, []
+    for step, edge in zip(steps, edges):
+        if step["write"]:
+            changed += [(step["word"], bit) for bit in wrong_bits(table, edge + SAMPLE_NS, held, vdd)]
+        else:
+            held = step["data"]
+    return changed
+
+
 def read_errors(table, steps, edges, vdd):
     """Wrong bits over every read: a bit counts as right only within READ_LEVEL of its expected rail."""
     errors, wrong = 0, []
@@ -896,6 +907,8 @@ def run_part(name, steps, initial, retention, folder, minutes):
         result["errors"] += len(result["cells_wrong"])
     if not retention:
         result["start_wrong"] = start_wrong(table, dout, edges[0] - 0.5, vdd)
+        result["write_changes"] = write_changes(table, steps, edges, vdd, dout)
+        result["errors"] += len(result["write_changes"])
         result["energy"] = energy(table, edges[0], edges[-1] + PERIOD_NS, vdd, vdda)
         result["accesses"] = len(steps)
         result["vssa_peak"] = peak(table, "v(xdut.vssa)", edges[0], edges[-1] + PERIOD_NS)
@@ -1125,6 +1138,8 @@ def main(bench):
     print(f"reads = {sum(result['reads'] for result in results)}")
     # the awake parts' output latches start from the complement of their first read, so that it moves every bit
     print(f"dout_start_wrong = {sum(len(result['start_wrong']) for result in results if 'start_wrong' in result)}")
+    # counted in errors too: a write must leave DOUT as the last read set it
+    print(f"dout_write_changes = {sum(len(result['write_changes']) for result in results if 'write_changes' in result)}")
     patterned = [result for result in results if "energy" in result]
     if bench == "function":
         accesses = sum(result["accesses"] for result in patterned)

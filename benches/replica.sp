@@ -45,12 +45,12 @@ Vwl      wl_in    0 pwl(0 0 1n 0 1.05n {vdd} 2.5n {vdd} 2.55n 0 6n 0 6.05n {vdd}
 Xbuf_wl  WL_N     wl_in    BENCH 0 sg13g2_buf_2
 
 * wordline of the read row: wire and the access gates of its seven other cells
-Xrow     WL_N WL  VDD 0 dec_wldriver
+Xrow     WL_N VDD WL  VDD 0 dec_wldriver
 Cwl      WL   0   19.2f
 Xwlgates 0 WL 0 0 sg13_lv_nmos w=7u l=0.2u ng=1 m=1
 
 * replica row of the decoder, loaded as in the macro
-Xrow_r   WL_N WLR VDD 0 dec_wldriver
+Xrow_r   WL_N VDD WLR VDD 0 dec_wldriver
 Cwlr     WLR  0   28.16f
 Xwlrgates 0 WLR 0 0 sg13_lv_nmos w=8u l=0.2u ng=1 m=1
 
