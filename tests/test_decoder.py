@@ -4,6 +4,7 @@
 
 import pathlib
 import subprocess
+import sys
 
 import pytest
 
@@ -252,3 +253,10 @@ def test_parser_rejects_garbage(leaves):
         parse_leaf("XN1 a b c d sg13_lv_nmos w=1u l=0.13u\n")
     with pytest.raises(ValueError):
         parse_leaf(".subckt dec_inv A Y VDD VSS\nXN0 Y A VSS sg13_lv_nmos\n.ends\n")
+
+
+def test_committed_bench_is_the_generated_one():
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import gen_decoder_bench
+    assert (ROOT / "benches" / "decoder.sp").read_text() == gen_decoder_bench.deck()
+    assert gen_decoder_bench.ADDRESSES == (0, 31, 13, 18)
