@@ -22,6 +22,7 @@ Usage, from the project root as a sign-off command bench:
     python3 benches/macro.py read
     python3 benches/macro.py write
     python3 benches/macro.py hold
+    python3 benches/macro.py blocks
 """
 
 import bisect
@@ -271,6 +272,11 @@ def off_rail(level, bit, vdda, vssa):
     return abs(level - (vdda if bit else vssa)) > 0.1 * (vdda - vssa)
 
 
+def wordline_of(row, column):
+    """Row r's even columns hang on WL[2r], its odd columns on WL[2r+1]."""
+    return 2 * row + column % 2
+
+
 def cell_node(row, column, node, prefix="xdut."):
     return f"{prefix}xarray.xcell_{row}_{column}.{node}"
 
@@ -303,8 +309,8 @@ def retention_deck(name, initial, header, netlist, folder):
     lines = header_lines(name, header, netlist, ["array"])
     lines += ["", "* supplies, precharged bitlines, wordlines low, footer off", "Vvdda vdda 0 {vdda}", "Vsleep_n sleep_n 0 0"]
     lines += [f"Vbl{column} bl{column} 0 {{vdda}}" for column in range(16)] + [f"Vblb{column} blb{column} 0 {{vdda}}" for column in range(16)]
-    lines += [f"Vwl{row} wl{row} 0 0" for row in range(ROWS)]
-    lines += ["Xarray " + " ".join(f"wl{row}" for row in range(ROWS)) + " " + " ".join(f"bl{column}" for column in range(16)),
+    lines += [f"Vwl{line} wl{line} 0 0" for line in range(2 * ROWS)]
+    lines += ["Xarray " + " ".join(f"wl{line}" for line in range(2 * ROWS)) + " " + " ".join(f"bl{column}" for column in range(16)),
               "+ " + " ".join(f"blb{column}" for column in range(16)) + " vdda vssa 0 array",
               "* the switch's own VDDA current", "Vswitch vdda vdda_switch 0",
               "Xretention sleep_n vssa vdda_switch 0 retention_switch", ""]
@@ -367,7 +373,8 @@ def switch_levels(points):
             if re.fullmatch(r"xretention\.[\w.]+", key) and not key.endswith(".dt") and not re.fullmatch(r"xretention\.bias\d*", key)}
 
 
-def deck(name, steps, initial, levels, vssa, header, netlist, folder, probes=(), switch=None, nodes=("q",), max_step_ns=None, dout=None):
+def deck(name, steps, initial, levels, vssa, header, netlist, folder, probes=(), switch=None, nodes=("q",), max_step_ns=None, dout=None,
+         top=None):
     """The whole macro from initial conditions: levels give every cell node, vssa the array source, dout the output latches."""
     retention = vssa is not None
     timing = Timing(steps, sleep_cycles=2 if retention else 0)
@@ -376,7 +383,7 @@ def deck(name, steps, initial, levels, vssa, header, netlist, folder, probes=(),
     sources += [f"V{pin.lower()}_src {pin.lower()}_src 0 {pwl(value, timing, 'vdd')}" for pin, value in inputs.items()]
     if retention:
         sources += start_clamp(vssa, switch)
-    path = write_macro_deck(name, sources, levels, vssa, header, netlist, folder, timing.stop(), probes, switch, nodes, max_step_ns, dout)
+    path = write_macro_deck(name, sources, levels, vssa, header, netlist, folder, timing.stop(), probes, switch, nodes, max_step_ns, dout, top)
     return path, timing
 
 
@@ -432,7 +439,8 @@ def output_latches(dout):
 INPUTS = ["CLK", "RST_N", "EN", "SLEEP", "WE"] + [f"ADDR{n}" for n in range(5)] + [f"DIN{n}" for n in range(BITS)]
 
 
-def write_macro_deck(name, sources, levels, vssa, header, netlist, folder, stop_ns, probes, switch=None, nodes=("q",), max_step_ns=None, dout=None):
+def write_macro_deck(name, sources, levels, vssa, header, netlist, folder, stop_ns, probes, switch=None, nodes=("q",), max_step_ns=None, dout=None,
+                     top=None):
     """The macro deck: inputs through kit buffers on the bench supply, DOUT loads, cell states, and the run.
 
     probes are the waveforms written to NAME.txt; the given nodes of every
@@ -456,11 +464,14 @@ def write_macro_deck(name, sources, levels, vssa, header, netlist, folder, stop_
     control = ["save " + probes + " " + " ".join(states), f"tran 1n {stop_ns:.3f}n" + (f" 0 {max_step_ns * 1e3:g}p" if max_step_ns else "") + " uic",
                "set wr_singlescale", "set wr_vecnames", "option numdgt=7", f"wrdata {name}.txt {probes}",
                f"wrdata {name}_cells.txt " + " ".join(states), "rusage time tranpoints traniter", "quit"]
-    lines = header_lines(name, header, netlist, ["array", "decoder", "column", "simgard"])
+    lines = header_lines(name, header, netlist, ["array", "decoder", "column", "replica", "simgard"])
     lines += [f".include {ROOT}/build/sequencer/sequencer.spice", f".include {os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]
     lines += ["", "* supplies", "Vvdd vdd 0 {vdd}", "Vvdda vdda 0 {vdda}", "Vbench vbench 0 {vdd}"]
     lines += ["", "* inputs through kit buffers on the bench supply", *sources, *buffers]
-    lines += ["", "* macro", f"Xdut {' '.join(INPUTS)} {outputs} vdd vdda 0 simgard"]
+    if top:
+        lines.append(f".include {top['path']}")
+        lines += ["", "* a supply of its own for each block", *top["sources"]]
+    lines += ["", "* macro", f"Xdut {' '.join(INPUTS)} {outputs} vdd vdda 0" + (f" {' '.join(top['nets'])} {METERED}" if top else " simgard")]
     lines += ["", "* output loads: a kit register input and 10 fF", *loads]
     lines += ["", "* cell states, precharged bitlines, idle predecode and the array source", *initial_conditions(levels), bitlines, predecode, *source, *latches]
     lines += ["", ".control", *control, ".endc", ".end"]
@@ -530,6 +541,17 @@ def wrong_bits(table, time_ns, data, vdd):
 def start_wrong(table, dout, time_ns, vdd):
     """The bits of DOUT that are not on the rail of dout, the output latches' initial state, at the given time."""
     return wrong_bits(table, time_ns, dout, vdd)
+
+
+def write_changes(table, steps, edges, vdd, dout):
+    """Bits of DOUT that a write moved: DOUT must hold the last read (dout before the first) at the end of every write cycle."""
+    held, changed = dout, []
+    for step, edge in zip(steps, edges):
+        if step["write"]:
+            changed += [(step["word"], bit) for bit in wrong_bits(table, edge + SAMPLE_NS, held, vdd)]
+        else:
+            held = step["data"]
+    return changed
 
 
 def read_errors(table, steps, edges, vdd):
@@ -672,7 +694,7 @@ def write_figures(table, steps, edges, vdd, vdda):
 def write_pulses(table, steps, edges, vdd):
     """For every write: the data bit, the end of its cycle and the far wordline's 50% rise and fall, in seconds or None."""
     times, found = table["time"], []
-    wordline = table[f"v(xdut.wl{FAR_CELL[0]})"]
+    wordline = table[f"v(xdut.wl{wordline_of(*FAR_CELL)})"]
     for step, edge in zip(steps, edges):
         if not step["write"]:
             continue
@@ -885,6 +907,8 @@ def run_part(name, steps, initial, retention, folder, minutes):
         result["errors"] += len(result["cells_wrong"])
     if not retention:
         result["start_wrong"] = start_wrong(table, dout, edges[0] - 0.5, vdd)
+        result["write_changes"] = write_changes(table, steps, edges, vdd, dout)
+        result["errors"] += len(result["write_changes"])
         result["energy"] = energy(table, edges[0], edges[-1] + PERIOD_NS, vdd, vdda)
         result["accesses"] = len(steps)
         result["vssa_peak"] = peak(table, "v(xdut.vssa)", edges[0], edges[-1] + PERIOD_NS)
@@ -935,6 +959,82 @@ def timed_run(name, steps, initial, probes, folder, minutes):
     return table, edges, cpu
 
 
+METERED = "simgard_metered"
+
+
+def metered_top(text):
+    """The macro's top level with each block's VDD and VDDA pins brought out as ports of their own.
+
+    Returns the netlist and the new ports, as (block, supply) pairs. Wire
+    capacitors at the top level stay on the nets that the blocks drive, so
+    their charge counts in the driving block's share.
+    """
+    logical = []
+    for line in text.split("\n"):
+        if line.startswith("+"):
+            if not logical:
+                raise BenchError("the macro top level starts with a continuation line")
+            logical[-1] += " " + line[1:].strip()
+        else:
+            logical.append(line)
+    lines, supplies, header = [], [], None
+    for line in logical:
+        words = line.split()
+        if words[:2] == [".subckt", "simgard"]:
+            header = len(lines)
+        elif words[:2] == [".ends", "simgard"]:
+            line = f".ends {METERED}"
+        elif words and words[0][0] in "Xx":
+            block = words[0][1:].lower()
+            nodes = words[1:-1]
+            for supply in ("VDD", "VDDA"):
+                if supply in nodes:
+                    nodes = [f"{supply}_{block}" if node == supply else node for node in nodes]
+                    supplies.append((block, supply))
+            line = " ".join([words[0], *nodes, words[-1]])
+        lines.append(line)
+    if header is None or not supplies or f".ends {METERED}" not in lines:
+        raise BenchError("the macro top level has no subcircuit line, block instances or end")
+    ports = logical[header].split()[2:]
+    lines[header] = " ".join([".subckt", METERED, *ports, *(f"{supply}_{block}" for block, supply in supplies)])
+    return "\n".join(lines), supplies
+
+
+def blocks(folder, minutes):
+    """Each block's share of the energy per access at the corner, over a checkerboard part of the function bench."""
+    vdd, vdda = supplies()
+    steps, initial = checkerboard_part(WORDS - PATTERN_WORDS, PATTERN_WORDS)
+    text, meters = metered_top((ROOT / "blocks" / "simgard.sp").read_text())
+    path = pathlib.Path(folder) / "simgard_metered.sp"
+    path.write_text("* Generated by benches/macro.py from the macro top level, one supply a block\n" + text + "\n")
+    names = [f"{block}_{supply.lower()}" for block, supply in meters]
+    top = {"path": path, "nets": names,
+           "sources": [f"V{name} {name} 0 {{{supply.lower()}}}" for name, (_, supply) in zip(names, meters)]}
+    probes = [f"v(DOUT{bit})" for bit in range(BITS)] + [f"i(v{name})" for name in names]
+    arguments = ("blocks", steps, initial, awake_levels(initial), None, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder, probes)
+    path, timing = deck(*arguments, dout=dout_start(steps), top=top)
+    try:
+        _, cpu = simulate(path, minutes)
+    except StallError as stall:
+        print(f"blocks: {stall}; run again with a {STALL_STEP_NS * 1e3:g} ps largest step")
+        path.with_suffix(".log").rename(path.with_suffix(".stalled.log"))
+        path, timing = deck(*arguments, dout=dout_start(steps), top=top, max_step_ns=STALL_STEP_NS)
+        _, cpu = simulate(path, minutes)
+        cpu += stall.cpu_s
+    table = read_table(folder / "blocks.txt")
+    edges = timing.access_edges()
+    start, stop = edges[0], edges[-1] + PERIOD_NS
+    errors, _ = read_errors(table, steps, edges, vdd)
+    total = 0.0
+    for name, (_, supply) in zip(names, meters):
+        share = supply_energy(table, f"i(v{name})", vdd if supply == "VDD" else vdda, start, stop) / len(steps)
+        total += share
+        print(f"{name}_pj = {1e12 * share:.4f}")
+    print(f"read_errors = {errors}")
+    print(f"energy_pj = {1e12 * total:.4f}")
+    print(f"cpu_minutes = {cpu / 60:.1f}")
+
+
 def read(folder, minutes):
     """Far-end words of rows 14 and 15 read in turn: the latest CLK to DOUT time and the least differential at SAE."""
     vdd, _ = supplies()
@@ -960,7 +1060,7 @@ def write(folder, minutes):
     vdd, vdda = supplies()
     steps, initial = write_part()
     row, column = FAR_CELL
-    probes = [f"v(xdut.wl{row})"] + [f"v({cell_node(row, column, node)})" for node in ("q", "qb", "s0", "s1")]
+    probes = [f"v(xdut.wl{wordline_of(row, column)})"] + [f"v({cell_node(row, column, node)})" for node in ("q", "qb", "s0", "s1")]
     probes += [f"v(xdut.bl{column})", f"v(xdut.blb{column})"]
     table, edges, cpu = timed_run("write", steps, initial, probes, folder, minutes)
     found = write_figures(table, steps, edges, vdd, vdda)
@@ -1021,8 +1121,8 @@ def main(bench):
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     if bench == "retention":
         return retention(folder, 10)
-    if bench in ("read", "write", "hold"):
-        return {"read": read, "write": write, "hold": hold}[bench](folder, 25)
+    if bench in ("read", "write", "hold", "blocks"):
+        return {"read": read, "write": write, "hold": hold, "blocks": blocks}[bench](folder, 25)
     minutes = float(os.environ.get("MACRO_MINUTES", "100"))
     jobs = parts(bench)
     with concurrent.futures.ThreadPoolExecutor(len(jobs)) as pool:
@@ -1038,6 +1138,8 @@ def main(bench):
     print(f"reads = {sum(result['reads'] for result in results)}")
     # the awake parts' output latches start from the complement of their first read, so that it moves every bit
     print(f"dout_start_wrong = {sum(len(result['start_wrong']) for result in results if 'start_wrong' in result)}")
+    # counted in errors too: a write must leave DOUT as the last read set it
+    print(f"dout_write_changes = {sum(len(result['write_changes']) for result in results if 'write_changes' in result)}")
     patterned = [result for result in results if "energy" in result]
     if bench == "function":
         accesses = sum(result["accesses"] for result in patterned)

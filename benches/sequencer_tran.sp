@@ -53,8 +53,8 @@ XBD7    din7   fall_s   vbench 0  sg13g2_buf_1
 
 * sequencer
 XSEQ clk rst_n en sleep we addr0 addr1 addr2 addr3 addr4
-+    din0 din1 din2 din3 din4 din5 din6 din7 wlr
-+    pch_n wlen wden sae sleep_n a0 a1 a2 a3 sel0 sel1
++    din0 din1 din2 din3 din4 din5 din6 din7 wlr rblr
++    read pch_n wlen wden sae sleep_n a0 a1 a2 a3 sel0 sel1
 +    d0 d1 d2 d3 d4 d5 d6 d7 vdd 0 sequencer
 
 * replica wordline stand-in
@@ -70,10 +70,20 @@ CR2 r2  0  10f
 CR3 r3  0  10f
 CR4 r4  0  10f
 
+* replica bitline stand-in
+* Precharged by PCH_N and pulled down through one NMOS while WLR and READ
+* are high, so RBLR crosses mid-rail about 0.2 ns after WLR at tt.
+XRG  rwl_n wlr  read   vbench 0 sg13g2_nand2_1
+XRW  rwl   rwl_n vbench 0 sg13g2_inv_1
+XRP  rblr  pch_n vbench vbench sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
+XRD  rblr  rwl   0      0      sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
+CRB  rblr  0  60f
+
 * output loads, estimated
 * 96 um wire across the array at 0.2 fF/um is 19.2 fF; the rest is gate load
 CPCH   pch_n   0  93.2f $ 96 um wire, 48 precharge and equalise PMOS gates
 CWLEN  wlen    0  53.2f $ 96 um wire, predecode NAND and replica gates
+CREAD  read    0  11.6f $ 48 um wire, replica wordline NAND
 CWDEN  wden    0  53.2f $ 96 um wire, 8 write drivers
 CSAE   sae     0  63.2f $ 96 um wire, 8 StrongARM tails and resets
 CSLEEP sleep_n 0  51.6f $ 48 um wire, footer gate
@@ -97,7 +107,7 @@ CD7    d7      0  10f   $ 20 um wire, one write driver
 
 .control
 set num_threads=1
-save vdd clk pch_n wden wlen wlr sae sleep_n sel0 sel1 a0 a1 a2 a3 d0 d2 d5 d7 vdd#branch
+save vdd clk read rblr pch_n wden wlen wlr sae sleep_n sel0 sel1 a0 a1 a2 a3 d0 d2 d5 d7 vdd#branch
 tran 20p 38n
 
 let supply = v(vdd)[0]
@@ -106,7 +116,7 @@ let low    = 0.1*supply
 
 * phases in ns from the CLK edge; -1 marks a failed measurement
 let failures = 0
-foreach name w_pch_rise w_wden_rise w_wlen_rise w_wlr_rise w_wlen_fall w_wlr_fall w_wden_fall w_pch_fall r_pch_rise r_wlen_rise r_wlr_rise r_sae_rise r_wlen_fall r_wlr_fall r_pch_fall r_sae_fall
+foreach name w_pch_rise w_wden_rise w_wlen_rise w_wlr_rise w_wlen_fall w_wlr_fall w_wden_fall w_pch_fall r_pch_rise r_read_rise r_wlen_rise r_wlr_rise r_rblr_fall r_sae_rise r_wlen_fall r_wlr_fall r_pch_fall r_read_fall r_sae_fall
   let $name = -1
 end
 
@@ -120,14 +130,17 @@ meas tran w_wden_fall trig v(clk) val=$&half rise=1 targ v(wden)  val=$&half fal
 meas tran w_pch_fall  trig v(clk) val=$&half rise=1 targ v(pch_n) val=$&half fall=1
 meas tran r_pch_rise  trig v(clk) val=$&half rise=2 targ v(pch_n) val=$&half rise=2
 meas tran r_wlen_rise trig v(clk) val=$&half rise=2 targ v(wlen)  val=$&half rise=2
+meas tran r_read_rise trig v(clk) val=$&half rise=2 targ v(read)  val=$&half rise=1
 meas tran r_wlr_rise  trig v(clk) val=$&half rise=2 targ v(wlr)   val=$&half rise=2
+meas tran r_rblr_fall trig v(clk) val=$&half rise=2 targ v(rblr)  val=$&half fall=1
 meas tran r_sae_rise  trig v(clk) val=$&half rise=2 targ v(sae)   val=$&half rise=1
 meas tran r_wlen_fall trig v(clk) val=$&half rise=2 targ v(wlen)  val=$&half fall=2
 meas tran r_wlr_fall  trig v(clk) val=$&half rise=2 targ v(wlr)   val=$&half fall=2
 meas tran r_pch_fall  trig v(clk) val=$&half rise=2 targ v(pch_n) val=$&half fall=2
+meas tran r_read_fall trig v(clk) val=$&half rise=2 targ v(read)  val=$&half fall=1
 meas tran r_sae_fall  trig v(clk) val=$&half rise=2 targ v(sae)   val=$&half fall=1
 
-foreach name w_pch_rise w_wden_rise w_wlen_rise w_wlr_rise w_wlen_fall w_wlr_fall w_wden_fall w_pch_fall r_pch_rise r_wlen_rise r_wlr_rise r_sae_rise r_wlen_fall r_wlr_fall r_pch_fall r_sae_fall
+foreach name w_pch_rise w_wden_rise w_wlen_rise w_wlr_rise w_wlen_fall w_wlr_fall w_wden_fall w_pch_fall r_pch_rise r_read_rise r_wlen_rise r_wlr_rise r_rblr_fall r_sae_rise r_wlen_fall r_wlr_fall r_pch_fall r_read_fall r_sae_fall
   if $name < 0
     let failures = failures + 1
     echo "failed: $name"
@@ -141,27 +154,32 @@ if (w_wden_rise <= w_pch_rise) | (w_wlen_rise <= w_wden_rise) | (w_wlen_fall <= 
   let failures = failures + 1
   echo "failed: write phase order"
 end
-if (r_wlen_rise <= r_pch_rise) | (r_sae_rise <= r_wlr_rise) | (r_wlen_fall <= r_sae_rise) | (r_wlr_fall <= r_wlen_fall) | (r_pch_fall <= r_wlr_fall) | (r_sae_fall <= r_sae_rise)
+if (r_read_rise <= r_pch_rise) | (r_wlr_rise <= r_read_rise) | (r_rblr_fall <= r_wlr_rise) | (r_sae_rise <= r_rblr_fall) | (r_read_fall <= r_pch_fall) | (r_wlen_rise <= r_pch_rise) | (r_sae_rise <= r_wlr_rise) | (r_wlen_fall <= r_sae_rise) | (r_wlr_fall <= r_wlen_fall) | (r_pch_fall <= r_wlr_fall) | (r_sae_fall <= r_sae_rise)
   let failures = failures + 1
   echo "failed: read phase order"
 end
 
 * windows
 let develop_ns    = r_sae_rise - r_wlr_rise
+let replica_fall_ns = r_rblr_fall - r_wlr_rise
+let sense_gate_ns = r_sae_rise - r_rblr_fall
 let write_ns      = w_wlen_fall - w_wlr_rise
 let replica_ns    = r_wlr_rise - r_wlen_rise
 let read_cycle_ns = r_pch_fall
 let write_cycle_ns = w_pch_fall
 
-* phases that must stay low: SAE in the write, WDEN in the read,
+* phases that must stay low: SAE, READ and RBLR's fall in the write, WDEN in the read,
 * every phase with EN low, and no third wordline or precharge pulse
 meas tran sae_in_write  max v(sae)   from=10n to=19n
+meas tran read_in_write max v(read)  from=10n to=19n
+meas tran rblr_in_write min v(rblr)  from=10n to=19n
+meas tran read_en_low   max v(read)  from=30n to=38n
 meas tran wden_in_read  max v(wden)  from=20n to=29n
 meas tran pch_en_low    max v(pch_n) from=30n to=38n
 meas tran wlen_en_low   max v(wlen)  from=30n to=38n
 meas tran sae_en_low    max v(sae)   from=30n to=38n
 meas tran wden_en_low   max v(wden)  from=30n to=38n
-if (sae_in_write > low) | (wden_in_read > low) | (pch_en_low > low) | (wlen_en_low > low) | (sae_en_low > low) | (wden_en_low > low)
+if (sae_in_write > low) | (read_in_write > low) | (rblr_in_write < supply - low) | (read_en_low > low) | (wden_in_read > low) | (pch_en_low > low) | (wlen_en_low > low) | (sae_en_low > low) | (wden_en_low > low)
   let failures = failures + 1
   echo "failed: a phase moved when it should not"
 end
@@ -191,8 +209,8 @@ let idle_energy_pj  = -idle_charge  * supply * 1e12
 
 echo
 print w_pch_rise w_wden_rise w_wlen_rise w_wlr_rise w_wlen_fall w_wlr_fall w_wden_fall w_pch_fall
-print r_pch_rise r_wlen_rise r_wlr_rise r_sae_rise r_wlen_fall r_wlr_fall r_pch_fall r_sae_fall
-print replica_ns develop_ns write_ns write_cycle_ns read_cycle_ns
+print r_pch_rise r_read_rise r_wlen_rise r_wlr_rise r_rblr_fall r_sae_rise r_wlen_fall r_wlr_fall r_pch_fall r_read_fall r_sae_fall
+print replica_ns develop_ns replica_fall_ns sense_gate_ns write_ns write_cycle_ns read_cycle_ns
 print write_energy_pj read_energy_pj idle_energy_pj input_energy_pj
 print failures
 .endc

@@ -135,7 +135,7 @@ def probes(strikes):
 def strike_deck(name, mode, strikes, header, netlist, folder):
     """One transient: array, precharge, wordline drivers and retention switch, with its strikes."""
     sleep_n = "{vdd}" if mode == "awake" else "0"
-    wordlines = " ".join(f"wl{row}" for row in range(ROWS))
+    wordlines = " ".join(f"wl{line}" for line in range(2 * ROWS))
     bitlines = " ".join(f"bl{column}" for column in range(COLUMNS))
     complements = " ".join(f"blb{column}" for column in range(COLUMNS))
     lines = [f"* simgard strike {name}", f".include {header}", f".include {netlist}", f".include {ROOT}/blocks/array.sp"]
@@ -147,8 +147,8 @@ def strike_deck(name, mode, strikes, header, netlist, folder):
     lines += ["", "* array", f"Xarray {wordlines}", f"+ {bitlines}", f"+ {complements} vdda vssa 0 array"]
     lines += ["", "* bitline precharge, one leaf a column"]
     lines += [f"Xprecharge{column} pch_n bl{column} blb{column} vdda precharge" for column in range(COLUMNS)]
-    lines += ["", "* wordline drivers, one leaf a row"]
-    lines += [f"Xdriver{row} row_off wl{row} vdd 0 dec_wldriver" for row in range(ROWS)]
+    lines += ["", "* wordline drivers, one leaf a wordline"]
+    lines += [f"Xdriver{line} row_off vdd wl{line} vdd 0 dec_wldriver" for line in range(2 * ROWS)]
     lines += ["", "* retention switch", "Xretention sleep_n vssa vdda 0 retention_switch"]
     lines += ["", "* ngspice sets no breakpoint at an EXP source's start, and without one the",
               "* first steps straddle the 5 ps rise and misjudge the charge; this source's",

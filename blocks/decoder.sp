@@ -8,8 +8,9 @@
 * 4j+3 and runs 35.2(j+1) um. Wire is 0.2 fF/um. WLEN is the late input of every predecode NAND3, so an address
 * that settles while WLEN is low cannot glitch a wordline.
 
-.subckt decoder A0 A1 A2 A3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11
-+ WL12 WL13 WL14 WL15 WLR VDD VSS
+.subckt decoder A0 A1 A2 A3 SEL0 SEL1 WLEN
++ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ WL16 WL17 WL18 WL19 WL20 WL21 WL22 WL23 WL24 WL25 WL26 WL27 WL28 WL29 WL30 WL31 WLR VDD VSS
 
 * address complements
 Xinv_a0 A0 A0_N VDD VSS dec_inv
@@ -47,23 +48,45 @@ Xrow13 PREA1_N PREB3_N ROW13 VDD VSS dec_nor2
 Xrow14 PREA2_N PREB3_N ROW14 VDD VSS dec_nor2
 Xrow15 PREA3_N PREB3_N ROW15 VDD VSS dec_nor2
 
-* wordline drivers
-Xdrv0  ROW0  WL0  VDD VSS dec_wldriver
-Xdrv1  ROW1  WL1  VDD VSS dec_wldriver
-Xdrv2  ROW2  WL2  VDD VSS dec_wldriver
-Xdrv3  ROW3  WL3  VDD VSS dec_wldriver
-Xdrv4  ROW4  WL4  VDD VSS dec_wldriver
-Xdrv5  ROW5  WL5  VDD VSS dec_wldriver
-Xdrv6  ROW6  WL6  VDD VSS dec_wldriver
-Xdrv7  ROW7  WL7  VDD VSS dec_wldriver
-Xdrv8  ROW8  WL8  VDD VSS dec_wldriver
-Xdrv9  ROW9  WL9  VDD VSS dec_wldriver
-Xdrv10 ROW10 WL10 VDD VSS dec_wldriver
-Xdrv11 ROW11 WL11 VDD VSS dec_wldriver
-Xdrv12 ROW12 WL12 VDD VSS dec_wldriver
-Xdrv13 ROW13 WL13 VDD VSS dec_wldriver
-Xdrv14 ROW14 WL14 VDD VSS dec_wldriver
-Xdrv15 ROW15 WL15 VDD VSS dec_wldriver
+* column select buffers
+Xinv_sel0  SEL0   SEL0_N VDD VSS dec_inv
+Xinv_sel1  SEL1   SEL1_N VDD VSS dec_inv
+Xbuf_sel0  SEL0_N SELD0  VDD VSS dec_inv
+Xbuf_sel1  SEL1_N SELD1  VDD VSS dec_inv
+
+* wordline drivers, WL[2r] on the even columns of row r and WL[2r+1] on the odd ones
+Xdrv0   ROW0   SELD0 WL0   VDD VSS dec_wldriver
+Xdrv1   ROW0   SELD1 WL1   VDD VSS dec_wldriver
+Xdrv2   ROW1   SELD0 WL2   VDD VSS dec_wldriver
+Xdrv3   ROW1   SELD1 WL3   VDD VSS dec_wldriver
+Xdrv4   ROW2   SELD0 WL4   VDD VSS dec_wldriver
+Xdrv5   ROW2   SELD1 WL5   VDD VSS dec_wldriver
+Xdrv6   ROW3   SELD0 WL6   VDD VSS dec_wldriver
+Xdrv7   ROW3   SELD1 WL7   VDD VSS dec_wldriver
+Xdrv8   ROW4   SELD0 WL8   VDD VSS dec_wldriver
+Xdrv9   ROW4   SELD1 WL9   VDD VSS dec_wldriver
+Xdrv10  ROW5   SELD0 WL10  VDD VSS dec_wldriver
+Xdrv11  ROW5   SELD1 WL11  VDD VSS dec_wldriver
+Xdrv12  ROW6   SELD0 WL12  VDD VSS dec_wldriver
+Xdrv13  ROW6   SELD1 WL13  VDD VSS dec_wldriver
+Xdrv14  ROW7   SELD0 WL14  VDD VSS dec_wldriver
+Xdrv15  ROW7   SELD1 WL15  VDD VSS dec_wldriver
+Xdrv16  ROW8   SELD0 WL16  VDD VSS dec_wldriver
+Xdrv17  ROW8   SELD1 WL17  VDD VSS dec_wldriver
+Xdrv18  ROW9   SELD0 WL18  VDD VSS dec_wldriver
+Xdrv19  ROW9   SELD1 WL19  VDD VSS dec_wldriver
+Xdrv20  ROW10  SELD0 WL20  VDD VSS dec_wldriver
+Xdrv21  ROW10  SELD1 WL21  VDD VSS dec_wldriver
+Xdrv22  ROW11  SELD0 WL22  VDD VSS dec_wldriver
+Xdrv23  ROW11  SELD1 WL23  VDD VSS dec_wldriver
+Xdrv24  ROW12  SELD0 WL24  VDD VSS dec_wldriver
+Xdrv25  ROW12  SELD1 WL25  VDD VSS dec_wldriver
+Xdrv26  ROW13  SELD0 WL26  VDD VSS dec_wldriver
+Xdrv27  ROW13  SELD1 WL27  VDD VSS dec_wldriver
+Xdrv28  ROW14  SELD0 WL28  VDD VSS dec_wldriver
+Xdrv29  ROW14  SELD1 WL29  VDD VSS dec_wldriver
+Xdrv30  ROW15  SELD0 WL30  VDD VSS dec_wldriver
+Xdrv31  ROW15  SELD1 WL31  VDD VSS dec_wldriver
 
 * replica row, selected by WLEN alone
 * REPL_N carries four NOR2 inputs as a real predecode line does: the replica
@@ -74,7 +97,7 @@ Xrepl_pre   VDD VDD WLEN REPL_N VDD VSS dec_nand3
 Xrepl_row   REPL_N REPL_N REPL_ROW VDD VSS dec_nor2
 Xrepl_half1 REPL_N VDD REPL_OFF1 VDD VSS dec_nor2
 Xrepl_half2 REPL_N VDD REPL_OFF2 VDD VSS dec_nor2
-Xrepl_drv   REPL_ROW RWL0 VDD VSS dec_wldriver
+Xrepl_drv   REPL_ROW VDD RWL0 VDD VSS dec_wldriver
 
 * replica wordline, four 24 um segments of Metal1 0.16 um wide at 0.11 ohm/sq
 Rrwl1 RWL0 RWL1 16.5
@@ -86,23 +109,15 @@ Crwl2 RWL2 VSS 4.8f
 Crwl3 RWL3 VSS 4.8f
 Crwl4 RWL4 VSS 4.8f
 
-* replica cell loads, four a segment
+* replica cell loads, two a segment as on a split wordline
 Xrload0  RWL1 VSS dec_rload
 Xrload1  RWL1 VSS dec_rload
-Xrload2  RWL1 VSS dec_rload
-Xrload3  RWL1 VSS dec_rload
-Xrload4  RWL2 VSS dec_rload
-Xrload5  RWL2 VSS dec_rload
-Xrload6  RWL2 VSS dec_rload
-Xrload7  RWL2 VSS dec_rload
-Xrload8  RWL3 VSS dec_rload
-Xrload9  RWL3 VSS dec_rload
-Xrload10 RWL3 VSS dec_rload
-Xrload11 RWL3 VSS dec_rload
-Xrload12 RWL4 VSS dec_rload
-Xrload13 RWL4 VSS dec_rload
-Xrload14 RWL4 VSS dec_rload
-Xrload15 RWL4 VSS dec_rload
+Xrload2  RWL2 VSS dec_rload
+Xrload3  RWL2 VSS dec_rload
+Xrload4  RWL3 VSS dec_rload
+Xrload5  RWL3 VSS dec_rload
+Xrload6  RWL4 VSS dec_rload
+Xrload7  RWL4 VSS dec_rload
 
 * WLR buffer at the far end of the replica wordline
 Xrbuf1 RWL4  WLR_N VDD VSS dec_inv
@@ -128,5 +143,9 @@ Ca0_n  A0_N VSS 7.04f
 Ca1_n  A1_N VSS 7.04f
 Ca2_n  A2_N VSS 7.04f
 Ca3_n  A3_N VSS 7.04f
+
+* select lines along the decoder, 140.8 um
+Cseld0 SELD0 VSS 28.16f
+Cseld1 SELD1 VSS 28.16f
 
 .ends decoder

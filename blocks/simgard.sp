@@ -8,15 +8,20 @@
 
 * sequencer
 Xsequencer CLK RST_N EN SLEEP WE ADDR0 ADDR1 ADDR2 ADDR3 ADDR4
-+ DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 WLR PCH_N WLEN WDEN SAE SLEEP_N
++ DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 WLR RBLR READ PCH_N WLEN WDEN SAE SLEEP_N
 + A0 A1 A2 A3 SEL0 SEL1 D0 D1 D2 D3 D4 D5 D6 D7 VDD VSS sequencer
 
 * row decoder
-Xdecoder A0 A1 A2 A3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11
-+ WL12 WL13 WL14 WL15 WLR VDD VSS decoder
+Xdecoder A0 A1 A2 A3 SEL0 SEL1 WLEN
++ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ WL16 WL17 WL18 WL19 WL20 WL21 WL22 WL23 WL24 WL25 WL26 WL27 WL28 WL29 WL30 WL31 WLR VDD VSS decoder
+
+* replica column, beside the sequencer at the foot of the decoder
+Xreplica WLR READ RBLR PCH_N VDDA VSS replica_column
 
 * cell array
 Xarray WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ WL16 WL17 WL18 WL19 WL20 WL21 WL22 WL23 WL24 WL25 WL26 WL27 WL28 WL29 WL30 WL31
 + BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
 + VDDA VSSA VSS array
@@ -31,6 +36,7 @@ Xcolumn PCH_N WDEN SAE SEL0 SEL1 D0 D1 D2 D3 D4 D5 D6 D7
 Xretention SLEEP_N VSSA VDDA VSS retention_switch
 
 * control wires across the array width, 96 um at 0.2 fF/um
+* SEL0 and SEL1 also run 140.8 um up the decoder, inside its block
 Cpch_n  PCH_N  VSS 19.2f
 Csae    SAE    VSS 19.2f
 Cwden   WDEN   VSS 19.2f
@@ -45,6 +51,10 @@ Ca2     A2     VSS 28.16f
 Ca3     A3     VSS 28.16f
 Cwlen   WLEN   VSS 28.16f
 Cwlr    WLR    VSS 28.16f
+
+* replica column to the sequencer, 24 um each
+Cread   READ   VSS 4.8f
+Crblr_route RBLR VSS 4.8f
 
 * write data, 48 um from the sequencer to each write driver
 Cd0     D0     VSS 9.6f

@@ -105,13 +105,17 @@ The plan was read against the specification and the locked rows, with no simulat
 |      |          | foretell.                                  | group of samples recovers within 2.5 ns    | sf_hot and fs_hot)                            |
 |      |          |                                            | (920 mV cold, 840 mV hot).                 |                                               |
 +------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
-| DR24 | major    | SAE is timed by a delay chain after WLR,   | Replica bitline with k replica cells, the  | Not built; the read bench prints the          |
-|      |          | so the bitlines are fully discharged when  | wordline falling at SAE, and a shorter     | differential at SAE                           |
-|      |          | the amplifiers fire (1.07 to 1.29 V at     | front end.                                 |                                               |
-|      |          | every corner).                             |                                            |                                               |
+| DR24 | major    | SAE is timed by a delay chain after WLR,   | Replica bitline with k replica cells, the  | Replica column of four cells built            |
+|      |          | so the bitlines are fully discharged when  | wordline falling at SAE, and a shorter     | (benches/replica.sp at every corner); the     |
+|      |          | the amplifiers fire (1.07 to 1.29 V at     | front end.                                 | read bench prints the differential at SAE,    |
+|      |          | every corner).                             |                                            | still 779 to 983 mV in the replica bench      |
+|      |          |                                            |                                            | (design notes, section 8); front end not      |
+|      |          |                                            |                                            | shortened yet                                 |
 +------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
-| DR25 | major    | Energy 2.92 pJ at tt against 2.0 pJ.       | Split wordline, replica timing and the     | Not built; the function bench prints the VDD  |
-|      |          |                                            | block budget of the plan.                  | and VDDA shares (row energy, listed)          |
+| DR25 | major    | Energy 2.92 pJ at tt against 2.0 pJ.       | Split wordline, replica timing and the     | Function bench prints the VDD and VDDA shares |
+|      |          |                                            | block budget of the plan.                  | (row energy, listed); blocks bench gives each |
+|      |          |                                            |                                            | block's share at tt (design notes, section    |
+|      |          |                                            |                                            | 8). Not met                                   |
 +------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
 | DR26 | critical | CI took 89 to 120 minutes on 8 cores       | KLU; function parts of four words; a wake  | CI wall time printed at the end of every run; |
 |      |          | against its 120-minute limit, most of it   | part that reads the far-end words and      | CPU table in the README, section 5. Not met:  |
@@ -126,13 +130,15 @@ The plan was read against the specification and the locked rows, with no simulat
 |      |          | array, but the MIM capacitors make it      |                                            | the extracted loads are not built yet         |
 |      |          | about 97 um by 141 um.                     |                                            |                                               |
 +------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
-| DR28 | major    | With one wordline a row, reads swing all   | Two wordlines a row, by column parity.     | Not built                                     |
-|      |          | sixteen bitlines and writes leave eight    |                                            |                                               |
-|      |          | half-selected columns.                     |                                            |                                               |
+| DR28 | major    | With one wordline a row, reads swing all   | Two wordlines a row, by column parity.     | Decoder logic test over all 32 word addresses |
+|      |          | sixteen bitlines and writes leave eight    |                                            | (tests/test_decoder.py); array netlist test   |
+|      |          | half-selected columns.                     |                                            | of eight cells a wordline; function bench     |
+|      |          |                                            |                                            | VDDA energy; write bench                      |
 +------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
-| DR29 | major    | A replica discharged in a write fires SAE  | The replica cells see WLR on reads only.   | Not built                                     |
-|      |          | while the precharge restores it, and DOUT  |                                            |                                               |
-|      |          | changes outside a read.                    |                                            |                                               |
+| DR29 | major    | A replica discharged in a write fires SAE  | The replica cells see WLR on reads only.   | Function bench counts every DOUT bit that a   |
+|      |          | while the precharge restores it, and DOUT  |                                            | write moves (dout_write_changes, in the       |
+|      |          | changes outside a read.                    |                                            | function row's errors); replica bench shows   |
+|      |          |                                            |                                            | RBLR held through a write                     |
 +------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
 | DR30 | major    | No passive bias referenced to VDDA gives   | The clamp of DR22, with its own loop-gain  | Clamp loop-gain bench (row                    |
 |      |          | VSSA the slope that the hold and retention | and start-up rows.                         | clamp_phase_margin, every corner); clamp      |

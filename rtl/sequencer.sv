@@ -3,8 +3,8 @@
 // ==============================================================================
 //
 // Phase order (Architecture, Section 4), every step caused by the one before:
-//   read  : PCH_N up, WLEN up, WLR up, SAE up, WLEN down, WLR down,
-//           then PCH_N and SAE down
+//   read  : PCH_N up, READ up, WLEN up, WLR up, RBLR down, SAE up, WLEN down,
+//           WLR down, then PCH_N, READ and SAE down
 //   write : PCH_N up, WDEN up, WLEN up, WLR up, WLEN down, WLR down,
 //           WDEN down, PCH_N down
 // Every phase output is a kit gate of flags that rise in a known order and
@@ -16,8 +16,7 @@
 `timescale 1ns / 1ps
 
 module sequencer #(
-    parameter int DEVELOP_CELLS = 1,  // sg13g2_dlygate4sd1_1 from WLR to SAE
-    parameter int WRITE_CELLS   = 1   // sg13g2_dlygate4sd2_1 from WLR to WLEN fall
+    parameter int WRITE_CELLS = 1  // sg13g2_dlygate4sd2_1 from WLR to WLEN fall
 ) (
     input  logic CLK,
     input  logic RST_N,
@@ -27,6 +26,8 @@ module sequencer #(
     input  logic ADDR0, ADDR1, ADDR2, ADDR3, ADDR4,
     input  logic DIN0, DIN1, DIN2, DIN3, DIN4, DIN5, DIN6, DIN7,
     input  logic WLR,
+    input  logic RBLR,
+    output logic READ,
     output logic PCH_N,
     output logic WLEN,
     output logic WDEN,
@@ -100,27 +101,6 @@ module sequencer #(
   (* keep, dont_touch = "true" *)
   sg13g2_dlygate4sd1_1 settle_delay (.X(armed), .A(PCH_N));
 
-  // development delay, reads only
-  logic develop_start, develop_end, sensed;
-  logic [DEVELOP_CELLS:0] develop_tap;
-
-  (* keep *) sg13g2_nor2b_1 develop_gate (.Y(develop_start), .A(write), .B_N(WLR));
-
-  assign develop_tap[0] = develop_start;
-  for (genvar i = 0; i < DEVELOP_CELLS; i++) begin : develop_chain
-    (* keep, dont_touch = "true" *)
-    sg13g2_dlygate4sd1_1 delay (.X(develop_tap[i+1]), .A(develop_tap[i]));
-  end
-  assign develop_end = develop_tap[DEVELOP_CELLS];
-
-  always_ff @(posedge develop_end or negedge armed)
-    if (!armed) sensed <= 1'b0;
-    else        sensed <= 1'b1;
-
-  // SAE rises straight from the chain and is held by the flag: both inputs
-  // rise in turn and fall in turn, so the OR cannot glitch
-  (* keep *) sg13g2_or2_2 sense_driver (.X(SAE), .A(develop_end), .B(sensed));
-
   // write delay, writes only
   logic write_start, write_end, written;
   logic [WRITE_CELLS:0] write_tap;
@@ -137,6 +117,29 @@ module sequencer #(
   always_ff @(posedge write_end or negedge armed)
     if (!armed) written <= 1'b0;
     else        written <= 1'b1;
+
+  // replica enable, reads only
+  // Low from the edge of a write until armed falls: write is set before armed
+  // rises, and written holds READ low after write clears at the access end.
+  logic reading;
+
+  (* keep *) sg13g2_nor2_1 read_gate   (.Y(reading), .A(write), .B(written));
+  (* keep *) sg13g2_and2_1 read_driver (.X(READ), .A(armed), .B(reading));
+
+  // sense enable
+  // SAE rises as RBLR falls through the NAND's threshold and is held by the
+  // flag until armed falls. RBLR falls only in a read, because READ gates the
+  // replica wordline, so the threshold gate takes no READ input: one with it
+  // is a stage slower, and the bitline moves 2 to 5 V/ns meanwhile.
+  logic sensed, sensed_n;
+
+  always_ff @(posedge SAE or negedge armed)
+    if (!armed) sensed <= 1'b0;
+    else        sensed <= 1'b1;
+
+  assign sensed_n = ~sensed;
+
+  (* keep *) sg13g2_nand2_2 sense_driver (.Y(SAE), .A(RBLR), .B(sensed_n));
 
   // wordline enable
   // Falls when SAE or the write-end flag rises; in a write it waits for WDEN.

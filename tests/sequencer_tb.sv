@@ -4,7 +4,9 @@
 //
 // The kit's Verilog cells have no delay, so phases caused by one another share
 // a time step; their order is taken from the order of events, which follows
-// cause and effect. WLR is WLEN delayed by 0.5 ns, as the replica row.
+// cause and effect. WLR is WLEN delayed by 0.5 ns, as the replica row. RBLR
+// falls 0.2 ns after WLR in a read, as the replica bitline, and PCH_N
+// restores it.
 
 `timescale 1ns / 1ps
 
@@ -15,9 +17,10 @@ module sequencer_tb;
   logic [4:0] ADDR = '0;
   logic [7:0] DIN  = '0;
   logic       WLR;
+  logic       RBLR = 1'b1;
 
   // outputs
-  logic       PCH_N, WLEN, WDEN, SAE, SLEEP_N, SEL0, SEL1;
+  logic       READ, PCH_N, WLEN, WDEN, SAE, SLEEP_N, SEL0, SEL1;
   logic [3:0] A;
   logic [7:0] D;
 
@@ -25,12 +28,17 @@ module sequencer_tb;
 
   assign #0.5 WLR = WLEN;
 
+  // replica bitline, discharged only while WLR and READ are both high
+  always @(WLR or READ or PCH_N)
+    if (!PCH_N)             RBLR <= #0.1 1'b1;
+    else if (WLR && READ)   RBLR <= #0.2 1'b0;
+
   sequencer dut (
       .CLK, .RST_N, .EN, .SLEEP, .WE,
       .ADDR0(ADDR[0]), .ADDR1(ADDR[1]), .ADDR2(ADDR[2]), .ADDR3(ADDR[3]), .ADDR4(ADDR[4]),
       .DIN0(DIN[0]), .DIN1(DIN[1]), .DIN2(DIN[2]), .DIN3(DIN[3]),
       .DIN4(DIN[4]), .DIN5(DIN[5]), .DIN6(DIN[6]), .DIN7(DIN[7]),
-      .WLR, .PCH_N, .WLEN, .WDEN, .SAE, .SLEEP_N,
+      .WLR, .RBLR, .READ, .PCH_N, .WLEN, .WDEN, .SAE, .SLEEP_N,
       .A0(A[0]), .A1(A[1]), .A2(A[2]), .A3(A[3]), .SEL0, .SEL1,
       .D0(D[0]), .D1(D[1]), .D2(D[2]), .D3(D[3]),
       .D4(D[4]), .D5(D[5]), .D6(D[6]), .D7(D[7])
@@ -40,7 +48,8 @@ module sequencer_tb;
   // Each phase edge gets the next sequence number and its time.
   typedef enum int {
     PCH_RISE, WDEN_RISE, WLEN_RISE, WLR_RISE, SAE_RISE,
-    WLEN_FALL, WDEN_FALL, PCH_FALL, SAE_FALL, WLR_FALL, EVENTS
+    WLEN_FALL, WDEN_FALL, PCH_FALL, SAE_FALL, WLR_FALL,
+    READ_RISE, READ_FALL, RBLR_RISE, RBLR_FALL, EVENTS
   } event_t;
 
   int  order [EVENTS];
@@ -66,6 +75,16 @@ module sequencer_tb;
   always @(negedge WLR)   log(WLR_FALL);
   always @(posedge SAE)   log(SAE_RISE);
   always @(negedge SAE)   log(SAE_FALL);
+  always @(posedge READ)  log(READ_RISE);
+  always @(negedge READ)  log(READ_FALL);
+  always @(posedge RBLR)  log(RBLR_RISE);
+  always @(negedge RBLR)  log(RBLR_FALL);
+
+  // READ never high while a write drives the bitlines
+  always @(posedge READ)
+    check(WDEN !== 1'b1, "READ rose while WDEN was high");
+  always @(posedge WDEN)
+    check(READ !== 1'b1, "WDEN rose while READ was high");
 
   function automatic void clear_log();
     for (int i = 0; i < EVENTS; i++) begin
@@ -87,12 +106,12 @@ module sequencer_tb;
   endfunction
 
   function automatic void idle(string when);
-    check(PCH_N === 1'b0 && WLEN === 1'b0 && WDEN === 1'b0 && SAE === 1'b0,
+    check(PCH_N === 1'b0 && WLEN === 1'b0 && WDEN === 1'b0 && SAE === 1'b0 && READ === 1'b0,
           {"idle levels ", when});
   endfunction
 
   function automatic void known(string when);
-    check((^{PCH_N, WLEN, WDEN, SAE, SLEEP_N, A, SEL0, SEL1, D}) !== 1'bx,
+    check((^{READ, PCH_N, WLEN, WDEN, SAE, SLEEP_N, A, SEL0, SEL1, D}) !== 1'bx,
           {"no unknown output ", when});
   endfunction
 
@@ -138,6 +157,7 @@ module sequencer_tb;
     precedes(WLR_FALL,  WDEN_FALL, "write: WDEN falls after WLR");
     precedes(WDEN_FALL, PCH_FALL,  "write: PCH_N falls after WDEN");
     check(count[SAE_RISE] == 0, "write: no SAE");
+    check(count[READ_RISE] == 0 && count[RBLR_FALL] == 0, "write: no READ, RBLR held high");
     check(moment[WLR_RISE] - moment[WLEN_RISE] > 0.49, "write: WLR from the replica delay");
     check(D === 8'hA5, "write: data captured");
     check(A === 4'h9 && SEL1 === 1'b1 && SEL0 === 1'b0, "write: address captured");
@@ -148,11 +168,17 @@ module sequencer_tb;
     cycle(1'b1, 1'b0, 5'h0C, 8'h3C);
     precedes(PCH_RISE,  WLEN_RISE, "read: WLEN after PCH_N");
     precedes(WLEN_RISE, WLR_RISE,  "read: WLR after WLEN");
-    precedes(WLR_RISE,  SAE_RISE,  "read: SAE after WLR");
+    precedes(PCH_RISE,  READ_RISE, "read: READ after PCH_N");
+    precedes(READ_RISE, WLR_RISE,  "read: READ settled before WLR");
+    precedes(WLR_RISE,  RBLR_FALL, "read: RBLR falls after WLR");
+    precedes(RBLR_FALL, SAE_RISE,  "read: SAE from RBLR");
+    check(moment[SAE_RISE] - moment[WLR_RISE] > 0.19, "read: SAE waits for the replica");
     precedes(SAE_RISE,  WLEN_FALL, "read: WLEN falls with SAE");
     precedes(WLEN_FALL, PCH_FALL,  "read: PCH_N falls after WLEN");
     precedes(WLR_FALL,  PCH_FALL,  "read: PCH_N falls after WLR");
     precedes(PCH_FALL,  SAE_FALL,  "read: SAE falls with the precharge");
+    precedes(PCH_FALL,  RBLR_RISE, "read: RBLR restored by the precharge");
+    precedes(PCH_FALL,  READ_FALL, "read: READ falls after the precharge returns");
     check(count[WDEN_RISE] == 0, "read: no WDEN");
     check(D === 8'hA5, "read: data held");
     check(A === 4'h6 && SEL0 === 1'b1 && SEL1 === 1'b0, "read: address captured");
@@ -161,8 +187,8 @@ module sequencer_tb;
 
     // read with EN low
     cycle(1'b0, 1'b0, 5'h1F, 8'hFF);
-    check(count[PCH_RISE] == 0 && count[WLEN_RISE] == 0 && count[SAE_RISE] == 0,
-          "EN low: no access");
+    check(count[PCH_RISE] == 0 && count[WLEN_RISE] == 0 && count[SAE_RISE] == 0
+          && count[READ_RISE] == 0, "EN low: no access");
     check(A === 4'h6 && SEL0 === 1'b1 && D === 8'hA5, "EN low: registers held");
 
     // retention
@@ -182,9 +208,10 @@ module sequencer_tb;
     cycle(1'b1, 1'b1, 5'h00, 8'h5A);
     check(count[WDEN_RISE] == 1 && count[WLEN_RISE] == 1 && D === 8'h5A,
           "second write");
+    check(count[READ_RISE] == 0 && count[SAE_RISE] == 0, "second write: no READ, no SAE");
     cycle(1'b1, 1'b0, 5'h01, 8'h00);
-    check(count[SAE_RISE] == 1 && count[WDEN_RISE] == 0 && count[WLEN_RISE] == 1,
-          "read after write");
+    check(count[SAE_RISE] == 1 && count[WDEN_RISE] == 0 && count[WLEN_RISE] == 1
+          && count[READ_RISE] == 1, "read after write");
     check(SEL1 === 1'b1 && A === 4'h0 && D === 8'h5A, "read after write: registers");
     idle("at the end");
     known("at the end");

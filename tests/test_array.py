@@ -55,3 +55,21 @@ def test_periphery_lines_follow_the_same_pitch():
         assert top[name] == pytest.approx(gen_array.WORDLINE_FF)
     for name in ("Ca0", "Ca1", "Ca2", "Ca3", "Cwlen", "Cwlr"):
         assert top[name] == pytest.approx(gen_array.BITLINE_FF)
+
+
+def test_each_wordline_holds_one_word():
+    cells = re.findall(r"^Xcell_(\d+)_(\d+)\s+WL(\d+)\s+BL(\d+)\s", gen_array.netlist(), re.M)
+    assert len(cells) == 256
+    words = {}
+    for row, column, line, bitline in cells:
+        assert int(bitline) == int(column)
+        words.setdefault(int(line), []).append(int(column))
+    assert sorted(words) == list(range(32))
+    for line, columns in words.items():
+        assert columns == list(range(line % 2, 16, 2))
+    assert {int(line) // 2 for row, _, line, _ in cells if row == "15"} == {15}
+
+
+def test_decoder_select_lines_span_the_array_height():
+    decoder = capacitors("decoder.sp")
+    assert [decoder["Cseld0"], decoder["Cseld1"]] == pytest.approx([gen_array.BITLINE_FF] * 2)

@@ -4,6 +4,7 @@
 
 import pathlib
 import subprocess
+import sys
 
 import pytest
 
@@ -11,8 +12,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 BLOCK = ROOT / "blocks" / "decoder.sp"
 LEAVES = ("dec_inv", "dec_nand3", "dec_nor2", "dec_wldriver", "dec_rload")
 RAILS = {"VDD": 1, "VSS": 0}
-WORDLINES = [f"WL{r}" for r in range(16)]
-PORTS = ["A0", "A1", "A2", "A3", "WLEN", *WORDLINES, "WLR", "VDD", "VSS"]
+WORDLINES = [f"WL{n}" for n in range(32)]
+PORTS = ["A0", "A1", "A2", "A3", "SEL0", "SEL1", "WLEN", *WORDLINES, "WLR", "VDD", "VSS"]
 
 
 # ------------------------------------------------------------------------------
@@ -194,7 +195,8 @@ def test_leaf_functions(leaves):
             assert leaves["dec_nor2"].evaluate({"A": a, "B": b}) == {"Y": int(not (a or b))}
             for c in (0, 1):
                 assert leaves["dec_nand3"].evaluate({"A": a, "B": b, "C": c}) == {"Y": int(not (a and b and c))}
-        assert leaves["dec_wldriver"].evaluate({"A": a}) == {"WL": a}
+        for select in (0, 1):
+            assert leaves["dec_wldriver"].evaluate({"A": a, "SEL": select}) == {"WL": a & select}
     assert leaves["dec_rload"].outputs == []
 
 
@@ -203,12 +205,16 @@ def test_ports(block):
 
 
 def mismatches(block):
-    """Every address and WLEN level at which the wordlines or WLR are wrong."""
+    """Every word address and WLEN level at which the wordlines or WLR are wrong.
+
+    Word address a sits on row a >> 1 and on the column parity a & 1, so its
+    wordline is WL[a] itself.
+    """
     wrong = []
-    for address in range(16):
+    for address in range(32):
         for wlen in (0, 1):
-            inputs = {f"A{bit}": (address >> bit) & 1 for bit in range(4)}
-            inputs["WLEN"] = wlen
+            inputs = {f"A{bit}": (address >> (bit + 1)) & 1 for bit in range(4)}
+            inputs.update(SEL0=1 - (address & 1), SEL1=address & 1, WLEN=wlen)
             nets = evaluate_block(block, inputs)
             high = [r for r, wl in enumerate(WORDLINES) if nets[wl]]
             if high != ([address] if wlen else []) or nets["WLR"] != wlen:
@@ -227,10 +233,17 @@ def test_aliased_row_is_caught(leaves):
     assert mismatches(parse_block(bad, leaves))
 
 
+def test_swapped_select_is_caught(leaves):
+    good = BLOCK.read_text()
+    bad = good.replace("Xdrv21  ROW10  SELD1 WL21", "Xdrv21  ROW10  SELD0 WL21")
+    assert bad != good
+    assert mismatches(parse_block(bad, leaves))
+
+
 def test_parser_rejects_garbage(leaves):
     good = BLOCK.read_text()
     for old, new in (("Xrow5  PREA1_N PREB1_N ROW5", "Xrow5  PREA1_N ROW5"),
-                     ("Xdrv3  ROW3  WL3  VDD VSS dec_wldriver", "Xdrv3  ROW3  WL3  VDD VSS dec_wldrver"),
+                     ("Xdrv3   ROW1   SELD1 WL3   VDD VSS dec_wldriver", "Xdrv3   ROW1   SELD1 WL3   VDD VSS dec_wldrver"),
                      (".ends decoder", "Q1 a b c\n.ends decoder")):
         bad = good.replace(old, new)
         assert bad != good
@@ -240,3 +253,10 @@ def test_parser_rejects_garbage(leaves):
         parse_leaf("XN1 a b c d sg13_lv_nmos w=1u l=0.13u\n")
     with pytest.raises(ValueError):
         parse_leaf(".subckt dec_inv A Y VDD VSS\nXN0 Y A VSS sg13_lv_nmos\n.ends\n")
+
+
+def test_committed_bench_is_the_generated_one():
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import gen_decoder_bench
+    assert (ROOT / "benches" / "decoder.sp").read_text() == gen_decoder_bench.deck()
+    assert gen_decoder_bench.ADDRESSES == (0, 31, 13, 18)

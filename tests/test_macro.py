@@ -26,6 +26,23 @@ def test_dout_start_is_the_complement_of_the_first_read():
     assert macro.dout_start(steps) == 0x5A
 
 
+def test_write_changes_finds_dout_moved_by_a_write():
+    # edges at 10, 20, 30 ns: write, read of 0x0F, write; bit 6 jumps high during the last write
+    steps = [macro.access(True, 1, 0xFF), macro.access(False, 2, 0x0F), macro.access(True, 3, 0x00)]
+    times = [0.0, 19.5e-9, 19.6e-9, 35e-9, 35.1e-9, 40e-9]
+    table = {"time": times}
+    for bit in range(8):
+        held_start = 0x30 >> bit & 1
+        read = 0x0F >> bit & 1
+        late = 1 if bit == 6 else read
+        table[f"v(dout{bit})"] = [1.2 * level for level in (held_start, held_start, read, read, late, late)]
+    assert macro.write_changes(table, steps, [10.0, 20.0, 30.0], 1.2, 0x30) == [(3, 6)]
+    # against a start value that differs in bit 7, the first write is charged with that bit
+    assert macro.write_changes(table, steps, [10.0, 20.0, 30.0], 1.2, 0xB0) == [(1, 7), (3, 6)]
+    with pytest.raises(macro.BenchError):
+        macro.write_changes(table, steps, [10.0, 20.0, 35.0], 1.2, 0x30)
+
+
 def test_start_wrong_finds_the_bits_off_their_start_value():
     # bit 0 starts high and holds, bit 1 should start low but sits high, the rest low as they should
     table = {"time": [0.0, 20e-9]}
@@ -499,7 +516,7 @@ def write_case(tmp_path, crossings, pulse_ns=2.0, undo=False):
                 nodes[name] += [(rise + at - 0.05, 1.2 * (1 - level)), (rise + at + 0.05, 1.2 * level)]
                 if undo and number == 1:
                     nodes[name] += [(rise + pulse_ns + 0.5, 1.2 * level), (rise + pulse_ns + 0.7, 1.2 * (1 - level))]
-    columns = {f"v(xdut.wl{row})": wordline + [(50, 0.0)]}
+    columns = {f"v(xdut.wl{macro.wordline_of(*macro.FAR_CELL)})": wordline + [(50, 0.0)]}
     columns |= {f"v({macro.cell_node(row, column, name)})": points + [(50, points[-1][1])] for name, points in nodes.items()}
     return macro.write_figures(ramp_table(tmp_path, columns), steps, edges, 1.2, 1.2)
 
@@ -662,7 +679,7 @@ def high_case(tmp_path, dips, pulse_ns=2.0, names=("bl", "blb")):
         wordline += [(rise - 0.05, 0.0), (rise + 0.05, 1.2), (rise + pulse_ns - 0.05, 1.2), (rise + pulse_ns + 0.05, 0.0)]
         for line, volts in zip(("bl", "blb"), dip):
             lines[line] += [(rise + 0.2, 1.2), (rise + pulse_ns / 2, volts), (rise + pulse_ns - 0.2, 1.2)]
-    columns = {f"v(xdut.wl{row})": wordline + [(50, 0.0)]}
+    columns = {f"v(xdut.wl{macro.wordline_of(*macro.FAR_CELL)})": wordline + [(50, 0.0)]}
     columns |= {f"v(xdut.{name}{column})": sorted(lines[line]) + [(50, 1.2)] for name, line in zip(names, ("bl", "blb"))}
     table = ramp_table(tmp_path, columns)
     return macro.high_bitline(table, steps, edges, 1.2)
@@ -696,6 +713,29 @@ def test_high_bitline_without_a_wordline_fall_reports_zero(tmp_path):
 
 def test_high_bitline_needs_its_waveform(tmp_path):
     row, _ = macro.FAR_CELL
-    table = ramp_table(tmp_path, {f"v(xdut.wl{row})": [(0, 0.0), (50, 0.0)]})
+    table = ramp_table(tmp_path, {f"v(xdut.wl{macro.wordline_of(*macro.FAR_CELL)})": [(0, 0.0), (50, 0.0)]})
     with pytest.raises(macro.BenchError):
         macro.high_bitline(table, [macro.access(True, 31, 0xFF)], [10.0], 1.2)
+
+
+def test_far_cell_wordline_is_the_odd_one_of_its_row():
+    assert macro.wordline_of(*macro.FAR_CELL) == 31
+    assert macro.wordline_of(15, 14) == 30 and macro.wordline_of(0, 0) == 0
+
+
+def test_metered_top_gives_each_block_its_own_supplies():
+    text = "\n".join([".subckt simgard A B VDD VDDA VSS", "Xone A N1 VDD VSS one", "Xtwo N1", "+ B VDD VDDA VSS two",
+                      "Cwire N1 VSS 1f", ".ends simgard"])
+    metered, supplies = macro.metered_top(text)
+    assert supplies == [("one", "VDD"), ("two", "VDD"), ("two", "VDDA")]
+    lines = metered.split("\n")
+    assert lines[0] == ".subckt simgard_metered A B VDD VDDA VSS VDD_one VDD_two VDDA_two"
+    assert "Xone A N1 VDD_one VSS one" in lines and "Xtwo N1 B VDD_two VDDA_two VSS two" in lines
+    assert "Cwire N1 VSS 1f" in lines and lines[-1] == ".ends simgard_metered"
+
+
+def test_metered_top_rejects_a_top_level_without_its_end():
+    with pytest.raises(macro.BenchError):
+        macro.metered_top(".subckt simgard A VDD VSS\nXone A VDD VSS one\n")
+    with pytest.raises(macro.BenchError):
+        macro.metered_top("+ A VDD\n")

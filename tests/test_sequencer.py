@@ -23,16 +23,15 @@ KIT_VERILOG = [KIT / "verilog" / "sg13g2_stdcell.v", KIT / "verilog" / "sg13g2_u
 
 PORTS = (
     "CLK RST_N EN SLEEP WE ADDR0 ADDR1 ADDR2 ADDR3 ADDR4 "
-    "DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 WLR PCH_N WLEN WDEN SAE SLEEP_N "
+    "DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 WLR RBLR READ PCH_N WLEN WDEN SAE SLEEP_N "
     "A0 A1 A2 A3 SEL0 SEL1 D0 D1 D2 D3 D4 D5 D6 D7 VDD VSS"
 ).split()
-INPUTS = PORTS[:PORTS.index("WLR") + 1]
-OUTPUTS = PORTS[PORTS.index("PCH_N"):PORTS.index("VDD")]
+INPUTS = PORTS[:PORTS.index("RBLR") + 1]
+OUTPUTS = PORTS[PORTS.index("READ"):PORTS.index("VDD")]
 
 # delay chains of the RTL: from net, to net, kit cell, parameter giving the count
 CHAINS = {
     "settle": ("PCH_N", "armed", "sg13g2_dlygate4sd1_1", None),
-    "develop": ("develop_start", "develop_end", "sg13g2_dlygate4sd1_1", "DEVELOP_CELLS"),
     "write": ("write_start", "write_end", "sg13g2_dlygate4sd2_1", "WRITE_CELLS"),
 }
 

@@ -33,7 +33,7 @@ def test_reduced_array_keeps_row_15_and_columns_14_and_15():
 
 def test_reduced_array_has_the_full_wire_and_the_left_out_junctions():
     text = bench.array_netlist(junction_ff=0.5)
-    assert len(re.findall(r"^Cwl\d+\s+WL\d+\s+VSS 19.2f$", text, re.M)) == 16
+    assert len(re.findall(r"^Cwl\d+\s+WL\d+\s+VSS 19.2f$", text, re.M)) == 32
     assert len(re.findall(r"^Cblb?\d+\s+BLB?\d+\s+VSS 28.16f$", text, re.M)) == 32
     junctions = dict(re.findall(r"^Cjblb?\d+\s+(BLB?\d+)\s+VSS (\S+)$", text, re.M))
     assert sorted(junctions) == sorted([f"BL{n}" for n in range(14)] + [f"BLB{n}" for n in range(14)])
@@ -199,7 +199,7 @@ def commit_table(new_levels, fall_ns=(22.9, 42.9), switch_ns=(22.0, 42.0)):
         edge = (fall // 10) * 10
         wl = [max(level, value) for level, value in
               zip(wl, [VDD if (edge + 1.5) * 1e-9 <= t <= fall * 1e-9 else 0.0 for t in TIMES])]
-    table = {"time": TIMES, "v(xdut.wl15)": wl, "v(xdut.vssa)": [0.0] * len(TIMES)}
+    table = {"time": TIMES, "v(xdut.wl31)": wl, "v(xdut.vssa)": [0.0] * len(TIMES)}
     nodes = {"q": [], "qb": [], "s0": [], "s1": []}
     for t in TIMES:
         q = 0.0 if t < switch_ns[0] * 1e-9 else new_levels[0] if t < switch_ns[1] * 1e-9 else new_levels[1]
@@ -252,7 +252,7 @@ def test_start_check_rejects_a_cell_flipped_at_power_up():
 def test_missing_or_garbled_waveforms_fail(tmp_path):
     with pytest.raises(macro.BenchError):
         macro.read_table(tmp_path / "slice.txt")
-    (tmp_path / "slice.txt").write_text("time v(xdut.wl15)\n0 0\n1e-9 nan?\n")
+    (tmp_path / "slice.txt").write_text("time v(xdut.wl31)\n0 0\n1e-9 nan?\n")
     with pytest.raises(macro.BenchError):
         macro.read_table(tmp_path / "slice.txt")
     with pytest.raises(KeyError):

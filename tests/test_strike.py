@@ -143,7 +143,7 @@ def test_deck(tmp_path, index, sleep_n):
     assert f"Vsleep_n sleep_n 0 {sleep_n}" in text
     assert "set num_threads=1" in text
     assert len(re.findall(r"^Xprecharge\d+ pch_n bl\d+ blb\d+ vdda precharge$", text, re.M)) == 16
-    assert len(re.findall(r"^Xdriver\d+ row_off wl\d+ vdd 0 dec_wldriver$", text, re.M)) == 16
+    assert len(re.findall(r"^Xdriver\d+ row_off vdd wl\d+ vdd 0 dec_wldriver$", text, re.M)) == 32
     nodesets = re.findall(r"v\(xarray\.xcell_(\d+)_(\d+)\.(\w+)\)=\{(\d)\*vdda\}", text)
     assert len(nodesets) == 1024
     for row, column, node, value in nodesets:

@@ -1,0 +1,256 @@
+Simgard replica bitline beside a real bitline pair, a read then a write
+* ==============================================================================
+* replica.sp : replica bitline timing against a real bitline
+* ==============================================================================
+
+* corner, replaced by the sign-off header
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.param vdd=1.2 vdda=1.2
+.options method=gear reltol=1e-4
+
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../build/xschem/bitcell_lean.spice
+.include ../build/xschem/precharge.spice
+.include ../build/xschem/write_driver.spice
+.include ../build/xschem/read_mux.spice
+.include ../build/xschem/strongarm.spice
+.include ../build/xschem/col_control.spice
+.include ../build/xschem/dec_wldriver.spice
+.include ../blocks/replica.sp
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
+* The replica has a supply of its own, so that its energy is measured apart.
+
+Vvdd     VDD     0 {vdd}
+Vvdda    VDDA    0 {vdda}
+Vreplica VDDA_R  0 {vdda}
+Vbench   BENCH   0 {vdd}
+* stands in for the footer while awake
+Rvssa    VSSA    0 10
+
+* ------------------------------------------------------------------------------
+* Controls
+* ------------------------------------------------------------------------------
+* A read from 1 ns, a write from 6 ns. The real wordline and WLR come from
+* two decoder drivers fed by one edge, as the decoder's row and replica row.
+
+Vpch_n   pch_n_in 0 pwl(0 0 0.8n 0 0.85n {vdd} 3.5n {vdd} 3.55n 0 5.8n 0 5.85n {vdd} 8.5n {vdd} 8.55n 0)
+Xbuf_pch PCH_N    pch_n_in BENCH 0 sg13g2_buf_4
+Vread    read_in  0 pwl(0 0 0.85n 0 0.9n {vdd} 3.45n {vdd} 3.5n 0)
+Xbuf_rd  READ     read_in  BENCH 0 sg13g2_buf_1
+Vwl      wl_in    0 pwl(0 0 1n 0 1.05n {vdd} 2.5n {vdd} 2.55n 0 6n 0 6.05n {vdd} 7.5n {vdd} 7.55n 0)
+Xbuf_wl  WL_N     wl_in    BENCH 0 sg13g2_buf_2
+
+* wordline of the read row: wire and the access gates of its seven other cells
+Xrow     WL_N VDD WL  VDD 0 dec_wldriver
+Cwl      WL   0   19.2f
+Xwlgates 0 WL 0 0 sg13_lv_nmos w=7u l=0.2u ng=1 m=1
+
+* replica row of the decoder, loaded as in the macro
+Xrow_r   WL_N VDD WLR VDD 0 dec_wldriver
+Cwlr     WLR  0   28.16f
+Xwlrgates 0 WLR 0 0 sg13_lv_nmos w=8u l=0.2u ng=1 m=1
+
+* ------------------------------------------------------------------------------
+* Real bitline pair
+* ------------------------------------------------------------------------------
+* Cell 0 is read at Q = 0; the fifteen others hold 1 and leak onto BLB.
+
+Xcell0  WL  BL BLB VDDA VSSA 0 bitcell_lean
+Xcell1  0   BL BLB VDDA VSSA 0 bitcell_lean
+Xcell2  0   BL BLB VDDA VSSA 0 bitcell_lean
+Xcell3  0   BL BLB VDDA VSSA 0 bitcell_lean
+Xcell4  0   BL BLB VDDA VSSA 0 bitcell_lean
+Xcell5  0   BL BLB VDDA VSSA 0 bitcell_lean
+Xcell6  0   BL BLB VDDA VSSA 0 bitcell_lean
+Xcell7  0   BL BLB VDDA VSSA 0 bitcell_lean
+Xcell8  0   BL BLB VDDA VSSA 0 bitcell_lean
+Xcell9  0   BL BLB VDDA VSSA 0 bitcell_lean
+Xcell10 0   BL BLB VDDA VSSA 0 bitcell_lean
+Xcell11 0   BL BLB VDDA VSSA 0 bitcell_lean
+Xcell12 0   BL BLB VDDA VSSA 0 bitcell_lean
+Xcell13 0   BL BLB VDDA VSSA 0 bitcell_lean
+Xcell14 0   BL BLB VDDA VSSA 0 bitcell_lean
+Xcell15 0   BL BLB VDDA VSSA 0 bitcell_lean
+Cbl      BL   0 28.16f
+Cblb     BLB  0 28.16f
+
+Xprecharge PCH_N BL BLB VDDA precharge
+Xwrite   WSEL0 WSEL1 WDEN_N 0 BL BLB PAIR PAIR_B VDD 0 write_driver
+Xmux     SEL0_N SEL1_N BL BLB PAIR PAIR_B RBL RBLB VDD read_mux
+Crbl     RBL  0 2.4f
+Crblb    RBLB 0 2.4f
+Cpair    PAIR   0 28.16f
+Cpairb   PAIR_B 0 28.16f
+Vpair    PAIR_S 0 {vdda}
+Rpair    PAIR_S PAIR 100
+Rpairb   PAIR_S PAIR_B 100
+
+* ------------------------------------------------------------------------------
+* Replica and the sense enable path
+* ------------------------------------------------------------------------------
+* The threshold gate is the sequencer's kit cell, its flag input held off; SAE
+* crosses the array on 96 um of wire into the column's driver and eight
+* amplifiers.
+
+Xreplica WLR READ RBLR PCH_N VDDA_R 0 replica_column
+Xthreshold SAE RBLR VDD VDD 0 sg13g2_nand2_2
+Csae     SAE  0 19.2f
+Xcontrol 0 BENCH 0 SAE SEL0_N SEL1_N WSEL0 WSEL1 WDEN_N SAE_DRIVE VDD 0 col_control
+Csaedrive SAE_DRIVE 0 19.2f
+Xsense0  SAE_DRIVE RBL RBLB OUTP0 OUTN0 VDD 0 strongarm
+Xsense1  SAE_DRIVE VDDA VDDA OUTP1 OUTN1 VDD 0 strongarm
+Xsense2  SAE_DRIVE VDDA VDDA OUTP2 OUTN2 VDD 0 strongarm
+Xsense3  SAE_DRIVE VDDA VDDA OUTP3 OUTN3 VDD 0 strongarm
+Xsense4  SAE_DRIVE VDDA VDDA OUTP4 OUTN4 VDD 0 strongarm
+Xsense5  SAE_DRIVE VDDA VDDA OUTP5 OUTN5 VDD 0 strongarm
+Xsense6  SAE_DRIVE VDDA VDDA OUTP6 OUTN6 VDD 0 strongarm
+Xsense7  SAE_DRIVE VDDA VDDA OUTP7 OUTN7 VDD 0 strongarm
+
+* threshold gate on its own, for its switching level
+Vsweep   SWEEP 0 0
+Xlevel   LEVEL SWEEP VDD VDD 0 sg13g2_nand2_2
+
+* ------------------------------------------------------------------------------
+* Stored states
+* ------------------------------------------------------------------------------
+
+.ic v(xcell0.q)=0 v(xcell0.qb)={vdda} v(xcell0.s0)={vdda} v(xcell0.s1)=0
+.ic v(xcell0.xc0.1)={vdda} v(xcell0.xc1.1)=0
+.ic v(xcell1.q)={vdda} v(xcell1.qb)=0 v(xcell1.s0)=0 v(xcell1.s1)={vdda}
+.ic v(xcell1.xc0.1)=0 v(xcell1.xc1.1)={vdda}
+.ic v(xcell2.q)={vdda} v(xcell2.qb)=0 v(xcell2.s0)=0 v(xcell2.s1)={vdda}
+.ic v(xcell2.xc0.1)=0 v(xcell2.xc1.1)={vdda}
+.ic v(xcell3.q)={vdda} v(xcell3.qb)=0 v(xcell3.s0)=0 v(xcell3.s1)={vdda}
+.ic v(xcell3.xc0.1)=0 v(xcell3.xc1.1)={vdda}
+.ic v(xcell4.q)={vdda} v(xcell4.qb)=0 v(xcell4.s0)=0 v(xcell4.s1)={vdda}
+.ic v(xcell4.xc0.1)=0 v(xcell4.xc1.1)={vdda}
+.ic v(xcell5.q)={vdda} v(xcell5.qb)=0 v(xcell5.s0)=0 v(xcell5.s1)={vdda}
+.ic v(xcell5.xc0.1)=0 v(xcell5.xc1.1)={vdda}
+.ic v(xcell6.q)={vdda} v(xcell6.qb)=0 v(xcell6.s0)=0 v(xcell6.s1)={vdda}
+.ic v(xcell6.xc0.1)=0 v(xcell6.xc1.1)={vdda}
+.ic v(xcell7.q)={vdda} v(xcell7.qb)=0 v(xcell7.s0)=0 v(xcell7.s1)={vdda}
+.ic v(xcell7.xc0.1)=0 v(xcell7.xc1.1)={vdda}
+.ic v(xcell8.q)={vdda} v(xcell8.qb)=0 v(xcell8.s0)=0 v(xcell8.s1)={vdda}
+.ic v(xcell8.xc0.1)=0 v(xcell8.xc1.1)={vdda}
+.ic v(xcell9.q)={vdda} v(xcell9.qb)=0 v(xcell9.s0)=0 v(xcell9.s1)={vdda}
+.ic v(xcell9.xc0.1)=0 v(xcell9.xc1.1)={vdda}
+.ic v(xcell10.q)={vdda} v(xcell10.qb)=0 v(xcell10.s0)=0 v(xcell10.s1)={vdda}
+.ic v(xcell10.xc0.1)=0 v(xcell10.xc1.1)={vdda}
+.ic v(xcell11.q)={vdda} v(xcell11.qb)=0 v(xcell11.s0)=0 v(xcell11.s1)={vdda}
+.ic v(xcell11.xc0.1)=0 v(xcell11.xc1.1)={vdda}
+.ic v(xcell12.q)={vdda} v(xcell12.qb)=0 v(xcell12.s0)=0 v(xcell12.s1)={vdda}
+.ic v(xcell12.xc0.1)=0 v(xcell12.xc1.1)={vdda}
+.ic v(xcell13.q)={vdda} v(xcell13.qb)=0 v(xcell13.s0)=0 v(xcell13.s1)={vdda}
+.ic v(xcell13.xc0.1)=0 v(xcell13.xc1.1)={vdda}
+.ic v(xcell14.q)={vdda} v(xcell14.qb)=0 v(xcell14.s0)=0 v(xcell14.s1)={vdda}
+.ic v(xcell14.xc0.1)=0 v(xcell14.xc1.1)={vdda}
+.ic v(xcell15.q)={vdda} v(xcell15.qb)=0 v(xcell15.s0)=0 v(xcell15.s1)={vdda}
+.ic v(xcell15.xc0.1)=0 v(xcell15.xc1.1)={vdda}
+
+.control
+set num_threads=1
+
+* switching level of the threshold gate, input rising and falling alike
+dc Vsweep 0 1.4 1m
+let half = 0.5*v(vdd)[0]
+let vth = -1
+meas dc vth find v(sweep) when v(level)=$&half > /dev/null
+set level = $&vth
+
+save VDDA WL WLR RBLR BL BLB SAE SAE_DRIVE xreplica.rwl vreplica#branch
+tran 5p 10n 0 10p
+
+let supply = v(vdda)[0]
+let half   = 0.5*supply
+let vth    = $level
+let threshold_mv = 1000*vth
+
+* read: WLR at 50% to RBLR through the threshold and to SAE at the amplifiers
+* A failed measure leaves a failing figure.
+let t_wlr = -1
+let t_cross = -1
+let t_sae = -1
+meas tran t_wlr   when v(wlr)=$&half rise=1 > /dev/null
+meas tran t_cross when v(rblr)=$&vth fall=1 td=0.9n > /dev/null
+meas tran t_sae   when v(sae_drive)=$&half rise=1 > /dev/null
+let t_rwl = -1
+let t_gate = -1
+meas tran t_rwl   when v(xreplica.rwl)=$&half rise=1 td=0.9n > /dev/null
+meas tran t_gate  when v(sae)=$&half rise=1 > /dev/null
+let rblr_delay_ps = 1000
+let sae_delay_ps = 1000
+let wordline_lag_ps = 1000
+let sense_path_ps = 1000
+let threshold_gate_ps = 1000
+if (t_wlr gt 0) & (t_rwl gt t_wlr)
+  let wordline_lag_ps = 1e12*(t_rwl - t_wlr)
+end
+if (t_cross gt 0) & (t_sae gt t_cross)
+  let sense_path_ps = 1e12*(t_sae - t_cross)
+end
+if (t_cross gt 0) & (t_gate gt t_cross)
+  let threshold_gate_ps = 1e12*(t_gate - t_cross)
+end
+if (t_wlr gt 0) & (t_cross gt t_wlr)
+  let rblr_delay_ps = 1e12*(t_cross - t_wlr)
+end
+if (t_wlr gt 0) & (t_sae gt t_wlr)
+  let sae_delay_ps = 1e12*(t_sae - t_wlr)
+end
+
+* real bitline at the crossing, and the pair at SAE
+let bl_drop_mv = 0
+let dv_sae_mv = 0
+let bl_slope_v_per_ns = 0
+if t_cross gt 0
+  let sample = -1
+  meas tran sample find v(bl) at=$&t_cross > /dev/null
+  let bl_drop_mv = 1000*(supply - sample)
+end
+if t_sae gt 0
+  let sample = -1
+  meas tran sample find v(blb) at=$&t_sae > /dev/null
+  let upper = sample
+  let sample = -1
+  meas tran sample find v(bl) at=$&t_sae > /dev/null
+  let lower = sample
+  let dv_sae_mv = 1000*(upper - lower)
+  let t_before = t_sae - 20p
+  let sample = -1
+  meas tran sample find v(bl) at=$&t_before > /dev/null
+  let bl_slope_v_per_ns = 1e-9*(sample - lower)/20p
+end
+
+* replica energy of the read, through the restore
+let charge = 1
+meas tran charge integ vreplica#branch from=0.9n to=5.5n > /dev/null
+let energy_fj = -1e15*charge*supply
+
+* write: WLR high with READ low, RBLR held high and no sense start
+let rblr_write_min_mv = 0
+let sample = -1
+meas tran sample min v(rblr) from=5.9n to=10n > /dev/null
+let rblr_write_min_mv = 1000*sample
+let sample = 99
+meas tran sample max v(sae) from=5.9n to=10n > /dev/null
+let sae_write_mv = 1000*sample
+
+echo "threshold_mv = $&threshold_mv"
+echo "rblr_delay_ps = $&rblr_delay_ps"
+echo "bl_drop_mv = $&bl_drop_mv"
+echo "wordline_lag_ps = $&wordline_lag_ps"
+echo "threshold_gate_ps = $&threshold_gate_ps"
+echo "sense_path_ps = $&sense_path_ps"
+echo "sae_delay_ps = $&sae_delay_ps"
+echo "dv_sae_mv = $&dv_sae_mv"
+echo "bl_slope_v_per_ns = $&bl_slope_v_per_ns"
+echo "energy_fj = $&energy_fj"
+echo "rblr_write_min_mv = $&rblr_write_min_mv"
+echo "sae_write_mv = $&sae_write_mv"
+.endc
+
+.end

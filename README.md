@@ -1,26 +1,25 @@
 # Simgard
 
-Simgard is a 256-bit soft-error-hardened SRAM macro for IHP SG13G2, made for a radiation-tolerant microcontroller. It holds a 16 by 16 array of RHIRS-12T cells organised as 32 words of 8 bits, with a NAND-NOR row decoder and replica wordline, PMOS precharge, write drivers, a StrongARM sense amplifier behind a 2:1 column mux, a retention switch on the array's source, and a self-timed access sequencer on sg13g2_stdcell. The cell keeps its data after a 25 fC strike on any one of its four storage nodes (Q, QB, S0, S1) or on the Q-QB pair, awake and in retention.
+Simgard is a 256-bit soft-error-hardened SRAM macro for IHP SG13G2, made for a radiation-tolerant microcontroller. It holds a 16 by 16 array of RHIRS-12T cells organised as 32 words of 8 bits, with a NAND-NOR row decoder that drives two wordlines a row (one for each word of the row), a replica wordline and a replica bitline that time the sense amplifiers, PMOS precharge, write drivers, a StrongARM sense amplifier behind a 2:1 column mux, a retention switch on the array's source, and a self-timed access sequencer on sg13g2_stdcell. The cell keeps its data after a 25 fC strike on any one of its four storage nodes (Q, QB, S0, S1) or on the Q-QB pair, awake and in retention.
 
 ## 1. Block diagram
 
 ```
             ADDR[4:1]        +-------------------------------+
  CLK ---+   +-------------+  |  cell array 16 x 16           |
- RST_N  |   | row decoder |==|  RHIRS-12T, WL[15:0]          |   VDDA
+ RST_N  |   | row decoder |==|  RHIRS-12T, WL[31:0]          |   VDDA
  EN  ---+-->| NAND-NOR +  |  |  BL/BLB[15:0]       VSSA      |
- SLEEP -+   | WL drivers  |  +---------------+-----+---------+
- WE  ---+   | replica WL  |-----+            | retention     |-- VSS
- ADDR --+   +-------------+     | WLR        | switch        |
- DIN  --+                       |            | (SLEEP_N)     |
-        |        ^ WLEN         v            +---------------+
-  +-----+------+ |   +--------------+ precharge and equalise |   VDDA
-  | sequencer  |-+   |              +--------+---------------+
-  | SV on      |<----+              | 2:1 column mux         |
-  | sg13g2     | SAE, WDEN, PCH_N   +--------+---------------+
-  | stdcell    |------------------->| write  | StrongARM SA  |
-  +------------+ SLEEP_N            | drivers| + latch  x8   |--> DOUT[7:0]
-                                    +--------+---------------+   VDD
+ SLEEP -+   | WL drivers  |  +-----------+---+---+-----------+
+ WE  ---+   | replica WL  |--WLR-------->|replica| retention |-- VSS
+ ADDR --+   +-------------+              |column | switch    |
+ DIN  --+        ^ WLEN                  +---+---+-----------+
+        |        |            RBLR (replica bitline)  | SLEEP_N
+  +-----+------+ |   +-----------------------+--------+-------+
+  | sequencer  |-+   |   precharge and equalise               |   VDDA
+  | SV on      |<----+   2:1 column mux                       |
+  | sg13g2     | SAE, WDEN, PCH_N  write drivers | StrongARM   |
+  | stdcell    |------------------>              | + latch  x8 |--> DOUT[7:0]
+  +------------+                   +-------------+-------------+   VDD
 ```
 
 ## 2. Ports
@@ -94,7 +93,7 @@ The stretch rows are printed and gate nothing. The spacing, model, sequencer and
 
 At ff_hot the hold bench also prints VSSA 403.6 mV at the end of the retention run, 20.2 nA per bit from VDDA awake, and 3.92 uA from VDD in retention against 3.94 uA awake: the periphery has no retention state of its own. The offset bench's history_mv, the shift of the amplifier's offset between the two values that its latch can hold, is at most 0.5 mV in any sample at every corner.
 
-The highest VSSA at ff_hot is above the 20 mV that the plan budgets for the footer. A wider footer was tried and not kept, because its off current raised the hold leakage (design notes, section 5). The read bitline is fully discharged when the amplifiers fire, at every corner: the development delay is far longer than the read needs, which costs read access time and energy (design notes, section 6). The retention switch's four 1.6 pF MIM capacitors from VSSA to VDDA, which carry fast supply steps, take about 4,100 um2 beside the array (design notes, section 3.3).
+The highest VSSA at ff_hot is above the 20 mV that the plan budgets for the footer. A wider footer was tried and not kept, because its off current raised the hold leakage (design notes, section 5). SAE is timed by the replica column, but the bitline differential at the amplifiers' enable is still far above the 100 to 300 mV that the plan aims at: the replica wordline, the threshold gate and the SAE driver take longer than the bitline needs (design notes, section 8). The retention switch's four 1.6 pF MIM capacitors from VSSA to VDDA, which carry fast supply steps, take about 4,100 um2 beside the array (design notes, section 3.3).
 
 ## 4. Set-up and use
 
@@ -124,11 +123,13 @@ The write bench writes the far-end cell (row 15, column 15) from 0 to 1 and back
 
 The hold bench first solves the operating point of the array and the retention switch holding the checkerboard, which is the settled retention state, then runs the whole macro idle with the clock stopped for 300 ns, once in retention and once awake. A bench source holds VSSA at its settled level through a switch for the first 10 ns, while the gate nodes inside the kit's MOS models charge from the initial conditions, and then lets it go; the bench fails if VSSA then moves by more than 10 mV, or if a current differs by more than 10% between the two halves of its window (100 to 300 ns).
 
-The sense bench runs bit 7 as a slice of the macro: the sequencer, the whole decoder with its replica wordline, the whole column block, the retention switch, row 15 and the columns 14 and 15 in full (46 cells), and on the other bitlines the junction load of the 15 cells left out (0.4362 fF a cell, measured by `python3 benches/slice.py junction`). Under mismatch it writes cell 15,15 to 1, reads it against a column whose other cells hold 0, writes it to 0, and reads a 0 from column 14 against a column whose other cells hold 1. margin_mv is the smaller differential at the amplifier's inputs at its enable, times 1 - 3.5 x 0.0367, less 6 x 13.51 mV: the worst sigmas that the cellread and offset benches measure over their five corners, within the plan's 5% and 15 mV budgets. A wrong read prints -1000. The slice is solved with a current tolerance of 0.1 pA instead of the default 1 pA, because one mismatch sample at ss_cold stopped with 'timestep too small' at the default (design notes, section 6). write_failures counts the writes after which the cell does not hold the new value on all four nodes 2 ns after its wordline falls (row commit).
+The sense bench runs bit 7 as a slice of the macro: the sequencer, the whole decoder with its replica wordline, the replica column, the whole column block, the retention switch, row 15 and the columns 14 and 15 in full (46 cells), and on the other bitlines the junction load of the 15 cells left out (0.4362 fF a cell, measured by `python3 benches/slice.py junction`). Under mismatch it writes cell 15,15 to 1, reads it against a column whose other cells hold 0, writes it to 0, and reads a 0 from column 14 against a column whose other cells hold 1. margin_mv is the smaller differential at the amplifier's inputs at its enable, times 1 - 3.5 x 0.0367, less 6 x 13.51 mV: the worst sigmas that the cellread and offset benches measure over their five corners, within the plan's 5% and 15 mV budgets. A wrong read prints -1000. The slice is solved with a current tolerance of 0.1 pA instead of the default 1 pA, because one mismatch sample at ss_cold stopped with 'timestep too small' at the default (design notes, section 6). write_failures counts the writes after which the cell does not hold the new value on all four nodes 2 ns after its wordline falls (row commit).
 
 The offset bench holds the selected bitlines 65 mV below VDDA with a difference between them, and bisects that difference within one run (nine steps, 1 mV) until the StrongARM's decision flips, once with the latch holding 0 and once holding 1; offset_mv is their mean and history_mv half their difference. The cellread bench reads one cell into bitlines held at VDDA, with the wordline at VDD. The snm bench reads the lean cell from the netlist that sign-off built, feeds every gate that a storage node drives through a series source in the direction that flips the cell, and sweeps the source in a DC run for each stored state; snm_mv is the largest value that both states survive.
 
-The strike bench runs the whole array with its 16 precharge leaves, 16 wordline drivers holding every wordline low, and the retention switch. Each case strikes a cell of its own, from the operating point found with `.nodeset` on every cell node: awake, the eleven strikes (the ten 25 fC cases and the 10 fC Q-S0 pair) share one transient, 4.5 ns apart; in retention each of the ten cases has its own transient from the settled retention state, because each strike lifts VSSA by a few millivolts that do not decay within a run. A node counts as recovered once it is back within 10% of its rails (VDDA and VSSA); a cell that flips reports the whole 4 ns window.
+The strike bench runs the whole array with its 16 precharge leaves, 32 wordline drivers holding every wordline low, and the retention switch. Each case strikes a cell of its own, from the operating point found with `.nodeset` on every cell node: awake, the eleven strikes (the ten 25 fC cases and the 10 fC Q-S0 pair) share one transient, 4.5 ns apart; in retention each of the ten cases has its own transient from the settled retention state, because each strike lifts VSSA by a few millivolts that do not decay within a run. A node counts as recovered once it is back within 10% of its rails (VDDA and VSSA); a cell that flips reports the whole 4 ns window.
+
+The blocks bench runs the function bench's part of words 28 to 31 at tt with a supply of its own for each block, and prints each block's energy per access from VDD and VDDA. The replica bench (benches/replica.sp) runs the replica column beside one real bitline pair through a read and a write, and prints the replica bitline's delay from WLR, the real bitline's drop at the threshold, the differential at SAE and the replica's energy.
 
 The lone-cell benches (cell_strike.sp, cell_strike_retention.sp, cell_hold.sp) and the retention bench (the array and the retention switch at their operating point) are described in the design notes, section 3.
 

@@ -333,3 +333,47 @@ That run judged the retention figure against one 830 mV limit; the configuration
 | ss_cold_bcs | The lone-cell strike bench flips the retention cells struck on a lifted S node (S1 in the state Q = 0, S0 in the state Q = 1) | The bench holds VDDA - VSSA at its fixed 0.86 V at every corner, below the 920 mV that the cold retention rows need, and the bcs MIM capacitors are smaller than at the locked ss_cold corner | At that crossing the clamp leaves 1077 mV, and the same bench at 920 mV recovers in 1.47 ns (`signoff sim crossings/crossings.toml cellstrike retention --corner ss_cold_bcs --at vret=0.92`). The cell and its bias hold there, so no change is made; the case stays listed in signoff/pending because the lone-cell row at 0.86 V is missed |
 | ss_hot_low | The column block bench reads every bit inverted (32 wrong of 32, bitline differential at its sense enable -137 mV) | The writes before the reads never committed: the high bitline sagged to 0.36 V through the NMOS mux, and the bench's 0.8 ns wordline was shorter than the 0.72 ns that the cell needs there to its S0/S1 crossing, twice over | Mended by the write driver and the crossing's own pulse of section 4.1: the column bench reads no wrong bit at all nine crossings (`signoff sim crossings/crossings.toml column`), and the row commit_ss_hot runs the commit check at that crossing in CI |
 
+
+## 8. Split wordline, replica column and the energy row
+
+Each row now has two wordlines, WL[2r] on its even columns and WL[2r+1] on its odd ones, so that an access turns on only the eight cells of its own word. The decoder takes the column select into the last stage: each wordline driver's first stage is a NAND2 of the row select and the buffered select line, with the row select on the NMOS nearest the output because it arrives last. SEL0 and SEL1 pass through two inverters inside the decoder before they run 140.8 um up its height, so the sequencer's registers do not see the 32 driver inputs. The logic test of the decoder netlist covers all 32 word addresses and a swapped select line.
+
+SAE is now timed by the replica column. Four replica cells, each with the array cell's two read paths onto RBLR and its storage gates tied to VDDA so that it always reads 0, discharge a replica bitline that carries a real bitline's wire, twelve off cells, the precharge, a write driver held off and a selected read mux. The replica wordline is WLR gated by READ, which the sequencer raises only in a read, so a write leaves RBLR at VDDA. The sequencer's threshold gate is a kit NAND2 of RBLR and the inverted sense flag. READ is armed and neither write nor written, because the write flag clears about one delay cell before armed falls at the end of a write.
+
+The figures below are from `signoff sim signoff/simgard.toml BENCH --corner tt` on commit a4a6601 (schematic) and, for the split wordline alone, on the same sources before the replica column was added, with the delay cell after WLR (a working tree, not committed). The landed figures are from the clean-clone CI of commit bb37128 and the README. The block figures are from the blocks bench (`python3 benches/macro.py blocks`), which gives each block a supply of its own and runs the function bench's part of words 28 to 31, eight writes and eight reads.
+
+| Figure at tt | Landed before | Split wordline | Split wordline and replica |
+|---|---|---|---|
+| Energy per access, VDD and VDDA (function bench) | 3.61 pJ (2.47, 1.14) | 3.20 pJ (2.53, 0.67) | 3.26 pJ (2.53, 0.73) |
+| Read access, worst far-end bit (read bench) | 2.20 ns | 2.196 ns | 2.152 ns |
+| Least bitline differential at SAE (read bench) | 1105 mV | 1110 mV | 1054 mV |
+| Write pulse ratio (write bench) | not recorded at tt | 1.713 | 1.716 |
+| Decoder, WLEN to the far wordline 50% (decoder bench, tt_hot crossing) | 0.346 ns (section 7) | 0.458 ns | unchanged block |
+| Decoder energy per access (decoder bench, tt_hot crossing) | not recorded | 0.407 pJ | unchanged block |
+
+| Block, supply | Energy per access at tt | Budget (architecture, section 5.3) |
+|---|---|---|
+| Sequencer, VDD | 1.269 pJ | 0.55 pJ |
+| Decoder with wordlines, VDD | 0.440 pJ | 0.20 pJ with the replica paths |
+| Replica column, VDDA | 0.061 pJ | (in the line above) |
+| Column periphery, VDD | 0.840 pJ | 0.45 pJ |
+| Bitline precharge, VDDA (column) | 0.518 pJ | 0.40 pJ with the cells |
+| Cells, VDDA (array) | 0.154 pJ | (in the line above) |
+| Retention switch, VDDA | -0.001 pJ | |
+| Total | 3.282 pJ | 1.60 pJ |
+
+The split wordline took 0.47 pJ off VDDA. The decoder's select buffers and the NAND2 first stage cost some of it back on VDD and 0.11 ns of decoder delay, because each driver now stacks two NMOS. The sequencer is now the largest share, then the column periphery, and together they hold 2.1 pJ against the 1.0 pJ that the plan gives them. The energy row stays unmet.
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | Split wordline (function bench at tt, schematic) | 3.20 pJ, down from 3.61 pJ; VDDA 0.67 pJ |
+| 2 | Replica column timing SAE (function bench at tt, commit a4a6601) | 3.26 pJ: the replica bitline discharges fully in every read (61 fJ), and the read bitlines still swing fully because the wordline falls about 0.36 ns after SAE |
+
+The differential at SAE is not yet in the 100 to 300 mV that the plan aims at. In the replica block bench (benches/replica.sp, schematic) the replica bitline crosses the threshold 128 ps (ff_hot) to 294 ps (ss_cold) after WLR, when the real bitline has moved 323 to 416 mV, because the replica wordline itself lags WLR by 60 to 159 ps behind its NAND and inverter. The threshold gate, the sense flag and the column's SAE driver then take 162 to 347 ps more, while the real bitline moves 2 to 5 V/ns, so the amplifiers see 779 to 983 mV over the five corners. With four, eight or twelve replica cells the crossing moved by only 5 ps at tt, because the replica wordline's rise sets it. Two changes are left: a replica wordline that starts from WLEN gated by READ, ahead of the decoder, and the threshold gate moved beside the column's SAE driver, so that the gate and the SAE wire leave the path. The sense margin subtracts the offset and cell sigmas from whatever differential the amplifiers see, so this costs access time and energy, not margin.
+
+The clean-clone CI of commit 9f2673f (2026-12-24, 91 minutes) ended in SIGNOFF FAIL on three rows, so that commit was not landed.
+
+| Row | Failure | Cause | Fix |
+|---|---|---|---|
+| function (ff_hot and one more corner), unique_tt | 256 and 192 DOUT bits counted as moved by a write | With `uic` the replica bitline RBLR starts at 0 V, so the sequencer's threshold gate raises SAE at the start of every run, all eight amplifiers fire and every output latch sets to 1 before the first access (dout_start_wrong 24 to 64). The new write check then charges each first write with the bits that differ from the start value | Not yet run: RBLR gets the bitlines' initial condition at VDDA in the macro and slice decks |
+| hold_leakage | 3.79 nA per bit at ff_hot against 3.0 nA (2.73 nA before) | The replica cells' sources sit on VSS, so in retention their sixteen off cells leak from the precharged RBLR at the full supply, about 270 nA | Not yet run: replica cell sources on VSSA, as in the array, or RBLR released in retention |
