@@ -452,7 +452,8 @@ def write_macro_deck(name, sources, levels, vssa, header, netlist, folder, stop_
     loads = []
     for bit in range(BITS):
         loads += [f"Xload{bit} load_q{bit} 0 DOUT{bit} vbench vbench 0 sg13g2_dfrbpq_1", f"Cload{bit} DOUT{bit} 0 10f"]
-    bitlines = ".ic " + " ".join(f"v(xdut.{line}{column})={{vdda}}" for line in ("bl", "blb") for column in range(16))
+    # RBLR at 0 V would fire SAE at the start and set every output latch
+    bitlines = ".ic " + " ".join(f"v(xdut.{line}{column})={{vdda}}" for line in ("bl", "blb") for column in range(16)) + " v(xdut.rblr)={vdda}"
     # At 0 V the predecode lines would select every row and raise all 16 wordlines for the first 0.2 ns
     predecode = ".ic " + " ".join(f"v(xdut.xdecoder.{line})={{vdd}}" for line in PREDECODE_LINES)
     source = [f".ic v(xdut.vssa)={vssa:.6g}"] if vssa is not None else []

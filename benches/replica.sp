@@ -96,7 +96,7 @@ Rpairb   PAIR_S PAIR_B 100
 * crosses the array on 96 um of wire into the column's driver and eight
 * amplifiers.
 
-Xreplica WLR READ RBLR PCH_N VDDA_R 0 replica_column
+Xreplica WLR READ RBLR PCH_N VDD VDDA_R 0 0 replica_column
 Xthreshold SAE RBLR VDD VDD 0 sg13g2_nand2_2
 Csae     SAE  0 19.2f
 Xcontrol 0 BENCH 0 SAE SEL0_N SEL1_N WSEL0 WSEL1 WDEN_N SAE_DRIVE VDD 0 col_control

@@ -17,7 +17,7 @@ Xdecoder A0 A1 A2 A3 SEL0 SEL1 WLEN
 + WL16 WL17 WL18 WL19 WL20 WL21 WL22 WL23 WL24 WL25 WL26 WL27 WL28 WL29 WL30 WL31 WLR VDD VSS decoder
 
 * replica column, beside the sequencer at the foot of the decoder
-Xreplica WLR READ RBLR PCH_N VDDA VSS replica_column
+Xreplica WLR READ RBLR PCH_N VDD VDDA VSSA VSS replica_column
 
 * cell array
 Xarray WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15

@@ -13,7 +13,7 @@ BLOCK = ROOT / "blocks" / "replica.sp"
 CELL = ROOT / "build" / "xschem" / "bitcell_lean.spice"
 LEAVES = ["precharge", "write_driver", "read_mux"]
 
-PORTS = ["WLR", "READ", "RBLR", "PCH_N", "VDDA", "VSS"]
+PORTS = ["WLR", "READ", "RBLR", "PCH_N", "VDD", "VDDA", "VSSA", "VSS"]
 ACTIVE = 4
 CELLS = 16
 BITLINE_FF = 28.16
@@ -79,11 +79,11 @@ def block():
 
 
 def read_paths(mos, wordline):
-    """Access devices on RBLR with the given gate, each with its pull-down."""
+    """Access devices on RBLR with the given gate, each with its pull-down to VSSA as in the array."""
     paths = []
     for name, (drain, gate, source, body, model, w, l) in mos.items():
         if drain == "RBLR" and gate == wordline and model == "sg13_lv_nmos":
-            down = [(n, d) for n, d in mos.items() if d[0] == source and d[2] == "VSS"]
+            down = [(n, d) for n, d in mos.items() if d[0] == source and d[2] == "VSSA"]
             assert len(down) == 1, f"{name}: {len(down)} pull-downs on {source}"
             paths.append(((w, l), down[0]))
     return paths
@@ -98,7 +98,7 @@ def replica_wordline(mos):
     assert {d[4] for d in driver} == {"sg13_lv_pmos", "sg13_lv_nmos"} and len({d[1] for d in driver}) == 1, \
         f"{wordline} is not driven by one inverter"
     inverted = driver[0][1]
-    pull_ups = {d[1] for d in mos.values() if d[0] == inverted and d[2] == "VDDA" and d[4] == "sg13_lv_pmos"}
+    pull_ups = {d[1] for d in mos.values() if d[0] == inverted and d[2] == "VDD" and d[4] == "sg13_lv_pmos"}
     top = [d for d in mos.values() if d[0] == inverted and d[4] == "sg13_lv_nmos"]
     assert len(top) == 1, f"{inverted}: {len(top)} NMOS"
     bottom = [d for d in mos.values() if d[0] == top[0][2] and d[2] == "VSS"]
@@ -139,7 +139,7 @@ def test_bitline_load(block):
     assert cells == sorted(LEAVES)
     by_cell = {cell: nets for cell, nets in instances.values()}
     assert by_cell["precharge"][:2] == ["PCH_N", "RBLR"]
-    assert by_cell["write_driver"][4] == "RBLR" and by_cell["write_driver"][:3] == ["VSS", "VSS", "VDDA"]
+    assert by_cell["write_driver"][4] == "RBLR" and by_cell["write_driver"][:3] == ["VSS", "VSS", "VDD"]
     assert by_cell["read_mux"][2] == "RBLR" and by_cell["read_mux"][0] == "VSS"
     wire = [value for nets, value in capacitors.values() if nets == ("RBLR", "VSS")]
     assert wire == [f"{BITLINE_FF:g}f"]
