@@ -371,9 +371,9 @@ The split wordline took 0.47 pJ off VDDA. The decoder's select buffers and the N
 
 The differential at SAE is not yet in the 100 to 300 mV that the plan aims at. In the replica block bench (benches/replica.sp, schematic) the replica bitline crosses the threshold 128 ps (ff_hot) to 294 ps (ss_cold) after WLR, when the real bitline has moved 323 to 416 mV, because the replica wordline itself lags WLR by 60 to 159 ps behind its NAND and inverter. The threshold gate, the sense flag and the column's SAE driver then take 162 to 347 ps more, while the real bitline moves 2 to 5 V/ns, so the amplifiers see 779 to 983 mV over the five corners. With four, eight or twelve replica cells the crossing moved by only 5 ps at tt, because the replica wordline's rise sets it. Two changes are left: a replica wordline that starts from WLEN gated by READ, ahead of the decoder, and the threshold gate moved beside the column's SAE driver, so that the gate and the SAE wire leave the path. The sense margin subtracts the offset and cell sigmas from whatever differential the amplifiers see, so this costs access time and energy, not margin.
 
-The clean-clone CI of commit 9f2673f (2026-12-24, 91 minutes) ended in SIGNOFF FAIL on three rows, so that commit was not landed.
+The clean-clone CI of commit 9f2673f (2026-12-24, 91 minutes) ended in SIGNOFF FAIL on three rows, so that commit was not landed. The fixes below were run at the failing corners before the next clean-clone CI.
 
 | Row | Failure | Cause | Fix |
 |---|---|---|---|
-| function (ff_hot and one more corner), unique_tt | 256 and 192 DOUT bits counted as moved by a write | With `uic` the replica bitline RBLR starts at 0 V, so the sequencer's threshold gate raises SAE at the start of every run, all eight amplifiers fire and every output latch sets to 1 before the first access (dout_start_wrong 24 to 64). The new write check then charges each first write with the bits that differ from the start value | Not yet run: RBLR gets the bitlines' initial condition at VDDA in the macro and slice decks |
-| hold_leakage | 3.79 nA per bit at ff_hot against 3.0 nA (2.73 nA before) | The replica cells' sources sit on VSS, so in retention their sixteen off cells leak from the precharged RBLR at the full supply, about 270 nA | Not yet run: replica cell sources on VSSA, as in the array, or RBLR released in retention |
+| function (ff_hot and one more corner), unique_tt | 256 and 192 DOUT bits counted as moved by a write | With `uic` the replica bitline RBLR starts at 0 V, so the sequencer's threshold gate raises SAE at the start of every run, all eight amplifiers fire and every output latch sets to 1 before the first access (dout_start_wrong 24 to 64). The new write check then charges each first write with the bits that differ from the start value | RBLR gets the bitlines' initial condition at VDDA in the macro and slice decks. On commit e468b1a the function bench at ff_hot read every bit right with dout_start_wrong and dout_write_changes at 0, and the unique bench at tt the same (`signoff sim signoff/simgard.toml function --corner ff_hot`, `... unique --corner tt`) |
+| hold_leakage | 3.79 nA per bit at ff_hot against 3.0 nA (2.73 nA before) | The replica cells' sources sit on VSS, so in retention their sixteen off cells leak from the precharged RBLR at the full supply, about 270 nA | The replica cells' sources moved to VSSA, as in the array, and the replica wordline driver, the held-off write driver and the read mux moved to VDD, as in the real column, so that only the cells and the precharge draw on VDDA. With the sources alone on VSSA the hold bench gave 2.9943 nA per bit at ff_hot, 0.2% under the row, because the 2 um PMOS of the replica wordline driver and the write driver's PMOS leaked from VDDA; with the loads on VDD it gives 2.7375 nA (`signoff sim signoff/simgard.toml hold --corner ff_hot`, commit e468b1a) |
