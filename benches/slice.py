@@ -189,6 +189,8 @@ def deck(name, header, netlist, folder):
     lines += ["", "* output loads: a kit register input and 10 fF", *loads]
     lines += ["", "* cell states, precharged bitlines and the array source",
               *macro.initial_conditions(cell_levels(initial_data())), bitlines, ".ic v(xdut.vssa)=0"]
+    # With SAE quiet at the start, latches left at 0 V resolve by mismatch alone and one ss_cold sample stalled there
+    lines += ["", "* output latches holding 0, amplifiers precharged", *macro.output_latches(0)]
     lines += ["", ".control", *control, ".endc", ".end"]
     path = folder / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")

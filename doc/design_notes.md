@@ -377,3 +377,9 @@ The clean-clone CI of commit 9f2673f (2026-12-24, 91 minutes) ended in SIGNOFF F
 |---|---|---|---|
 | function (ff_hot and one more corner), unique_tt | 256 and 192 DOUT bits counted as moved by a write | With `uic` the replica bitline RBLR starts at 0 V, so the sequencer's threshold gate raises SAE at the start of every run, all eight amplifiers fire and every output latch sets to 1 before the first access (dout_start_wrong 24 to 64). The new write check then charges each first write with the bits that differ from the start value | RBLR gets the bitlines' initial condition at VDDA in the macro and slice decks. On commit e468b1a the function bench at ff_hot read every bit right with dout_start_wrong and dout_write_changes at 0, and the unique bench at tt the same (`signoff sim signoff/simgard.toml function --corner ff_hot`, `... unique --corner tt`) |
 | hold_leakage | 3.79 nA per bit at ff_hot against 3.0 nA (2.73 nA before) | The replica cells' sources sit on VSS, so in retention their sixteen off cells leak from the precharged RBLR at the full supply, about 270 nA | The replica cells' sources moved to VSSA, as in the array, and the replica wordline driver, the held-off write driver and the read mux moved to VDD, as in the real column, so that only the cells and the precharge draw on VDDA. With the sources alone on VSSA the hold bench gave 2.9943 nA per bit at ff_hot, 0.2% under the row, because the 2 um PMOS of the replica wordline driver and the write driver's PMOS leaked from VDDA; with the loads on VDD it gives 2.7375 nA (`signoff sim signoff/simgard.toml hold --corner ff_hot`, commit e468b1a) |
+
+The clean-clone CI of commit 9febcfc (2026-12-24, 109 minutes on a machine shared with other runs for its first 40 minutes) passed every row above. It ended in SIGNOFF FAIL on one run: sense sample 8 at ss_cold stopped at 1.12 ns with 'Timestep too small' on the output latch of bit 4, so sign-off voided the sense_margin and commit rows.
+
+| Row | Failure | Cause | Fix |
+|---|---|---|---|
+| sense_margin, commit | One ss_cold sample stalled 1.12 ns into the run | With RBLR precharged from the start, SAE no longer pulses at time zero, so the output latches, left at 0 V on both sides, resolve by mismatch alone and one sample sat there long enough to stall | The slice deck starts every output latch holding 0 with its amplifier precharged, as the whole-macro decks do. With it the sense bench ran all ten samples at ss_cold, sample 8 among them, with no stall and a least sense_margin of 301.8 mV (`signoff sim signoff/simgard.toml sense --corner ss_cold -j 8`). At tt, ff_hot, sf_hot and fs_hot a 15-minute time-out stopped the run with 72 of its 80 runs finished, none of them stalled, least sense_margin 379.1 mV at fs_hot. The next clean-clone CI runs all of them |
