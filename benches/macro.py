@@ -36,6 +36,9 @@ import subprocess
 import sys
 import time
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
+import gen_array  # noqa: E402
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 PERIOD_NS = 10.0
 EDGE_NS = 0.1
@@ -272,9 +275,7 @@ def off_rail(level, bit, vdda, vssa):
     return abs(level - (vdda if bit else vssa)) > 0.1 * (vdda - vssa)
 
 
-def wordline_of(row, column):
-    """Row r's even columns hang on WL[2r], its odd columns on WL[2r+1]."""
-    return 2 * row + column % 2
+wordline_of = gen_array.wordline
 
 
 def cell_node(row, column, node, prefix="xdut."):
@@ -436,6 +437,12 @@ def output_latches(dout):
     return cards
 
 
+def precharged(columns):
+    """.ic card of the precharged bitlines and the replica bitline."""
+    # RBLR at 0 V would fire SAE at the start and set every output latch
+    return ".ic " + " ".join(f"v(xdut.{line}{column})={{vdda}}" for line in ("bl", "blb") for column in range(columns)) + " v(xdut.rblr)={vdda}"
+
+
 INPUTS = ["CLK", "RST_N", "EN", "SLEEP", "WE"] + [f"ADDR{n}" for n in range(5)] + [f"DIN{n}" for n in range(BITS)]
 
 
@@ -452,8 +459,7 @@ def write_macro_deck(name, sources, levels, vssa, header, netlist, folder, stop_
     loads = []
     for bit in range(BITS):
         loads += [f"Xload{bit} load_q{bit} 0 DOUT{bit} vbench vbench 0 sg13g2_dfrbpq_1", f"Cload{bit} DOUT{bit} 0 10f"]
-    # RBLR at 0 V would fire SAE at the start and set every output latch
-    bitlines = ".ic " + " ".join(f"v(xdut.{line}{column})={{vdda}}" for line in ("bl", "blb") for column in range(16)) + " v(xdut.rblr)={vdda}"
+    bitlines = precharged(16)
     # At 0 V the predecode lines would select every row and raise all 16 wordlines for the first 0.2 ns
     predecode = ".ic " + " ".join(f"v(xdut.xdecoder.{line})={{vdd}}" for line in PREDECODE_LINES)
     source = [f".ic v(xdut.vssa)={vssa:.6g}"] if vssa is not None else []
@@ -868,6 +874,24 @@ def supplies():
     return float(os.environ["SIGNOFF_VDD"]), float(os.environ.get("SIGNOFF_VDDA", os.environ["SIGNOFF_VDD"]))
 
 
+def simulate_or_rerun(build, minutes, slot=contextlib.nullcontext):
+    """Runs the deck that build(largest step or None) writes, and a stalled run once more with STALL_STEP_NS.
+
+    Returns the timing, the log text, the CPU seconds of both runs and the stall message or None.
+    """
+    path, timing = build(None)
+    try:
+        with slot():
+            text, cpu = simulate(path, minutes)
+        return timing, text, cpu, None
+    except StallError as stall:
+        path.with_suffix(".log").rename(path.with_suffix(".stalled.log"))
+        path, timing = build(STALL_STEP_NS)
+        with slot():
+            text, cpu = simulate(path, minutes)
+        return timing, text, cpu + stall.cpu_s, str(stall)
+
+
 def run_part(name, steps, initial, retention, folder, minutes):
     vdd, vdda = supplies()
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -881,17 +905,11 @@ def run_part(name, steps, initial, retention, folder, minutes):
         result["vssa_mv"] = 1e3 * vssa
     nodes = CELL_NODES if retention else ("q",)
     dout = dout_start(steps)
-    path, timing = deck(name, steps, initial, levels, vssa, header, netlist, folder, switch=switch, nodes=nodes, dout=dout)
-    try:
-        with part_slot():
-            text, cpu = simulate(path, minutes)
-    except StallError as stall:
-        result["stall"], result["cpu_s"] = str(stall), result["cpu_s"] + stall.cpu_s
-        path.with_suffix(".log").rename(path.with_suffix(".stalled.log"))
-        path, timing = deck(name, steps, initial, levels, vssa, header, netlist, folder, switch=switch, nodes=nodes, max_step_ns=STALL_STEP_NS,
-                            dout=dout)
-        with part_slot():
-            text, cpu = simulate(path, minutes)
+    timing, text, cpu, stall = simulate_or_rerun(
+        lambda step: deck(name, steps, initial, levels, vssa, header, netlist, folder, switch=switch, nodes=nodes, max_step_ns=step, dout=dout),
+        minutes, part_slot)
+    if stall:
+        result["stall"] = stall
     result["cpu_s"] += cpu
     table = read_table(folder / f"{name}.txt")
     edges = timing.access_edges()
@@ -1013,15 +1031,9 @@ def blocks(folder, minutes):
            "sources": [f"V{name} {name} 0 {{{supply.lower()}}}" for name, (_, supply) in zip(names, meters)]}
     probes = [f"v(DOUT{bit})" for bit in range(BITS)] + [f"i(v{name})" for name in names]
     arguments = ("blocks", steps, initial, awake_levels(initial), None, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder, probes)
-    path, timing = deck(*arguments, dout=dout_start(steps), top=top)
-    try:
-        _, cpu = simulate(path, minutes)
-    except StallError as stall:
+    timing, _, cpu, stall = simulate_or_rerun(lambda step: deck(*arguments, dout=dout_start(steps), top=top, max_step_ns=step), minutes)
+    if stall:
         print(f"blocks: {stall}; run again with a {STALL_STEP_NS * 1e3:g} ps largest step")
-        path.with_suffix(".log").rename(path.with_suffix(".stalled.log"))
-        path, timing = deck(*arguments, dout=dout_start(steps), top=top, max_step_ns=STALL_STEP_NS)
-        _, cpu = simulate(path, minutes)
-        cpu += stall.cpu_s
     table = read_table(folder / "blocks.txt")
     edges = timing.access_edges()
     start, stop = edges[0], edges[-1] + PERIOD_NS

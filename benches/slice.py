@@ -172,8 +172,7 @@ def deck(name, header, netlist, folder):
     loads = []
     for bit in range(BITS):
         loads += [f"Xload{bit} load_q{bit} 0 DOUT{bit} vbench vbench 0 sg13g2_dfrbpq_1", f"Cload{bit} DOUT{bit} 0 10f"]
-    # RBLR at 0 V would fire SAE at the start and set every output latch
-    bitlines = ".ic " + " ".join(f"v(xdut.{line}{column})={{vdda}}" for line in ("bl", "blb") for column in range(gen_array.COLUMNS)) + " v(xdut.rblr)={vdda}"
+    bitlines = macro.precharged(gen_array.COLUMNS)
     saved = " ".join(probes())
     control = ["set num_threads=1", "save " + saved, f"tran 1n {timing.stop():.3f}n uic", "set wr_singlescale",
                "set wr_vecnames", "option numdgt=7", f"wrdata {name}.txt {saved}", "rusage time tranpoints traniter", "quit"]
