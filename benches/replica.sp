@@ -17,6 +17,8 @@ Simgard replica bitline beside a real bitline pair, a read then a write
 .include ../build/xschem/strongarm.spice
 .include ../build/xschem/col_control.spice
 .include ../build/xschem/dec_wldriver.spice
+.include ../build/xschem/dec_selgate.spice
+.include ../build/xschem/dec_inv.spice
 .include ../blocks/replica.sp
 
 * ------------------------------------------------------------------------------
@@ -34,8 +36,9 @@ Rvssa    VSSA    0 10
 * ------------------------------------------------------------------------------
 * Controls
 * ------------------------------------------------------------------------------
-* A read from 1 ns, a write from 6 ns. The real wordline and WLR come from
-* two decoder drivers fed by one edge, as the decoder's row and replica row.
+* A read from 1 ns, a write from 6 ns. The real wordline and the replica
+* wordline come from two decoder drivers fed by one edge, as the decoder's row
+* and replica row, and both fall with SAE through their select inputs.
 
 Vpch_n   pch_n_in 0 pwl(0 0 0.8n 0 0.85n {vdd} 3.5n {vdd} 3.55n 0 5.8n 0 5.85n {vdd} 8.5n {vdd} 8.55n 0)
 Xbuf_pch PCH_N    pch_n_in BENCH 0 sg13g2_buf_4
@@ -44,15 +47,27 @@ Xbuf_rd  READ     read_in  BENCH 0 sg13g2_buf_1
 Vwl      wl_in    0 pwl(0 0 1n 0 1.05n {vdd} 2.5n {vdd} 2.55n 0 6n 0 6.05n {vdd} 7.5n {vdd} 7.55n 0)
 Xbuf_wl  WL_N     wl_in    BENCH 0 sg13g2_buf_2
 
+* select line of the read row, gated by SAE, with the other fifteen drivers' inputs
+Xselgate SEL_N SAE SELD VDD 0 dec_selgate
+Vsel_n   SEL_N 0 0
+Cseld    SELD 0 28.16f
+Xselnmos 0 SELD 0 0 sg13_lv_nmos w=24u l=0.13u ng=1 m=1
+Xselpmos VDD SELD VDD VDD sg13_lv_pmos w=18u l=0.13u ng=1 m=1
+
 * wordline of the read row: wire and the access gates of its seven other cells
-Xrow     WL_N VDD WL  VDD 0 dec_wldriver
+Xrow     WL_N SELD WL  VDD 0 dec_wldriver
 Cwl      WL   0   19.2f
 Xwlgates 0 WL 0 0 sg13_lv_nmos w=7u l=0.2u ng=1 m=1
 
-* replica row of the decoder, loaded as in the macro
-Xrow_r   WL_N VDD WLR VDD 0 dec_wldriver
+* replica row of the decoder: wire, four cells' access gates, the replica
+* column's read cells at the far end, and the WLR buffer
+Xrepl_sel SAE REPL_SEL VDD 0 dec_inv
+Xrow_r   WL_N REPL_SEL RWL VDD 0 dec_wldriver
+Crwl     RWL  0   19.2f
+Xrwlgates 0 RWL 0 0 sg13_lv_nmos w=4u l=0.2u ng=1 m=1
+Xwlr_buf RWL WLR_N VDD 0 dec_inv
+Xwlr_buf2 WLR_N WLR VDD 0 dec_inv
 Cwlr     WLR  0   28.16f
-Xwlrgates 0 WLR 0 0 sg13_lv_nmos w=8u l=0.2u ng=1 m=1
 
 * ------------------------------------------------------------------------------
 * Real bitline pair
@@ -92,13 +107,20 @@ Rpairb   PAIR_S PAIR_B 100
 * ------------------------------------------------------------------------------
 * Replica and the sense enable path
 * ------------------------------------------------------------------------------
-* The threshold gate is the sequencer's kit cell, its flag input held off; SAE
-* crosses the array on 96 um of wire into the column's driver and eight
-* amplifiers.
+* The threshold gate is the sequencer's kit AOI21 with the flag input held
+* off, SAE = READ and not RBLR. SAE drives the column's driver and eight
+* amplifiers beside it, and 96 um of wire to the decoder's two select gates
+* and the replica row's select inverter.
 
-Xreplica WLR READ RBLR PCH_N VDD VDDA_R 0 0 replica_column
-Xthreshold SAE RBLR VDD VDD 0 sg13g2_nand2_2
+Xreplica RWL READ RBLR PCH_N VDD VDDA_R 0 0 replica_column
+Xread_n  READ_N READ VDD 0 sg13g2_inv_1
+Xthreshold SAE RBLR VDD READ_N VDD 0 sg13g2_a21oi_2
 Csae     SAE  0 19.2f
+Xselgate1 VDD SAE SELD1 VDD 0 dec_selgate
+Cseld1   SELD1 0 28.16f
+
+* 30 fC strike on RBLR in the write, 0.6667 mA times the 45 ps between the time constants
+Istrike  RBLR 0 EXP(0 0.6667m 6.4n 5p 6.4n 50p)
 Xcontrol 0 BENCH 0 SAE SEL0_N SEL1_N WSEL0 WSEL1 WDEN_N SAE_DRIVE VDD 0 col_control
 Csaedrive SAE_DRIVE 0 19.2f
 Xsense0  SAE_DRIVE RBL RBLB OUTP0 OUTN0 VDD 0 strongarm
@@ -112,7 +134,7 @@ Xsense7  SAE_DRIVE VDDA VDDA OUTP7 OUTN7 VDD 0 strongarm
 
 * threshold gate on its own, for its switching level
 Vsweep   SWEEP 0 0
-Xlevel   LEVEL SWEEP VDD VDD 0 sg13g2_nand2_2
+Xlevel   LEVEL SWEEP VDD 0 VDD 0 sg13g2_a21oi_2
 
 * ------------------------------------------------------------------------------
 * Stored states
@@ -161,7 +183,7 @@ let vth = -1
 meas dc vth find v(sweep) when v(level)=$&half > /dev/null
 set level = $&vth
 
-save VDDA WL WLR RBLR BL BLB SAE SAE_DRIVE xreplica.rwl vreplica#branch
+save VDDA WL WLR RWL RBLR BL BLB SAE SAE_DRIVE vreplica#branch
 tran 5p 10n 0 10p
 
 let supply = v(vdda)[0]
@@ -169,25 +191,32 @@ let half   = 0.5*supply
 let vth    = $level
 let threshold_mv = 1000*vth
 
-* read: WLR at 50% to RBLR through the threshold and to SAE at the amplifiers
+* read: the replica wordline at 50% to RBLR through the threshold and to SAE at the amplifiers
 * A failed measure leaves a failing figure.
 let t_wlr = -1
 let t_cross = -1
 let t_sae = -1
-meas tran t_wlr   when v(wlr)=$&half rise=1 > /dev/null
+meas tran t_wlr   when v(rwl)=$&half rise=1 > /dev/null
 meas tran t_cross when v(rblr)=$&vth fall=1 td=0.9n > /dev/null
 meas tran t_sae   when v(sae_drive)=$&half rise=1 > /dev/null
 let t_rwl = -1
 let t_gate = -1
-meas tran t_rwl   when v(xreplica.rwl)=$&half rise=1 td=0.9n > /dev/null
+let t_wl = -1
+let t_wloff = -1
+meas tran t_wl    when v(wl)=$&half rise=1 td=0.9n > /dev/null
+meas tran t_wloff when v(wl)=$&half fall=1 td=0.9n > /dev/null
 meas tran t_gate  when v(sae)=$&half rise=1 > /dev/null
 let rblr_delay_ps = 1000
 let sae_delay_ps = 1000
 let wordline_lag_ps = 1000
+let wl_off_ps = 1000
 let sense_path_ps = 1000
 let threshold_gate_ps = 1000
-if (t_wlr gt 0) & (t_rwl gt t_wlr)
-  let wordline_lag_ps = 1e12*(t_rwl - t_wlr)
+if (t_wlr gt 0) & (t_wl gt 0)
+  let wordline_lag_ps = 1e12*(t_wlr - t_wl)
+end
+if (t_gate gt 0) & (t_wloff gt t_gate)
+  let wl_off_ps = 1e12*(t_wloff - t_gate)
 end
 if (t_cross gt 0) & (t_sae gt t_cross)
   let sense_path_ps = 1e12*(t_sae - t_cross)
@@ -230,7 +259,13 @@ let charge = 1
 meas tran charge integ vreplica#branch from=0.9n to=5.5n > /dev/null
 let energy_fj = -1e15*charge*supply
 
-* write: WLR high with READ low, RBLR held high and no sense start
+* read bitline swing: the lowest level of BL before the precharge returns
+let sample = -1
+meas tran sample min v(bl) from=0.9n to=3.5n > /dev/null
+let bl_swing_mv = 1000*(supply - sample)
+
+* write: the replica wordline high with READ low, and a strike on RBLR, with
+* no sense start; a failed measure leaves SAE at the supply
 let rblr_write_min_mv = 0
 let sample = -1
 meas tran sample min v(rblr) from=5.9n to=10n > /dev/null
@@ -238,11 +273,14 @@ let rblr_write_min_mv = 1000*sample
 let sample = 99
 meas tran sample max v(sae) from=5.9n to=10n > /dev/null
 let sae_write_mv = 1000*sample
+let sae_write_ratio = sample/supply
 
 echo "threshold_mv = $&threshold_mv"
 echo "rblr_delay_ps = $&rblr_delay_ps"
 echo "bl_drop_mv = $&bl_drop_mv"
 echo "wordline_lag_ps = $&wordline_lag_ps"
+echo "wl_off_ps = $&wl_off_ps"
+echo "bl_swing_mv = $&bl_swing_mv"
 echo "threshold_gate_ps = $&threshold_gate_ps"
 echo "sense_path_ps = $&sense_path_ps"
 echo "sae_delay_ps = $&sae_delay_ps"
@@ -251,6 +289,7 @@ echo "bl_slope_v_per_ns = $&bl_slope_v_per_ns"
 echo "energy_fj = $&energy_fj"
 echo "rblr_write_min_mv = $&rblr_write_min_mv"
 echo "sae_write_mv = $&sae_write_mv"
+echo "sae_write_ratio = $&sae_write_ratio"
 .endc
 
 .end

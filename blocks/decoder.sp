@@ -8,9 +8,9 @@
 * 4j+3 and runs 35.2(j+1) um. Wire is 0.2 fF/um. WLEN is the late input of every predecode NAND3, so an address
 * that settles while WLEN is low cannot glitch a wordline.
 
-.subckt decoder A0 A1 A2 A3 SEL0 SEL1 WLEN
+.subckt decoder A0 A1 A2 A3 SEL0 SEL1 WLEN SAE
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ WL16 WL17 WL18 WL19 WL20 WL21 WL22 WL23 WL24 WL25 WL26 WL27 WL28 WL29 WL30 WL31 WLR VDD VSS
++ WL16 WL17 WL18 WL19 WL20 WL21 WL22 WL23 WL24 WL25 WL26 WL27 WL28 WL29 WL30 WL31 WLR RWL VDD VSS
 
 * address complements
 Xinv_a0 A0 A0_N VDD VSS dec_inv
@@ -48,11 +48,14 @@ Xrow13 PREA1_N PREB3_N ROW13 VDD VSS dec_nor2
 Xrow14 PREA2_N PREB3_N ROW14 VDD VSS dec_nor2
 Xrow15 PREA3_N PREB3_N ROW15 VDD VSS dec_nor2
 
-* column select buffers
+* column select lines, gated by SAE
+* SAE pulls the select line of a read down, so its wordline falls three
+* stages after SAE (select gate, driver NAND2, driver inverter) instead of
+* through the sequencer's window gate, WLEN and the predecode.
 Xinv_sel0  SEL0   SEL0_N VDD VSS dec_inv
 Xinv_sel1  SEL1   SEL1_N VDD VSS dec_inv
-Xbuf_sel0  SEL0_N SELD0  VDD VSS dec_inv
-Xbuf_sel1  SEL1_N SELD1  VDD VSS dec_inv
+Xgate_sel0 SEL0_N SAE SELD0 VDD VSS dec_selgate
+Xgate_sel1 SEL1_N SAE SELD1 VDD VSS dec_selgate
 
 * wordline drivers, WL[2r] on the even columns of row r and WL[2r+1] on the odd ones
 Xdrv0   ROW0   SELD0 WL0   VDD VSS dec_wldriver
@@ -89,38 +92,38 @@ Xdrv30  ROW15  SELD0 WL30  VDD VSS dec_wldriver
 Xdrv31  ROW15  SELD1 WL31  VDD VSS dec_wldriver
 
 * replica row, selected by WLEN alone
-* REPL_N carries four NOR2 inputs as a real predecode line does: the replica
-* row's two and two held like half-selected rows. It has no long wire, so the
-* WLR buffer makes up the delay of the real predecode wire and WLR arrives
-* just after the real far-end wordline.
+* A copy of the far row's path: REPL_N carries the far predecode line's wire
+* and four NOR2 inputs (the replica row's two and two held like half-selected
+* rows), the driver's select input falls with SAE like SELD0 and SELD1, and
+* the wordline carries eight cells' access gates, four of them the replica
+* column's read cells at its far end (RWL). SAE therefore fires from the
+* decoder's own stages, never ahead of the far wordline.
 Xrepl_pre   VDD VDD WLEN REPL_N VDD VSS dec_nand3
 Xrepl_row   REPL_N REPL_N REPL_ROW VDD VSS dec_nor2
 Xrepl_half1 REPL_N VDD REPL_OFF1 VDD VSS dec_nor2
 Xrepl_half2 REPL_N VDD REPL_OFF2 VDD VSS dec_nor2
-Xrepl_drv   REPL_ROW VDD RWL0 VDD VSS dec_wldriver
+Xrepl_sel   SAE REPL_SEL VDD VSS dec_inv
+Xrepl_drv   REPL_ROW REPL_SEL RWL0 VDD VSS dec_wldriver
+Crepl_n     REPL_N VSS 28.16f
 
 * replica wordline, four 24 um segments of Metal1 0.16 um wide at 0.11 ohm/sq
 Rrwl1 RWL0 RWL1 16.5
 Rrwl2 RWL1 RWL2 16.5
 Rrwl3 RWL2 RWL3 16.5
-Rrwl4 RWL3 RWL4 16.5
+Rrwl4 RWL3 RWL  16.5
 Crwl1 RWL1 VSS 4.8f
 Crwl2 RWL2 VSS 4.8f
 Crwl3 RWL3 VSS 4.8f
-Crwl4 RWL4 VSS 4.8f
+Crwl4 RWL  VSS 4.8f
 
-* replica cell loads, two a segment as on a split wordline
+* access gates of the four cells that are not replica read cells
 Xrload0  RWL1 VSS dec_rload
 Xrload1  RWL1 VSS dec_rload
 Xrload2  RWL2 VSS dec_rload
-Xrload3  RWL2 VSS dec_rload
-Xrload4  RWL3 VSS dec_rload
-Xrload5  RWL3 VSS dec_rload
-Xrload6  RWL4 VSS dec_rload
-Xrload7  RWL4 VSS dec_rload
+Xrload3  RWL3 VSS dec_rload
 
-* WLR buffer at the far end of the replica wordline
-Xrbuf1 RWL4  WLR_N VDD VSS dec_inv
+* WLR buffer at the far end of the replica wordline, for the write window
+Xrbuf1 RWL   WLR_N VDD VSS dec_inv
 Xrbuf2 WLR_N WLR   VDD VSS dec_inv
 
 * predecode wire, 140.8 um for A lines, 35.2(j+1) um for B lines

@@ -12,12 +12,12 @@ Xsequencer CLK RST_N EN SLEEP WE ADDR0 ADDR1 ADDR2 ADDR3 ADDR4
 + A0 A1 A2 A3 SEL0 SEL1 D0 D1 D2 D3 D4 D5 D6 D7 VDD VSS sequencer
 
 * row decoder
-Xdecoder A0 A1 A2 A3 SEL0 SEL1 WLEN
+Xdecoder A0 A1 A2 A3 SEL0 SEL1 WLEN SAE
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ WL16 WL17 WL18 WL19 WL20 WL21 WL22 WL23 WL24 WL25 WL26 WL27 WL28 WL29 WL30 WL31 WLR VDD VSS decoder
++ WL16 WL17 WL18 WL19 WL20 WL21 WL22 WL23 WL24 WL25 WL26 WL27 WL28 WL29 WL30 WL31 WLR RWL VDD VSS decoder
 
-* replica column, beside the sequencer at the foot of the decoder
-Xreplica WLR READ RBLR PCH_N VDD VDDA VSSA VSS replica_column
+* replica column, its read cells at the far end of the replica row
+Xreplica RWL READ RBLR PCH_N VDD VDDA VSSA VSS replica_column
 
 * cell array
 Xarray WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
@@ -52,8 +52,11 @@ Ca3     A3     VSS 28.16f
 Cwlen   WLEN   VSS 28.16f
 Cwlr    WLR    VSS 28.16f
 
-* replica column to the sequencer, 24 um each
-Cread   READ   VSS 4.8f
+* The replica column stands beside the far end of the array, with the
+* threshold gate and the column's SAE driver at its foot: RBLR's route is
+* short, READ runs 96 um out to it, and SAE (Csae above) runs 96 um back to
+* the decoder's select gates.
+Cread   READ   VSS 19.2f
 Crblr_route RBLR VSS 4.8f
 
 * write data, 48 um from the sequencer to each write driver

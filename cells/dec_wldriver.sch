@@ -21,7 +21,7 @@ C {lab_pin.sym} 20 0 2 0 {name=l4 sig_type=std_logic lab=VDD}
 T {first stage, row select} -40 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=PS
 l=0.13u
-w=0.6u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -31,7 +31,7 @@ C {lab_pin.sym} 420 -30 2 0 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 380 0 0 1 {name=l6 sig_type=std_logic lab=SEL}
 C {lab_pin.sym} 420 30 2 0 {name=l7 sig_type=std_logic lab=WLB}
 C {lab_pin.sym} 420 0 2 0 {name=l8 sig_type=std_logic lab=VDD}
-T {first stage, column select} 360 60 0 0 0.2 0.2 {}
+T {column select, its fall ends a read wordline} 360 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=N0
 l=0.13u
 w=1.6u
@@ -73,7 +73,7 @@ C {lab_pin.sym} 1620 0 2 0 {name=l20 sig_type=std_logic lab=VDD}
 T {wordline rise below 0.2 ns at tt} 1560 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=N1
 l=0.13u
-w=1.0u
+w=1.6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -83,7 +83,7 @@ C {lab_pin.sym} 2020 -30 2 0 {name=l21 sig_type=std_logic lab=WL}
 C {lab_pin.sym} 1980 0 0 1 {name=l22 sig_type=std_logic lab=WLB}
 C {lab_pin.sym} 2020 30 2 0 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 0 2 0 {name=l24 sig_type=std_logic lab=VSS}
-T {wordline fall below 0.2 ns at tt} 1960 60 0 0 0.2 0.2 {}
+T {wordline fall, three stages after SAE} 1960 60 0 0 0.2 0.2 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=A}
 C {iopin.sym} -300 40 0 0 {name=p2 lab=SEL}
 C {iopin.sym} -300 80 0 0 {name=p3 lab=WL}

@@ -127,11 +127,11 @@ module sequencer #(
   (* keep *) sg13g2_and2_1 read_driver (.X(READ), .A(armed), .B(reading));
 
   // sense enable
-  // SAE rises as RBLR falls through the NAND's threshold and is held by the
-  // flag until armed falls. RBLR falls only in a read, because READ gates the
-  // replica wordline, so the threshold gate takes no READ input: one with it
-  // is a stage slower, and the bitline moves 2 to 5 V/ns meanwhile.
-  logic sensed, sensed_n;
+  // SAE = READ and (not RBLR or sensed): low outside a read, so a strike on
+  // RBLR in a write or an RBLR still low while VDDA comes up cannot raise it,
+  // and one stage from RBLR in a read. The flag holds SAE once RBLR is past
+  // the threshold, until READ falls with armed.
+  logic sensed, sensed_n, read_n;
 
   always_ff @(posedge SAE or negedge armed)
     if (!armed) sensed <= 1'b0;
@@ -139,7 +139,8 @@ module sequencer #(
 
   assign sensed_n = ~sensed;
 
-  (* keep *) sg13g2_nand2_2 sense_driver (.Y(SAE), .A(RBLR), .B(sensed_n));
+  (* keep *) sg13g2_inv_1    read_inverter (.Y(read_n), .A(READ));
+  (* keep *) sg13g2_a21oi_2  sense_driver  (.Y(SAE), .A1(RBLR), .A2(sensed_n), .B1(read_n));
 
   // wordline enable
   // Falls when SAE or the write-end flag rises; in a write it waits for WDEN.

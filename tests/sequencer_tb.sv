@@ -18,6 +18,7 @@ module sequencer_tb;
   logic [7:0] DIN  = '0;
   logic       WLR;
   logic       RBLR = 1'b1;
+  logic       rblr_low = 1'b0;   // RBLR pulled low from outside: VDDA still rising, or a strike
 
   // outputs
   logic       READ, PCH_N, WLEN, WDEN, SAE, SLEEP_N, SEL0, SEL1;
@@ -38,7 +39,7 @@ module sequencer_tb;
       .ADDR0(ADDR[0]), .ADDR1(ADDR[1]), .ADDR2(ADDR[2]), .ADDR3(ADDR[3]), .ADDR4(ADDR[4]),
       .DIN0(DIN[0]), .DIN1(DIN[1]), .DIN2(DIN[2]), .DIN3(DIN[3]),
       .DIN4(DIN[4]), .DIN5(DIN[5]), .DIN6(DIN[6]), .DIN7(DIN[7]),
-      .WLR, .RBLR, .READ, .PCH_N, .WLEN, .WDEN, .SAE, .SLEEP_N,
+      .WLR, .RBLR(RBLR & ~rblr_low), .READ, .PCH_N, .WLEN, .WDEN, .SAE, .SLEEP_N,
       .A0(A[0]), .A1(A[1]), .A2(A[2]), .A3(A[3]), .SEL0, .SEL1,
       .D0(D[0]), .D1(D[1]), .D2(D[2]), .D3(D[3]),
       .D4(D[4]), .D5(D[5]), .D6(D[6]), .D7(D[7])
@@ -215,6 +216,33 @@ module sequencer_tb;
     check(SEL1 === 1'b1 && A === 4'h0 && D === 8'h5A, "read after write: registers");
     idle("at the end");
     known("at the end");
+
+    // RBLR low before the access, as while VDDA rises after VDD
+    rblr_low = 1'b1;
+    cycle(1'b1, 1'b1, 5'h03, 8'h11);
+    check(count[SAE_RISE] == 0 && count[WLR_RISE] == 1 && count[WDEN_FALL] == 1 && count[PCH_FALL] == 1,
+          "write with RBLR low: no SAE, the access ends");
+    idle("after a write with RBLR low");
+    cycle(1'b1, 1'b0, 5'h03, 8'h00);
+    check(count[SAE_RISE] == 1 && count[WLEN_FALL] == 1 && count[PCH_FALL] == 1 && count[SAE_FALL] == 1,
+          "read with RBLR low: the access ends");
+    idle("after a read with RBLR low");
+    rblr_low = 1'b0;
+
+    // RBLR pulled low in mid-write, as by a strike on the replica bitline
+    fork
+      cycle(1'b1, 1'b1, 5'h04, 8'h22);
+      begin
+        @(posedge WLR);
+        rblr_low = 1'b1;
+        #0.3 rblr_low = 1'b0;
+      end
+    join
+    check(count[SAE_RISE] == 0, "strike on RBLR in a write: no SAE");
+    precedes(WLR_RISE, WLEN_FALL, "strike on RBLR in a write: WLEN falls after WLR");
+    precedes(WLEN_FALL, WDEN_FALL, "strike on RBLR in a write: WDEN falls after WLEN");
+    check(D === 8'h22, "strike on RBLR in a write: data captured");
+    idle("after a strike on RBLR");
 
     // reset during retention
     @(negedge CLK) SLEEP = 1'b1;

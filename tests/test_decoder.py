@@ -10,10 +10,10 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BLOCK = ROOT / "blocks" / "decoder.sp"
-LEAVES = ("dec_inv", "dec_nand3", "dec_nor2", "dec_wldriver", "dec_rload")
+LEAVES = ("dec_inv", "dec_nand3", "dec_nor2", "dec_selgate", "dec_wldriver", "dec_rload")
 RAILS = {"VDD": 1, "VSS": 0}
 WORDLINES = [f"WL{n}" for n in range(32)]
-PORTS = ["A0", "A1", "A2", "A3", "SEL0", "SEL1", "WLEN", *WORDLINES, "WLR", "VDD", "VSS"]
+PORTS = ["A0", "A1", "A2", "A3", "SEL0", "SEL1", "WLEN", "SAE", *WORDLINES, "WLR", "RWL", "VDD", "VSS"]
 
 
 # ------------------------------------------------------------------------------
@@ -193,6 +193,7 @@ def test_leaf_functions(leaves):
         assert leaves["dec_inv"].evaluate({"A": a}) == {"Y": 1 - a}
         for b in (0, 1):
             assert leaves["dec_nor2"].evaluate({"A": a, "B": b}) == {"Y": int(not (a or b))}
+            assert leaves["dec_selgate"].evaluate({"A": a, "B": b}) == {"Y": int(not (a or b))}
             for c in (0, 1):
                 assert leaves["dec_nand3"].evaluate({"A": a, "B": b, "C": c}) == {"Y": int(not (a and b and c))}
         for select in (0, 1):
@@ -205,20 +206,23 @@ def test_ports(block):
 
 
 def mismatches(block):
-    """Every word address and WLEN level at which the wordlines or WLR are wrong.
+    """Every word address, WLEN and SAE level at which the wordlines, WLR or RWL are wrong.
 
     Word address a sits on row a >> 1 and on the column parity a & 1, so its
-    wordline is WL[a] itself.
+    wordline is WL[a] itself. SAE takes every wordline and the replica
+    wordline down whatever WLEN is.
     """
     wrong = []
     for address in range(32):
         for wlen in (0, 1):
-            inputs = {f"A{bit}": (address >> (bit + 1)) & 1 for bit in range(4)}
-            inputs.update(SEL0=1 - (address & 1), SEL1=address & 1, WLEN=wlen)
-            nets = evaluate_block(block, inputs)
-            high = [r for r, wl in enumerate(WORDLINES) if nets[wl]]
-            if high != ([address] if wlen else []) or nets["WLR"] != wlen:
-                wrong.append((address, wlen, high, nets["WLR"]))
+            for sae in (0, 1):
+                inputs = {f"A{bit}": (address >> (bit + 1)) & 1 for bit in range(4)}
+                inputs.update(SEL0=1 - (address & 1), SEL1=address & 1, WLEN=wlen, SAE=sae)
+                nets = evaluate_block(block, inputs)
+                high = [r for r, wl in enumerate(WORDLINES) if nets[wl]]
+                on = wlen and not sae
+                if high != ([address] if on else []) or nets["WLR"] != on or nets["RWL"] != on:
+                    wrong.append((address, wlen, sae, high, nets["WLR"], nets["RWL"]))
     return wrong
 
 
@@ -229,6 +233,13 @@ def test_every_address(block):
 def test_aliased_row_is_caught(leaves):
     good = BLOCK.read_text()
     bad = good.replace("Xprea1 A0   A1_N", "Xprea1 A0_N A1_N")
+    assert bad != good
+    assert mismatches(parse_block(bad, leaves))
+
+
+def test_ungated_select_is_caught(leaves):
+    good = BLOCK.read_text()
+    bad = good.replace("Xgate_sel1 SEL1_N SAE SELD1", "Xgate_sel1 SEL1_N VSS SELD1")
     assert bad != good
     assert mismatches(parse_block(bad, leaves))
 

@@ -13,7 +13,7 @@ BLOCK = ROOT / "blocks" / "replica.sp"
 CELL = ROOT / "build" / "xschem" / "bitcell_lean.spice"
 LEAVES = ["precharge", "write_driver", "read_mux"]
 
-PORTS = ["WLR", "READ", "RBLR", "PCH_N", "VDD", "VDDA", "VSSA", "VSS"]
+PORTS = ["RWL", "READ", "RBLR", "PCH_N", "VDD", "VDDA", "VSSA", "VSS"]
 ACTIVE = 4
 CELLS = 16
 BITLINE_FF = 28.16
@@ -78,32 +78,25 @@ def block():
     return parse(BLOCK.read_text())
 
 
-def read_paths(mos, wordline):
-    """Access devices on RBLR with the given gate, each with its pull-down to VSSA as in the array."""
+def read_paths(mos, wordline, source):
+    """Access devices on RBLR with the given gate, each with its pull-down to source as in the array."""
     paths = []
-    for name, (drain, gate, source, body, model, w, l) in mos.items():
+    for name, (drain, gate, _, body, model, w, l) in mos.items():
         if drain == "RBLR" and gate == wordline and model == "sg13_lv_nmos":
-            down = [(n, d) for n, d in mos.items() if d[0] == source and d[2] == "VSSA"]
-            assert len(down) == 1, f"{name}: {len(down)} pull-downs on {source}"
+            node = mos[name][2]
+            down = [(n, d) for n, d in mos.items() if d[0] == node and d[2] == source]
+            assert len(down) == 1, f"{name}: {len(down)} pull-downs from {node} to {source}"
             paths.append(((w, l), down[0]))
     return paths
 
 
-def replica_wordline(mos):
-    """Inputs of the NAND and inverter that drive the replica wordline."""
-    access = {d[1] for d in mos.values() if d[0] == "RBLR" and d[1] != "VSS"}
-    assert len(access) == 1, f"replica access gates on {access}"
-    wordline = access.pop()
-    driver = [d for d in mos.values() if d[0] == wordline]
-    assert {d[4] for d in driver} == {"sg13_lv_pmos", "sg13_lv_nmos"} and len({d[1] for d in driver}) == 1, \
-        f"{wordline} is not driven by one inverter"
-    inverted = driver[0][1]
-    pull_ups = {d[1] for d in mos.values() if d[0] == inverted and d[2] == "VDD" and d[4] == "sg13_lv_pmos"}
-    top = [d for d in mos.values() if d[0] == inverted and d[4] == "sg13_lv_nmos"]
-    assert len(top) == 1, f"{inverted}: {len(top)} NMOS"
-    bottom = [d for d in mos.values() if d[0] == top[0][2] and d[2] == "VSS"]
-    assert len(bottom) == 1, f"{inverted}: NMOS stack not two high"
-    return pull_ups, {top[0][1], bottom[0][1]}
+def source_driver(instances):
+    """Input of the kit inverter that drives the read cells' source line SRC."""
+    drivers = [(cell, nets) for cell, nets in instances.values() if nets and nets[0] == "SRC"]
+    assert len(drivers) == 1, f"{len(drivers)} drivers on SRC"
+    cell, nets = drivers[0]
+    assert cell.startswith("sg13g2_inv_") and nets[2:] == ["VDD", "VSS"], f"SRC driven by {cell} {nets}"
+    return nets[1]
 
 
 def test_ports(block):
@@ -114,10 +107,11 @@ def test_ports(block):
 def test_active_and_off_cells(block):
     _, mos, _, _ = block
     sizes = cell_sizes()
-    wordline = {d[1] for d in mos.values() if d[0] == "RBLR" and d[1] != "VSS"}.pop()
-    active = read_paths(mos, wordline)
-    off = read_paths(mos, "VSS")
-    assert len(active) == 2 * ACTIVE, f"{len(active)} access devices on the replica wordline"
+    active = read_paths(mos, "RWL", "SRC")
+    off = read_paths(mos, "VSS", "VSSA")
+    others = {d[1] for d in mos.values() if d[0] == "RBLR"} - {"RWL", "VSS"}
+    assert not others, f"replica access gates on {others}"
+    assert len(active) == 2 * ACTIVE, f"{len(active)} access devices read on the replica wordline"
     assert len(off) == 2 * (CELLS - ACTIVE), f"{len(off)} access devices held off"
     for access, (name, (_, gate, _, body, model, w, l)) in active + off:
         assert access == sizes["N8"] == sizes["N6"], f"access device {access}, cell {sizes['N8']}"
@@ -125,18 +119,20 @@ def test_active_and_off_cells(block):
         assert (w, l) in (sizes["N4"], sizes["N1"]), f"{name}: {w}/{l} is no cell pull-down"
     pulls = sorted((w, l) for _, (_, (_, _, _, _, _, w, l)) in active)
     assert pulls == sorted([sizes["N4"], sizes["N1"]] * ACTIVE), "each active cell reads through N8-N4 and N6-N1"
+    # the read cells' other two access devices load RWL as in a real row
+    gate_loads = [d for d in mos.values() if d[1] == "RWL" and d[0] != "RBLR"]
+    assert len(gate_loads) == 2 * ACTIVE and all((w, l) == sizes["N8"] for *_, w, l in gate_loads)
 
 
-def test_wordline_is_wlr_gated_by_read(block):
-    _, mos, _, _ = block
-    pull_ups, stack = replica_wordline(mos)
-    assert pull_ups == {"WLR", "READ"} and stack == {"WLR", "READ"}
+def test_source_line_low_in_reads_only(block):
+    _, _, instances, _ = block
+    assert source_driver(instances) == "READ"
 
 
 def test_bitline_load(block):
     _, _, instances, capacitors = block
     cells = sorted(cell for cell, _ in instances.values())
-    assert cells == sorted(LEAVES)
+    assert cells == sorted(LEAVES + ["sg13g2_inv_2"])
     by_cell = {cell: nets for cell, nets in instances.values()}
     assert by_cell["precharge"][:2] == ["PCH_N", "RBLR"]
     assert by_cell["write_driver"][4] == "RBLR" and by_cell["write_driver"][:3] == ["VSS", "VSS", "VDD"]
@@ -148,8 +144,9 @@ def test_bitline_load(block):
 @pytest.mark.parametrize("old, new", [
     ("XN8_3  RBLR  RWL", "XN8_3  RBLR  VSS "),     # one replica cell too few
     ("XN8_4  RBLR  VSS ", "XN8_4  RBLR  RWL "),    # one too many
-    ("XNG2 GATE1 READ", "XNG2 GATE1 VDDA"),        # wordline no longer gated by READ
+    ("XN4_2  Q2    VDDA  SRC", "XN4_2  Q2    VDDA  VSSA"),    # a read cell that pulls RBLR in writes
     ("XN4_2  Q2    VDDA", "XN4_2  Q2    VSS "),    # state left floating
+    ("XN5_1  VDDA  RWL", "XN5_1  VDDA  VSS"),      # wordline lighter than a real row's
 ])
 def test_checks_catch_slips(block, old, new):
     text = BLOCK.read_text()
@@ -157,4 +154,15 @@ def test_checks_catch_slips(block, old, new):
     _, mos, _, _ = parse(text.replace(old, new))
     with pytest.raises(AssertionError):
         test_active_and_off_cells((None, mos, None, None))
-        test_wordline_is_wlr_gated_by_read((None, mos, None, None))
+
+
+@pytest.mark.parametrize("old, new", [
+    ("Xsource SRC READ VDD", "Xsource SRC VSS VDD"),       # source line low in writes too
+    ("Xsource SRC READ VDD", "Xsource SRX READ VDD"),      # source line undriven
+])
+def test_source_checks_catch_slips(block, old, new):
+    text = BLOCK.read_text()
+    assert old in text
+    _, _, instances, _ = parse(text.replace(old, new))
+    with pytest.raises(AssertionError):
+        assert source_driver(instances) == "READ"
