@@ -670,6 +670,48 @@ def least_differential(found):
     return min(-1.0 if differential is None else differential for _, _, _, differential in found)
 
 
+def read_phases(table, steps, edges, vdd, vdda):
+    """The parts of every read after the first, in ns, and its bitline swing in volts.
+
+    Returns a list of (word, CLK to wordline, wordline to SAE, SAE to the last
+    DOUT, wordline fall after SAE, swing), each None where a crossing is
+    missing. The crossings are at 50% of VDD on CLK, the word's own wordline,
+    SAE and DOUT; the swing is the deepest fall of any of the word's bitlines
+    below VDDA within the cycle.
+    """
+    times, found = table["time"], []
+    for step, edge in list(zip(steps, edges))[1:]:
+        if step["write"]:
+            continue
+        start, stop = edge * 1e-9 - PERIOD_NS / 4 * 1e-9, (edge + PERIOD_NS) * 1e-9
+        wordline = table[f"v(xdut.wl{step['word']})"]
+        clock_edge = crossing(times, table["v(clk)"], vdd / 2, start, stop, True)
+        rise = crossing(times, wordline, vdd / 2, clock_edge, stop, True) if clock_edge else None
+        sense = crossing(times, table["v(xdut.xcolumn.sae_drive)"], vdd / 2, clock_edge, stop, True) if clock_edge else None
+        fall = crossing(times, wordline, vdd / 2, rise, stop, False) if rise else None
+        outputs = []
+        for bit in range(BITS):
+            expected = step["data"] >> bit & 1
+            outputs.append(crossing(times, table[f"v(dout{bit})"], vdd / 2, clock_edge, stop, bool(expected)) if clock_edge else None)
+        last = None if None in outputs else max(outputs)
+        _, columns = location(step["word"])
+        swing = max(vdda - min(value for time, value in zip(times, table[f"v(xdut.{line}{column})"]) if edge * 1e-9 <= time <= stop)
+                    for column in columns for line in ("bl", "blb"))
+
+        def span(early, late):
+            return None if early is None or late is None else (late - early) * 1e9
+
+        found.append((step["word"], span(clock_edge, rise), span(rise, sense), span(sense, last), span(sense, fall), swing))
+    if not found:
+        raise BenchError("the read run holds no timed read")
+    return found
+
+
+def latest(found, index):
+    """The latest of one part of the reads; a part with a missing crossing reports the whole cycle."""
+    return max(PERIOD_NS if entry[index] is None else entry[index] for entry in found)
+
+
 def write_figures(table, steps, edges, vdd, vdda):
     """Crossings of the far-end cell for every write: WL 50% to the Q/QB and S0/S1 crossings, and the pulse.
 
@@ -1050,13 +1092,15 @@ def blocks(folder, minutes):
 
 def read(folder, minutes):
     """Far-end words of rows 14 and 15 read in turn: the latest CLK to DOUT time and the least differential at SAE."""
-    vdd, _ = supplies()
+    vdd, vdda = supplies()
     steps, initial = read_part()
     columns = sorted({column for word in FAR_WORDS for column in location(word)[1]})
     probes = ["v(clk)", "v(xdut.xcolumn.sae_drive)"] + [f"v(dout{bit})" for bit in range(BITS)]
     probes += [f"v(xdut.{line}{column})" for column in columns for line in ("bl", "blb")]
+    probes += [f"v(xdut.wl{word})" for word in FAR_WORDS]
     table, edges, cpu = timed_run("read", steps, initial, probes, folder, minutes)
     found = read_figures(table, steps, edges, vdd)
+    phases = read_phases(table, steps, edges, vdd, vdda)
     errors, _ = read_errors(table, steps[1:], edges[1:], vdd)
     for word, bit, access_ns, differential in found:
         shown = "none" if access_ns is None else f"{access_ns:.4f}"
@@ -1065,6 +1109,13 @@ def read(folder, minutes):
     print(f"read_errors = {errors}")
     print(f"tacc_ns = {worst_access(found):.4f}")
     print(f"dv_sae_mv = {1e3 * least_differential(found):.2f}")
+    print(f"dv_sae_max_mv = {1e3 * max(-1.0 if differential is None else differential for *_, differential in found):.2f}")
+    for word, *parts, swing in phases:
+        shown = ", ".join("none" if part is None else f"{part:.4f} ns" for part in parts)
+        print(f"read word {word}: CLK to WL, WL to SAE, SAE to last DOUT, WL fall after SAE {shown}; bitline swing {1e3 * swing:.1f} mV")
+    for index, name in enumerate(("clk_to_wl_ns", "wl_to_sae_ns", "sae_to_dout_ns", "wl_off_after_sae_ns"), start=1):
+        print(f"{name} = {latest(phases, index):.4f}")
+    print(f"bl_swing_mv = {1e3 * max(swing for *_, swing in phases):.1f}")
     print(f"cpu_minutes = {cpu / 60:.1f}")
 
 

@@ -7,7 +7,9 @@ Simgard replica bitline beside a real bitline pair, a read then a write
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .param vdd=1.2 vdda=1.2
-.options method=gear reltol=1e-4
+* The shunts (1 pA a node) let the threshold sweep's operating point, which
+* has no stored states to start from, converge at ss_cold.
+.options method=gear reltol=1e-4 rshunt=1e12
 
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../build/xschem/bitcell_lean.spice
@@ -48,7 +50,7 @@ Vwl      wl_in    0 pwl(0 0 1n 0 1.05n {vdd} 2.5n {vdd} 2.55n 0 6n 0 6.05n {vdd}
 Xbuf_wl  WL_N     wl_in    BENCH 0 sg13g2_buf_2
 
 * select line of the read row, gated by SAE, with the other fifteen drivers' inputs
-Xselgate SEL_N SAE SELD VDD 0 dec_selgate
+Xselgate SEL_N SAE_ROW SELD VDD 0 dec_selgate
 Vsel_n   SEL_N 0 0
 Cseld    SELD 0 28.16f
 Xselnmos 0 SELD 0 0 sg13_lv_nmos w=24u l=0.13u ng=1 m=1
@@ -59,12 +61,11 @@ Xrow     WL_N SELD WL  VDD 0 dec_wldriver
 Cwl      WL   0   19.2f
 Xwlgates 0 WL 0 0 sg13_lv_nmos w=7u l=0.2u ng=1 m=1
 
-* replica row of the decoder: wire, four cells' access gates, the replica
-* column's read cells at the far end, and the WLR buffer
-Xrepl_sel SAE REPL_SEL VDD 0 dec_inv
+* replica row of the decoder: wire, the replica column's eight read cells
+* at the far end, and the WLR buffer
+Xrepl_sel SAE_ROW REPL_SEL VDD 0 dec_inv
 Xrow_r   WL_N REPL_SEL RWL VDD 0 dec_wldriver
 Crwl     RWL  0   19.2f
-Xrwlgates 0 RWL 0 0 sg13_lv_nmos w=4u l=0.2u ng=1 m=1
 Xwlr_buf RWL WLR_N VDD 0 dec_inv
 Xwlr_buf2 WLR_N WLR VDD 0 dec_inv
 Cwlr     WLR  0   28.16f
@@ -108,15 +109,17 @@ Rpairb   PAIR_S PAIR_B 100
 * Replica and the sense enable path
 * ------------------------------------------------------------------------------
 * The threshold gate is the sequencer's kit AOI21 with the flag input held
-* off, SAE = READ and not RBLR. SAE drives the column's driver and eight
-* amplifiers beside it, and 96 um of wire to the decoder's two select gates
-* and the replica row's select inverter.
+* off, SAE = READ and not RBLR. SAE drives the column's driver beside it and
+* the SAE_ROW buffer, which drives 96 um of wire to the decoder's two select
+* gates and the replica row's select inverter.
 
 Xreplica RWL READ RBLR PCH_N VDD VDDA_R 0 0 replica_column
 Xread_n  READ_N READ VDD 0 sg13g2_inv_1
 Xthreshold SAE RBLR VDD READ_N VDD 0 sg13g2_a21oi_2
-Csae     SAE  0 19.2f
-Xselgate1 VDD SAE SELD1 VDD 0 dec_selgate
+Csae     SAE  0 4.8f
+Xsae_row SAE_ROW SAE VDD 0 sg13g2_buf_4
+Csae_row SAE_ROW 0 19.2f
+Xselgate1 VDD SAE_ROW SELD1 VDD 0 dec_selgate
 Cseld1   SELD1 0 28.16f
 
 * 30 fC strike on RBLR in the write, 0.6667 mA times the 45 ps between the time constants
@@ -172,6 +175,7 @@ Xlevel   LEVEL SWEEP VDD 0 VDD 0 sg13g2_a21oi_2
 .ic v(xcell14.xc0.1)=0 v(xcell14.xc1.1)={vdda}
 .ic v(xcell15.q)={vdda} v(xcell15.qb)=0 v(xcell15.s0)=0 v(xcell15.s1)={vdda}
 .ic v(xcell15.xc0.1)=0 v(xcell15.xc1.1)={vdda}
+
 
 .control
 set num_threads=1

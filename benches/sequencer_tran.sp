@@ -54,7 +54,7 @@ XBD7    din7   fall_s   vbench 0  sg13g2_buf_1
 * sequencer
 XSEQ clk rst_n en sleep we addr0 addr1 addr2 addr3 addr4
 +    din0 din1 din2 din3 din4 din5 din6 din7 wlr rblr
-+    read pch_n wlen wden sae sleep_n a0 a1 a2 a3 sel0 sel1
++    read pch_n wlen wden sae sae_row sleep_n a0 a1 a2 a3 sel0 sel1
 +    d0 d1 d2 d3 d4 d5 d6 d7 vdd 0 sequencer
 
 * replica wordline stand-in
@@ -85,7 +85,8 @@ CPCH   pch_n   0  93.2f $ 96 um wire, 48 precharge and equalise PMOS gates
 CWLEN  wlen    0  53.2f $ 96 um wire, predecode NAND and replica gates
 CREAD  read    0  11.6f $ 48 um wire, replica wordline NAND
 CWDEN  wden    0  53.2f $ 96 um wire, 8 write drivers
-CSAE   sae     0  63.2f $ 96 um wire, 8 StrongARM tails and resets
+CSAE   sae     0  10.8f $ 24 um wire, the column's SAE driver input
+CSAER  sae_row 0  32.0f $ 96 um wire, two select gates and the replica row's inverter
 CSLEEP sleep_n 0  51.6f $ 48 um wire, footer gate
 CSEL0  sel0    0  33.2f $ 96 um wire, 8 column mux pairs
 CSEL1  sel1    0  33.2f $ 96 um wire, 8 column mux pairs

@@ -95,8 +95,8 @@ Xdrv31  ROW15  SELD1 WL31  VDD VSS dec_wldriver
 * A copy of the far row's path: REPL_N carries the far predecode line's wire
 * and four NOR2 inputs (the replica row's two and two held like half-selected
 * rows), the driver's select input falls with SAE like SELD0 and SELD1, and
-* the wordline carries eight cells' access gates, four of them the replica
-* column's read cells at its far end (RWL). SAE therefore fires from the
+* the wordline carries a split row's eight cells, the replica column's read
+* cells at its far end (RWL). SAE therefore fires from the
 * decoder's own stages, never ahead of the far wordline.
 Xrepl_pre   VDD VDD WLEN REPL_N VDD VSS dec_nand3
 Xrepl_row   REPL_N REPL_N REPL_ROW VDD VSS dec_nor2
@@ -115,12 +115,6 @@ Crwl1 RWL1 VSS 4.8f
 Crwl2 RWL2 VSS 4.8f
 Crwl3 RWL3 VSS 4.8f
 Crwl4 RWL  VSS 4.8f
-
-* access gates of the four cells that are not replica read cells
-Xrload0  RWL1 VSS dec_rload
-Xrload1  RWL1 VSS dec_rload
-Xrload2  RWL2 VSS dec_rload
-Xrload3  RWL3 VSS dec_rload
 
 * WLR buffer at the far end of the replica wordline, for the write window
 Xrbuf1 RWL   WLR_N VDD VSS dec_inv

@@ -16,18 +16,19 @@
 * Source line of the read cells, low in reads only
 * ------------------------------------------------------------------------------
 * A write must leave RBLR high: discharged in a write, it would cross the
-* threshold while PCH_N restores it. The inverter sinks 4 cells' read current.
+* threshold while PCH_N restores it. The inverter sinks 8 cells' read current.
 
-Xsource SRC READ VDD VSS sg13g2_inv_2
+Xsource SRC READ VDD VSS sg13g2_inv_4
 
-* source line, 4 cells of 8.8 um
-Csrc SRC VSS 7.04f
+* source line, 8 cells of 8.8 um
+Csrc SRC VSS 14.08f
 
 * ------------------------------------------------------------------------------
-* Replica cells: 4 read, 12 off
+* Replica cells: 8 read, 8 off
 * ------------------------------------------------------------------------------
-* 4 cells in parallel make RBLR fall 4 times as fast as a bitline read by
-* one cell. Access and pull-down sizes are the array cell's. Each S-node
+* 8 cells in parallel make RBLR fall 8 times as fast as a bitline read by
+* one cell, as many as a split wordline carries, so RWL has a real row's
+* gate load. The gates after the threshold take most of the time to SAE. Access and pull-down sizes are the array cell's. Each S-node
 * capacitor has its plate on SRC, so that it moves with the source line and
 * draws no charge when SRC switches.
 
@@ -63,24 +64,39 @@ XN5_3  VDDA  RWL   VDDA  VSS sg13_lv_nmos w=0.25u l=0.2u  ng=1 m=1
 XN7_3  VDDA  RWL   VDDA  VSS sg13_lv_nmos w=0.25u l=0.2u  ng=1 m=1
 XC1_3  S1_3  SRC   cap_cmim w=3.8e-6 l=3.8e-6 m=1
 
+XN8_4  RBLR  RWL   Q4    VSS sg13_lv_nmos w=0.25u l=0.2u  ng=1 m=1
+XN4_4  Q4    VDDA  SRC   VSS sg13_lv_nmos w=0.2u  l=0.13u ng=1 m=1
+XN6_4  RBLR  RWL   S1_4  VSS sg13_lv_nmos w=0.25u l=0.2u  ng=1 m=1
+XN1_4  S1_4  VDDA  SRC   VSS sg13_lv_nmos w=0.6u  l=0.13u ng=1 m=1
+XN5_4  VDDA  RWL   VDDA  VSS sg13_lv_nmos w=0.25u l=0.2u  ng=1 m=1
+XN7_4  VDDA  RWL   VDDA  VSS sg13_lv_nmos w=0.25u l=0.2u  ng=1 m=1
+XC1_4  S1_4  SRC   cap_cmim w=3.8e-6 l=3.8e-6 m=1
+
+XN8_5  RBLR  RWL   Q5    VSS sg13_lv_nmos w=0.25u l=0.2u  ng=1 m=1
+XN4_5  Q5    VDDA  SRC   VSS sg13_lv_nmos w=0.2u  l=0.13u ng=1 m=1
+XN6_5  RBLR  RWL   S1_5  VSS sg13_lv_nmos w=0.25u l=0.2u  ng=1 m=1
+XN1_5  S1_5  VDDA  SRC   VSS sg13_lv_nmos w=0.6u  l=0.13u ng=1 m=1
+XN5_5  VDDA  RWL   VDDA  VSS sg13_lv_nmos w=0.25u l=0.2u  ng=1 m=1
+XN7_5  VDDA  RWL   VDDA  VSS sg13_lv_nmos w=0.25u l=0.2u  ng=1 m=1
+XC1_5  S1_5  SRC   cap_cmim w=3.8e-6 l=3.8e-6 m=1
+
+XN8_6  RBLR  RWL   Q6    VSS sg13_lv_nmos w=0.25u l=0.2u  ng=1 m=1
+XN4_6  Q6    VDDA  SRC   VSS sg13_lv_nmos w=0.2u  l=0.13u ng=1 m=1
+XN6_6  RBLR  RWL   S1_6  VSS sg13_lv_nmos w=0.25u l=0.2u  ng=1 m=1
+XN1_6  S1_6  VDDA  SRC   VSS sg13_lv_nmos w=0.6u  l=0.13u ng=1 m=1
+XN5_6  VDDA  RWL   VDDA  VSS sg13_lv_nmos w=0.25u l=0.2u  ng=1 m=1
+XN7_6  VDDA  RWL   VDDA  VSS sg13_lv_nmos w=0.25u l=0.2u  ng=1 m=1
+XC1_6  S1_6  SRC   cap_cmim w=3.8e-6 l=3.8e-6 m=1
+
+XN8_7  RBLR  RWL   Q7    VSS sg13_lv_nmos w=0.25u l=0.2u  ng=1 m=1
+XN4_7  Q7    VDDA  SRC   VSS sg13_lv_nmos w=0.2u  l=0.13u ng=1 m=1
+XN6_7  RBLR  RWL   S1_7  VSS sg13_lv_nmos w=0.25u l=0.2u  ng=1 m=1
+XN1_7  S1_7  VDDA  SRC   VSS sg13_lv_nmos w=0.6u  l=0.13u ng=1 m=1
+XN5_7  VDDA  RWL   VDDA  VSS sg13_lv_nmos w=0.25u l=0.2u  ng=1 m=1
+XN7_7  VDDA  RWL   VDDA  VSS sg13_lv_nmos w=0.25u l=0.2u  ng=1 m=1
+XC1_7  S1_7  SRC   cap_cmim w=3.8e-6 l=3.8e-6 m=1
 * off cells, for the access junctions of a real bitline
-XN8_4  RBLR  VSS   Q4    VSS sg13_lv_nmos w=0.25u l=0.2u  ng=1 m=1 $ wordline held off
-XN4_4  Q4    VDDA  VSSA  VSS sg13_lv_nmos w=0.2u  l=0.13u ng=1 m=1
-XN6_4  RBLR  VSS   S1_4   VSS sg13_lv_nmos w=0.25u l=0.2u  ng=1 m=1
-XN1_4  S1_4   VDDA  VSSA  VSS sg13_lv_nmos w=0.6u  l=0.13u ng=1 m=1
-XN8_5  RBLR  VSS   Q5    VSS sg13_lv_nmos w=0.25u l=0.2u  ng=1 m=1
-XN4_5  Q5    VDDA  VSSA  VSS sg13_lv_nmos w=0.2u  l=0.13u ng=1 m=1
-XN6_5  RBLR  VSS   S1_5   VSS sg13_lv_nmos w=0.25u l=0.2u  ng=1 m=1
-XN1_5  S1_5   VDDA  VSSA  VSS sg13_lv_nmos w=0.6u  l=0.13u ng=1 m=1
-XN8_6  RBLR  VSS   Q6    VSS sg13_lv_nmos w=0.25u l=0.2u  ng=1 m=1
-XN4_6  Q6    VDDA  VSSA  VSS sg13_lv_nmos w=0.2u  l=0.13u ng=1 m=1
-XN6_6  RBLR  VSS   S1_6   VSS sg13_lv_nmos w=0.25u l=0.2u  ng=1 m=1
-XN1_6  S1_6   VDDA  VSSA  VSS sg13_lv_nmos w=0.6u  l=0.13u ng=1 m=1
-XN8_7  RBLR  VSS   Q7    VSS sg13_lv_nmos w=0.25u l=0.2u  ng=1 m=1
-XN4_7  Q7    VDDA  VSSA  VSS sg13_lv_nmos w=0.2u  l=0.13u ng=1 m=1
-XN6_7  RBLR  VSS   S1_7   VSS sg13_lv_nmos w=0.25u l=0.2u  ng=1 m=1
-XN1_7  S1_7   VDDA  VSSA  VSS sg13_lv_nmos w=0.6u  l=0.13u ng=1 m=1
-XN8_8  RBLR  VSS   Q8    VSS sg13_lv_nmos w=0.25u l=0.2u  ng=1 m=1
+XN8_8  RBLR  VSS   Q8    VSS sg13_lv_nmos w=0.25u l=0.2u  ng=1 m=1 $ wordline held off
 XN4_8  Q8    VDDA  VSSA  VSS sg13_lv_nmos w=0.2u  l=0.13u ng=1 m=1
 XN6_8  RBLR  VSS   S1_8   VSS sg13_lv_nmos w=0.25u l=0.2u  ng=1 m=1
 XN1_8  S1_8   VDDA  VSSA  VSS sg13_lv_nmos w=0.6u  l=0.13u ng=1 m=1

@@ -8,11 +8,11 @@
 
 * sequencer
 Xsequencer CLK RST_N EN SLEEP WE ADDR0 ADDR1 ADDR2 ADDR3 ADDR4
-+ DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 WLR RBLR READ PCH_N WLEN WDEN SAE SLEEP_N
++ DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 WLR RBLR READ PCH_N WLEN WDEN SAE SAE_ROW SLEEP_N
 + A0 A1 A2 A3 SEL0 SEL1 D0 D1 D2 D3 D4 D5 D6 D7 VDD VSS sequencer
 
 * row decoder
-Xdecoder A0 A1 A2 A3 SEL0 SEL1 WLEN SAE
+Xdecoder A0 A1 A2 A3 SEL0 SEL1 WLEN SAE_ROW
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + WL16 WL17 WL18 WL19 WL20 WL21 WL22 WL23 WL24 WL25 WL26 WL27 WL28 WL29 WL30 WL31 WLR RWL VDD VSS decoder
 
@@ -38,7 +38,7 @@ Xretention SLEEP_N VSSA VDDA VSS retention_switch
 * control wires across the array width, 96 um at 0.2 fF/um
 * SEL0 and SEL1 also run 140.8 um up the decoder, inside its block
 Cpch_n  PCH_N  VSS 19.2f
-Csae    SAE    VSS 19.2f
+Csae_row SAE_ROW VSS 19.2f
 Cwden   WDEN   VSS 19.2f
 Csel0   SEL0   VSS 19.2f
 Csel1   SEL1   VSS 19.2f
@@ -53,11 +53,12 @@ Cwlen   WLEN   VSS 28.16f
 Cwlr    WLR    VSS 28.16f
 
 * The replica column stands beside the far end of the array, with the
-* threshold gate and the column's SAE driver at its foot: RBLR's route is
-* short, READ runs 96 um out to it, and SAE (Csae above) runs 96 um back to
-* the decoder's select gates.
+* threshold gate, the column's SAE driver and the SAE_ROW buffer at its foot:
+* RBLR's route is short, READ runs 96 um out to it, SAE 24 um to the column's
+* driver, and SAE_ROW (Csae_row above) 96 um back to the decoder's select gates.
 Cread   READ   VSS 19.2f
 Crblr_route RBLR VSS 4.8f
+Csae    SAE    VSS 4.8f
 
 * write data, 48 um from the sequencer to each write driver
 Cd0     D0     VSS 9.6f

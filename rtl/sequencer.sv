@@ -32,6 +32,7 @@ module sequencer #(
     output logic WLEN,
     output logic WDEN,
     output logic SAE,
+    output logic SAE_ROW,
     output logic SLEEP_N,
     output logic A0, A1, A2, A3,
     output logic SEL0, SEL1,
@@ -133,7 +134,7 @@ module sequencer #(
   // the threshold, until READ falls with armed.
   logic sensed, sensed_n, read_n;
 
-  always_ff @(posedge SAE or negedge armed)
+  always_ff @(posedge SAE_ROW or negedge armed)
     if (!armed) sensed <= 1'b0;
     else        sensed <= 1'b1;
 
@@ -142,11 +143,17 @@ module sequencer #(
   (* keep *) sg13g2_inv_1    read_inverter (.Y(read_n), .A(READ));
   (* keep *) sg13g2_a21oi_2  sense_driver  (.Y(SAE), .A1(RBLR), .A2(sensed_n), .B1(read_n));
 
+  // SAE back across the array
+  // The threshold gate drives only the column's SAE driver beside it; this
+  // buffer, also beside it, drives the route back to the decoder's select
+  // gates and to the flag and window gates here.
+  (* keep *) sg13g2_buf_4    row_sense_driver (.X(SAE_ROW), .A(SAE));
+
   // wordline enable
   // Falls when SAE or the write-end flag rises; in a write it waits for WDEN.
   logic window, interlock, wordline, wordline_off;
 
-  (* keep *) sg13g2_nor2_1   window_gate     (.Y(window), .A(SAE), .B(written));
+  (* keep *) sg13g2_nor2_1   window_gate     (.Y(window), .A(SAE_ROW), .B(written));
   (* keep *) sg13g2_nand2b_1 interlock_gate  (.Y(interlock), .A_N(WDEN), .B(write));
   (* keep *) sg13g2_and3_1   wordline_gate   (.X(wordline), .A(armed), .B(window), .C(interlock));
   (* keep *) sg13g2_buf_2    wordline_driver (.X(WLEN), .A(wordline));

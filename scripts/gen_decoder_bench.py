@@ -21,9 +21,9 @@ ACCESS_NS = 4.0
 ADDRESS_NS = 1.0           # address change, WLEN low
 WLEN_RISE_NS = 2.0
 WLEN_FALL_NS = 3.5
-SAE_RISE_NS = 3.2          # reads only: SAE takes the wordline down before WLEN falls
+SAE_RISE_NS = 3.4          # reads only: SAE takes the wordline down before WLEN falls
 EDGE_NS = 0.05
-REPLICA_CELLS = 4          # read cells of the replica column on the replica wordline
+REPLICA_CELLS = 8          # read cells of the replica column on the replica wordline
 
 
 def read(k):
@@ -149,7 +149,7 @@ def deck():
         "",
         ".include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
         f".include ../build/xschem/{gen_array.CELL}.spice",
-        *[f".include ../build/xschem/{leaf}.spice" for leaf in ("dec_inv", "dec_nand3", "dec_nor2", "dec_selgate", "dec_wldriver", "dec_rload")],
+        *[f".include ../build/xschem/{leaf}.spice" for leaf in ("dec_inv", "dec_nand3", "dec_nor2", "dec_selgate", "dec_wldriver")],
         ".include ../blocks/decoder.sp",
         "",
         ".options method=gear reltol=1e-4",

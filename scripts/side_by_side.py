@@ -28,7 +28,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 STOP_NS = 40.0
 # the function bench's cells, in the order of its [[bench]] entry
-CELLS = ["bitcell", "bitcell_lean", "retention_switch", "dec_inv", "dec_nand3", "dec_nor2", "dec_rload", "dec_selgate", "dec_wldriver",
+CELLS = ["bitcell", "bitcell_lean", "retention_switch", "dec_inv", "dec_nand3", "dec_nor2", "dec_selgate", "dec_wldriver",
          "precharge", "write_driver", "read_mux", "strongarm", "sr_latch", "col_control"]
 HEADER = """* tt
 .lib {models}/cornerMOSlv.lib mos_tt

@@ -21,7 +21,7 @@ module sequencer_tb;
   logic       rblr_low = 1'b0;   // RBLR pulled low from outside: VDDA still rising, or a strike
 
   // outputs
-  logic       READ, PCH_N, WLEN, WDEN, SAE, SLEEP_N, SEL0, SEL1;
+  logic       READ, PCH_N, WLEN, WDEN, SAE, SAE_ROW, SLEEP_N, SEL0, SEL1;
   logic [3:0] A;
   logic [7:0] D;
 
@@ -39,7 +39,7 @@ module sequencer_tb;
       .ADDR0(ADDR[0]), .ADDR1(ADDR[1]), .ADDR2(ADDR[2]), .ADDR3(ADDR[3]), .ADDR4(ADDR[4]),
       .DIN0(DIN[0]), .DIN1(DIN[1]), .DIN2(DIN[2]), .DIN3(DIN[3]),
       .DIN4(DIN[4]), .DIN5(DIN[5]), .DIN6(DIN[6]), .DIN7(DIN[7]),
-      .WLR, .RBLR(RBLR & ~rblr_low), .READ, .PCH_N, .WLEN, .WDEN, .SAE, .SLEEP_N,
+      .WLR, .RBLR(RBLR & ~rblr_low), .READ, .PCH_N, .WLEN, .WDEN, .SAE, .SAE_ROW, .SLEEP_N,
       .A0(A[0]), .A1(A[1]), .A2(A[2]), .A3(A[3]), .SEL0, .SEL1,
       .D0(D[0]), .D1(D[1]), .D2(D[2]), .D3(D[3]),
       .D4(D[4]), .D5(D[5]), .D6(D[6]), .D7(D[7])

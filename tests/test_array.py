@@ -51,8 +51,9 @@ def test_periphery_lines_follow_the_same_pitch():
     for name in ("Csel0n", "Csel1n", "Cwsel0", "Cwsel1", "Cwdenn", "Csaedrive"):
         assert column[name] == pytest.approx(gen_array.WORDLINE_FF)
     assert column["Crbl0"] == pytest.approx(2 * gen_array.CELL_WIDTH_UM * gen_array.WIRE_FF_PER_UM)
-    for name in ("Cpch_n", "Csae", "Cwden", "Csel0", "Csel1", "Csleep"):
+    for name in ("Cpch_n", "Csae_row", "Cwden", "Csel0", "Csel1", "Csleep"):
         assert top[name] == pytest.approx(gen_array.WORDLINE_FF)
+    assert top["Csae"] == pytest.approx(gen_array.WORDLINE_FF / 4)
     for name in ("Ca0", "Ca1", "Ca2", "Ca3", "Cwlen", "Cwlr"):
         assert top[name] == pytest.approx(gen_array.BITLINE_FF)
 

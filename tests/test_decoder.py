@@ -10,7 +10,7 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BLOCK = ROOT / "blocks" / "decoder.sp"
-LEAVES = ("dec_inv", "dec_nand3", "dec_nor2", "dec_selgate", "dec_wldriver", "dec_rload")
+LEAVES = ("dec_inv", "dec_nand3", "dec_nor2", "dec_selgate", "dec_wldriver")
 RAILS = {"VDD": 1, "VSS": 0}
 WORDLINES = [f"WL{n}" for n in range(32)]
 PORTS = ["A0", "A1", "A2", "A3", "SEL0", "SEL1", "WLEN", "SAE", *WORDLINES, "WLR", "RWL", "VDD", "VSS"]
@@ -198,7 +198,6 @@ def test_leaf_functions(leaves):
                 assert leaves["dec_nand3"].evaluate({"A": a, "B": b, "C": c}) == {"Y": int(not (a and b and c))}
         for select in (0, 1):
             assert leaves["dec_wldriver"].evaluate({"A": a, "SEL": select}) == {"WL": a & select}
-    assert leaves["dec_rload"].outputs == []
 
 
 def test_ports(block):

@@ -429,12 +429,14 @@ def test_crossing_known_answer_and_direction(tmp_path):
         macro.crossing(times, values, 0.6, 0, 60e-9, True)
 
 
-def read_case(tmp_path, delays_ns, differentials_mv, sense=True):
+def read_case(tmp_path, delays_ns, differentials_mv, sense=True, wordline_fall_ns=(2.0, 2.0), phases=False):
     """Two timed reads of words 29 (0xFF) and 31 (0x00), edges at 20 and 30 ns, after a first read at 10 ns.
 
     DOUT bit b reaches its level delays_ns[read][b] after CLK 50% (0.05 ns
     after the edge); the bitlines of the selected columns split by the given
-    differential at the amplifier enable, 1.5 ns after the edge.
+    differential at the amplifier enable, 1.5 ns after the edge. The word's
+    wordline is at 50% 0.8 ns after the edge and falls wordline_fall_ns[read]
+    after it; phases returns the read's parts instead of its access figures.
     """
     steps = [macro.access(False, 31, 0x00), macro.access(False, 29, 0xFF), macro.access(False, 31, 0x00)]
     edges = [10.0, 20.0, 30.0]
@@ -460,8 +462,15 @@ def read_case(tmp_path, delays_ns, differentials_mv, sense=True):
             falls["bl" if low == "blb" else "blb"] += [(edge + 0.5, 1.2), (edge + 4, 1.2)]
         for line, points in falls.items():
             columns[f"v(xdut.{line}{column})"] = sorted(points) + [(50, 1.2)]
+    for word in (29, 31):
+        columns[f"v(xdut.wl{word})"] = [(0, 0.0)]
+    for read, (step, edge) in enumerate(zip(steps[1:], edges[1:])):
+        fall = edge + wordline_fall_ns[read]
+        columns[f"v(xdut.wl{step['word']})"] += [(edge + 0.75, 0.0), (edge + 0.85, 1.2), (fall - 0.05, 1.2), (fall + 0.05, 0.0)]
     for name in list(columns):
         columns[name] = columns[name] + ([(50, columns[name][-1][1])] if columns[name][-1][0] < 50 else [])
+    if phases:
+        return macro.read_phases(ramp_table(tmp_path, columns), steps, edges, 1.2, 1.2)
     return macro.read_figures(ramp_table(tmp_path, columns), steps, edges, 1.2)
 
 
@@ -494,6 +503,33 @@ def test_a_read_without_sense_enable_fails_its_differential(tmp_path):
 def test_a_split_the_wrong_way_is_negative(tmp_path):
     found = read_case(tmp_path, [[1.0] * 8, [1.0] * 8], [200, -100])
     assert macro.least_differential(found) == pytest.approx(-0.100, abs=2e-3)
+
+
+def test_read_phases_known_answer(tmp_path):
+    # CLK 50% at edge + 0.05, WL at + 0.8, SAE at + 1.5, last DOUT at + 0.05 + 1.0, WL down at + 2.0
+    found = read_case(tmp_path, [[1.0] * 7 + [1.2], [1.0] * 8], [200, 150], phases=True)
+    word, clock_to_wordline, wordline_to_sense, sense_to_output, wordline_off, swing = found[0]
+    assert word == 29
+    assert clock_to_wordline == pytest.approx(0.75, abs=2e-3)
+    assert wordline_to_sense == pytest.approx(0.70, abs=2e-3)
+    assert sense_to_output == pytest.approx(-0.25, abs=2e-3)
+    assert wordline_off == pytest.approx(0.50, abs=2e-3)
+    assert swing == pytest.approx(0.200, abs=2e-3)
+    assert found[1][5] == pytest.approx(0.150, abs=2e-3)
+
+
+def test_read_phases_latest_in_both_orders(tmp_path):
+    early_late = read_case(tmp_path, [[1.0] * 8, [1.0] * 8], [200, 300], wordline_fall_ns=(1.8, 2.4), phases=True)
+    late_early = read_case(tmp_path, [[1.0] * 8, [1.0] * 8], [300, 200], wordline_fall_ns=(2.4, 1.8), phases=True)
+    for found in (early_late, late_early):
+        assert macro.latest(found, 4) == pytest.approx(0.90, abs=2e-3)
+        assert max(entry[5] for entry in found) == pytest.approx(0.300, abs=2e-3)
+
+
+def test_read_phases_without_sense_enable_report_the_whole_cycle(tmp_path):
+    found = read_case(tmp_path, [[1.0] * 8, [1.0] * 8], [200, 200], sense=False, phases=True)
+    assert macro.latest(found, 2) == macro.PERIOD_NS
+    assert macro.latest(found, 4) == macro.PERIOD_NS
 
 
 def write_case(tmp_path, crossings, pulse_ns=2.0, undo=False):

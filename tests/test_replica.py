@@ -14,7 +14,7 @@ CELL = ROOT / "build" / "xschem" / "bitcell_lean.spice"
 LEAVES = ["precharge", "write_driver", "read_mux"]
 
 PORTS = ["RWL", "READ", "RBLR", "PCH_N", "VDD", "VDDA", "VSSA", "VSS"]
-ACTIVE = 4
+ACTIVE = 8
 CELLS = 16
 BITLINE_FF = 28.16
 
@@ -132,7 +132,7 @@ def test_source_line_low_in_reads_only(block):
 def test_bitline_load(block):
     _, _, instances, capacitors = block
     cells = sorted(cell for cell, _ in instances.values())
-    assert cells == sorted(LEAVES + ["sg13g2_inv_2"])
+    assert cells == sorted(LEAVES + ["sg13g2_inv_4"])
     by_cell = {cell: nets for cell, nets in instances.values()}
     assert by_cell["precharge"][:2] == ["PCH_N", "RBLR"]
     assert by_cell["write_driver"][4] == "RBLR" and by_cell["write_driver"][:3] == ["VSS", "VSS", "VDD"]
@@ -143,7 +143,7 @@ def test_bitline_load(block):
 
 @pytest.mark.parametrize("old, new", [
     ("XN8_3  RBLR  RWL", "XN8_3  RBLR  VSS "),     # one replica cell too few
-    ("XN8_4  RBLR  VSS ", "XN8_4  RBLR  RWL "),    # one too many
+    ("XN8_8  RBLR  VSS ", "XN8_8  RBLR  RWL "),    # one too many
     ("XN4_2  Q2    VDDA  SRC", "XN4_2  Q2    VDDA  VSSA"),    # a read cell that pulls RBLR in writes
     ("XN4_2  Q2    VDDA", "XN4_2  Q2    VSS "),    # state left floating
     ("XN5_1  VDDA  RWL", "XN5_1  VDDA  VSS"),      # wordline lighter than a real row's
