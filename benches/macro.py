@@ -38,6 +38,7 @@ import time
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
 import gen_array  # noqa: E402
+import metering  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 PERIOD_NS = 10.0
@@ -981,13 +982,16 @@ def timed_run(name, steps, initial, probes, folder, minutes):
 METERED = "simgard_metered"
 
 
-def metered_top(text):
+def metered_top(text, split=None):
     """The macro's top level with each block's VDD and VDDA pins brought out as ports of their own.
 
-    Returns the netlist and the new ports, as (block, supply) pairs. Wire
-    capacitors at the top level stay on the nets that the blocks drive, so
-    their charge counts in the driving block's share.
+    split maps a block's subcircuit to its metered copy and that copy's meter
+    nodes, which become ports of the top level too. Returns the netlist, the
+    new supply ports as (block, supply) pairs and the block of each split
+    subcircuit. Wire capacitors at the top level stay on the nets that the
+    blocks drive, so their charge counts in the driving block's share.
     """
+    split = split or {}
     logical = []
     for line in text.split("\n"):
         if line.startswith("+"):
@@ -996,7 +1000,7 @@ def metered_top(text):
             logical[-1] += " " + line[1:].strip()
         else:
             logical.append(line)
-    lines, supplies, header = [], [], None
+    lines, supplies, owners, header = [], [], {}, None
     for line in logical:
         words = line.split()
         if words[:2] == [".subckt", "simgard"]:
@@ -1004,32 +1008,74 @@ def metered_top(text):
         elif words[:2] == [".ends", "simgard"]:
             line = f".ends {METERED}"
         elif words and words[0][0] in "Xx":
-            block = words[0][1:].lower()
+            block, model = words[0][1:].lower(), words[-1]
             nodes = words[1:-1]
             for supply in ("VDD", "VDDA"):
                 if supply in nodes:
                     nodes = [f"{supply}_{block}" if node == supply else node for node in nodes]
                     supplies.append((block, supply))
-            line = " ".join([words[0], *nodes, words[-1]])
+            if model.lower() in split:
+                owners[model.lower()] = block
+                model, meters = split[model.lower()]
+                nodes += meters
+            line = " ".join([words[0], *nodes, model])
         lines.append(line)
     if header is None or not supplies or f".ends {METERED}" not in lines:
         raise BenchError("the macro top level has no subcircuit line, block instances or end")
+    if missing := [model for model in split if model not in owners]:
+        raise BenchError(f"the macro top level has no instance of {missing[0]}")
     ports = logical[header].split()[2:]
-    lines[header] = " ".join([".subckt", METERED, *ports, *(f"{supply}_{block}" for block, supply in supplies)])
-    return "\n".join(lines), supplies
+    meters = [node for model in split for node in split[model][1]]
+    lines[header] = " ".join([".subckt", METERED, *ports, *(f"{supply}_{block}" for block, supply in supplies), *meters])
+    return "\n".join(lines), supplies, owners
+
+
+KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell"
+
+
+def source_text(path, what):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BenchError(f"{what} {path} is missing")
+    return path.read_text()
+
+
+def metered_blocks(netlist):
+    """The sequencer and the column with VDD meters by group: {subcircuit: (text, meters, notes, grouping)}."""
+    kit = pathlib.Path(os.environ["PDK_ROOT"]) / KIT_CELLS
+    try:
+        kit_cells = metering.subcircuits(source_text(kit / "spice" / "sg13g2_stdcell.spice", "the kit netlist"), "the kit netlist")
+        registers = metering.kit_registers(source_text(kit / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib", "the kit Liberty"))
+        leaves = metering.subcircuits(source_text(netlist, "the cell netlist"), "the cell netlist")
+        sequencer = metering.meter_block(source_text(ROOT / "build" / "sequencer" / "sequencer.spice", "the sequencer netlist"),
+                                         "sequencer", kit_cells, metering.SEQUENCER, registers)
+        column = metering.meter_block(source_text(ROOT / "blocks" / "column.sp", "the column netlist"), "column", leaves, metering.COLUMN)
+    except metering.NetlistError as error:
+        raise BenchError(str(error)) from None
+    return {"sequencer": (*sequencer, metering.SEQUENCER), "column": (*column, metering.COLUMN)}
 
 
 def blocks(folder, minutes):
-    """Each block's share of the energy per access at the corner, over a checkerboard part of the function bench."""
+    """Each block's share of the energy per access at the corner, over a checkerboard part of the function bench.
+
+    The sequencer's and the column's VDD shares are split further by group,
+    and each split must add up to its block's share.
+    """
     vdd, vdda = supplies()
     steps, initial = checkerboard_part(WORDS - PATTERN_WORDS, PATTERN_WORDS)
-    text, meters = metered_top((ROOT / "blocks" / "simgard.sp").read_text())
+    split = metered_blocks(os.environ["SIGNOFF_NETLIST"])
+    text, pins, owners = metered_top((ROOT / "blocks" / "simgard.sp").read_text(),
+                                     {model: (f"{model}_metered", [meter.node for meter in found[1]]) for model, found in split.items()})
     path = pathlib.Path(folder) / "simgard_metered.sp"
-    path.write_text("* Generated by benches/macro.py from the macro top level, one supply a block\n" + text + "\n")
-    names = [f"{block}_{supply.lower()}" for block, supply in meters]
-    top = {"path": path, "nets": names,
-           "sources": [f"V{name} {name} 0 {{{supply.lower()}}}" for name, (_, supply) in zip(names, meters)]}
-    probes = [f"v(DOUT{bit})" for bit in range(BITS)] + [f"i(v{name})" for name in names]
+    path.write_text("* Generated by benches/macro.py from the macro top level, one supply a block and a VDD meter a group of a cell\n"
+                    + "\n\n".join(found[0] for found in split.values()) + "\n\n" + text + "\n")
+    names = [f"{block}_{supply.lower()}" for block, supply in pins]
+    meters = [(model, meter) for model, found in split.items() for meter in found[1]]
+    # each meter sits between its block's supply node and its cells, so the block's source carries its meters' sum
+    top = {"path": path, "nets": names + [meter.node for _, meter in meters],
+           "sources": [f"V{name} {name} 0 {{{supply.lower()}}}" for name, (_, supply) in zip(names, pins)]
+           + [f"V{meter.node} {meter.node} {owners[model]}_vdd 0" for model, meter in meters]}
+    probes = [f"v(DOUT{bit})" for bit in range(BITS)] + [f"i(v{name})" for name in names] + [f"i(v{meter.node})" for _, meter in meters]
     arguments = ("blocks", steps, initial, awake_levels(initial), None, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder, probes)
     timing, _, cpu, stall = simulate_or_rerun(lambda step: deck(*arguments, dout=dout_start(steps), top=top, max_step_ns=step), minutes)
     if stall:
@@ -1037,15 +1083,38 @@ def blocks(folder, minutes):
     table = read_table(folder / "blocks.txt")
     edges = timing.access_edges()
     start, stop = edges[0], edges[-1] + PERIOD_NS
+
+    # block shares
     errors, _ = read_errors(table, steps, edges, vdd)
-    total = 0.0
-    for name, (_, supply) in zip(names, meters):
-        share = supply_energy(table, f"i(v{name})", vdd if supply == "VDD" else vdda, start, stop) / len(steps)
-        total += share
+    shares = {name: supply_energy(table, f"i(v{name})", vdd if supply == "VDD" else vdda, start, stop) / len(steps)
+              for name, (_, supply) in zip(names, pins)}
+    for name, share in shares.items():
         print(f"{name}_pj = {1e12 * share:.4f}")
     print(f"read_errors = {errors}")
-    print(f"energy_pj = {1e12 * total:.4f}")
+    print(f"energy_pj = {1e12 * sum(shares.values()):.4f}")
+
+    # VDD groups
+    metered = {meter.name: supply_energy(table, f"i(v{meter.node})", vdd, start, stop) / len(steps) for _, meter in meters}
+    with open(pathlib.Path(folder) / "blocks_cells.txt", "w") as listing:
+        listing.write("# block cell model group pJ per access\n")
+        for model, meter in meters:
+            listing.write(f"{owners[model]} {meter.cell} {meter.model} {meter.group} {1e12 * metered[meter.name]:.4f}\n")
+    failed = []
+    for model, (_, found, notes, grouping) in split.items():
+        block = owners[model]
+        groups = metering.group_shares(found, metered, grouping)
+        for group, share in groups:
+            print(f"{grouping.prefix}_{group}_pj = {1e12 * share:.4f}")
+        print(f"{block}_residual_pj = {1e12 * (shares[f'{block}_vdd'] - sum(share for _, share in groups)):.2e}")
+        for note in notes:
+            print(note)
+        try:
+            metering.check_split(block, shares[f"{block}_vdd"], groups)
+        except metering.NetlistError as error:
+            failed.append(str(error))
     print(f"cpu_minutes = {cpu / 60:.1f}")
+    if failed:
+        raise BenchError("; ".join(failed))
 
 
 def read(folder, minutes):

@@ -726,12 +726,28 @@ def test_far_cell_wordline_is_the_odd_one_of_its_row():
 def test_metered_top_gives_each_block_its_own_supplies():
     text = "\n".join([".subckt simgard A B VDD VDDA VSS", "Xone A N1 VDD VSS one", "Xtwo N1", "+ B VDD VDDA VSS two",
                       "Cwire N1 VSS 1f", ".ends simgard"])
-    metered, supplies = macro.metered_top(text)
-    assert supplies == [("one", "VDD"), ("two", "VDD"), ("two", "VDDA")]
+    metered, supplies, owners = macro.metered_top(text)
+    assert supplies == [("one", "VDD"), ("two", "VDD"), ("two", "VDDA")] and owners == {}
     lines = metered.split("\n")
     assert lines[0] == ".subckt simgard_metered A B VDD VDDA VSS VDD_one VDD_two VDDA_two"
     assert "Xone A N1 VDD_one VSS one" in lines and "Xtwo N1 B VDD_two VDDA_two VSS two" in lines
     assert "Cwire N1 VSS 1f" in lines and lines[-1] == ".ends simgard_metered"
+
+
+def test_metered_top_puts_a_metered_block_and_its_meters_in_place():
+    text = "\n".join([".subckt simgard A VDD VSS", "Xone A N1 VDD VSS one", "Xtwo N1 VDD VSS two", ".ends simgard"])
+    metered, supplies, owners = macro.metered_top(text, {"two": ("two_metered", ["m_a", "m_b"])})
+    lines = metered.split("\n")
+    assert lines[0] == ".subckt simgard_metered A VDD VSS VDD_one VDD_two m_a m_b"
+    assert "Xtwo N1 VDD_two VSS m_a m_b two_metered" in lines and "Xone A N1 VDD_one VSS one" in lines
+    assert owners == {"two": "two"}
+    with pytest.raises(macro.BenchError, match="no instance of three"):
+        macro.metered_top(text, {"three": ("three_metered", ["m_c"])})
+
+
+def test_a_missing_block_source_fails(tmp_path):
+    with pytest.raises(macro.BenchError, match="is missing"):
+        macro.source_text(tmp_path / "column.sp", "the column netlist")
 
 
 def test_metered_top_rejects_a_top_level_without_its_end():
