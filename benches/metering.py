@@ -55,7 +55,7 @@ SEQUENCER = Grouping("seq", order=(
     "pch_n":           r"PCH_N",
     "read":            r"READ",
     "wlen":            r"WLEN",
-    "sae":             r"SAE",
+    "sae":             r"SAE|SAE_ROW",
     "wden":            r"WDEN",
     "select_lines":    r"SEL\d",
     "address_lines":   r"A\d",
