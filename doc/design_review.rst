@@ -2,7 +2,7 @@
 Simgard design review
 =====================
 
-The plan was read against the specification and the locked rows, with no simulation, and each fault below was fixed in the plan. DR11 to DR21 come from a second reading after the first cell runs, which also used lone-device operating points and lone-cell probes. DR22 to DR31 come from a third reading of the landed macro and its benches, and DR32 to DR36 from a fourth. The table gives the failing case, its severity, the fix and the test or run that covers it. A run named here that does not exist yet is marked as not built.
+The plan was read against the specification and the locked rows, with no simulation, and each fault below was fixed in the plan. DR11 to DR21 come from a second reading after the first cell runs, which also used lone-device operating points and lone-cell probes. DR22 to DR31 come from a third reading of the landed macro and its benches, DR32 to DR36 from a fourth, and DR37 to DR46 from a fifth and a sixth, which read the split wordline and the replica column with one replica run at sf_hot and the bit slice's waveform at tt, and corrected three of the fifth reading's fixes. The table gives the failing case, its severity, the fix and the test or run that covers it. A run named here that does not exist yet is marked as not built.
 
 +------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
 | ID   | Severity | Failing case                               | Fix                                        | Test or run                                   |
@@ -179,4 +179,58 @@ The plan was read against the specification and the locked rows, with no simulat
 |      |          | and 80 um lines, while the MIM landings    | in the array generator, the periphery, the | new loads (design notes, section 5.1);        |
 |      |          | make the cell about 6.0 um by 8.8 um.      | sense bench's reduced array and the block  | tests/test_array.py ties each load to the     |
 |      |          |                                            | benches.                                   | pitch                                         |
++------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
+| DR37 | major    | The threshold gate was a NAND2 of RBLR and | One kit AOI21, SAE = READ and (not RBLR or | Replica bench with a 30 fC strike on RBLR in  |
+|      |          | the inverted sense flag, so SAE followed   | sensed), with READ inverted on its single  | a write (row replica_strike, every corner);   |
+|      |          | RBLR at any time: about 28 fC on RBLR in a | input (DR43).                              | late-VDDA bench (rows late_vdda_hangs and     |
+|      |          | write fired SAE and ended the write early, |                                            | late_vdda_reads, tt and ss_cold); sequencer   |
+|      |          | and an access that started with RBLR low   |                                            | logic test with RBLR held low in a read and a |
+|      |          | (VDDA after VDD) found SAE high and hung   |                                            | write and pulsed low in a write               |
+|      |          | the sequencer.                             |                                            |                                               |
++------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
+| DR38 | major    | The replica wordline's load cells carried  | The replica column's eight read cells are  | Decoder bench prints the replica wordline's   |
+|      |          | 52% of a split row's access gate area, and | the replica row's load, a split row's 32   | lag behind the far wordline (rwl_lag_min_ns,  |
+|      |          | the decoder bench loaded WLR with 4.8 fF   | access gates; dec_rload is gone; the       | rwl_lag_max_ns) at every corner;              |
+|      |          | where the macro has 28.16 fF.              | decoder bench loads WLR with 28.16 fF and  | tests/test_replica.py checks the gate count   |
+|      |          |                                            | RWL with the eight cells' gates.           |                                               |
++------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
+| DR39 | major    | SAE was set by gate delays, not by the     | The threshold gate sits beside the         | Read bench: differential at SAE, wordline     |
+|      |          | replica, the read bitlines swung fully,    | column's SAE driver and drives only it and | fall after SAE and bitline swing at every     |
+|      |          | and the sequencer's energy had no account  | a buffer (SAE_ROW) back to the decoder;    | corner; blocks bench by group; energy row     |
+|      |          | by net.                                    | SAE gates the select lines (DR42); the     | (unmet, design notes, section 9)              |
+|      |          |                                            | blocks bench splits the sequencer's and    |                                               |
+|      |          |                                            | the column's VDD by net.                   |                                               |
++------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
+| DR40 | minor    | The clamp is a follower, so the loop bench | clamp_phase_margin is met by construction  | regloop; tests/test_regulator.py (a loop with |
+|      |          | reported 0 degrees where no unity crossing | while the clamp is a follower (README); a  | a crossing and one without); regstep's        |
+|      |          | exists.                                    | loop run with no unity-gain crossing stops | ringing row                                   |
+|      |          |                                            | with an error.                             |                                               |
++------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
+| DR41 | minor    | The step capacitors take about 4,100 um2   | The step capacitors are placed over the    | Drawn floorplan, not built; ports table       |
+|      |          | beside the array; SLEEP rising just after  | periphery in the drawn floorplan (design   |                                               |
+|      |          | an enabled edge turns the footer off mid-  | notes, section 9); SLEEP has EN's set-up   |                                               |
+|      |          | access.                                    | and hold to CLK (README, ports).           |                                               |
++------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
+| DR42 | major    | SAE reached the wordline through nine      | SAE gates the buffered select lines        | Decoder bench (wl_off_sae_ns); read bench     |
+|      |          | stages, 0.76 ns at tt.                     | (dec_selgate), so the read wordline and    | (wordline fall after SAE, bitline swing) at   |
+|      |          |                                            | the replica row's wordline fall three      | every corner; decoder logic test with SAE     |
+|      |          |                                            | stages after SAE_ROW.                      | high                                          |
++------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
+| DR43 | major    | A NAND3 of RBLR, the flag and READ holds   | The AOI21 of DR37.                         | Sequencer logic test; function bench's DOUT   |
+|      |          | SAE high whenever READ is low.             |                                            | check across writes; replica bench            |
++------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
+| DR44 | major    | A replica wordline started ahead of the    | The replica cells hang on the replica      | Decoder bench (replica wordline lag) and read |
+|      |          | decoder fires SAE about when the far       | row's own wordline; their source line SRC  | bench (differential at SAE) at every corner;  |
+|      |          | wordline rises.                            | is held high outside reads by a kit        | tests/test_replica.py (source line driven by  |
+|      |          |                                            | inverter of READ, so the row still rises   | READ)                                         |
+|      |          |                                            | in writes for the write window.            |                                               |
++------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
+| DR45 | major    | The VDDA line has a floor of about 0.45 pJ | VDDA budgeted at 0.55 pJ and the total at  | Blocks bench by group; energy row (unmet,     |
+|      |          | before any read swing, above its 0.35 pJ   | 1.80 pJ; the row is listed after its third | signoff/pending)                              |
+|      |          | budget.                                    | attempt with this arithmetic.              |                                               |
++------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
+| DR46 | minor    | At 100 mV at SAE the sense margin at       | The replica column is placed as a          | Read bench; sense_margin; drawn array's       |
+|      |          | ss_cold is 6 mV; the replica bitline is a  | seventeenth column beside the array        | extracted read, not built                     |
+|      |          | lumped load outside the array.             | (design notes, section 9); the             |                                               |
+|      |          |                                            | differential at SAE stays above 150 mV.    |                                               |
 +------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
