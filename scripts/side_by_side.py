@@ -215,8 +215,8 @@ def solver_figures(log):
             found[key] = float(match[0]) if key == "analysis_s" else int(match[0])
         except ValueError:
             raise RunError(f"{label} is not a number: {match[0][:30]}") from None
-    if found["accepted"] + found["rejected"] <= 0 or found["points"] <= 0:
-        raise RunError("the log counts no time points")
+    if found["accepted"] <= 0 or found["points"] != found["accepted"] + found["rejected"]:
+        raise RunError(f"the log's time points ({found['points']}) are not its accepted and rejected ones added")
     return found
 
 
@@ -311,8 +311,9 @@ def run_figures(folder, part, steps, timing, vdd):
 
 def settings_table(results, names, corners):
     """Lines of the settings table; results[(name, corner)] as run_figures returns, names[0] the reference."""
-    lines = ["| Setting | Corner | Time points | Iterations | Rejected | CPU s | CPU vs reference | Largest DOUT difference ps | "
-             "Crossings lost or gained | Read bits changed |", "|---|---|---|---|---|---|---|---|---|---|"]
+    # ngspice's transient time points count the rejected ones too
+    lines = ["| Setting | Corner | Time points | Accepted | Rejected | Iterations | CPU s | CPU vs reference | Largest DOUT difference ps | "
+             "Crossings lost or gained | Read bits changed |", "|---|---|---|---|---|---|---|---|---|---|---|"]
     for corner in corners:
         reference = results[(names[0], corner)]
         for name in names:
@@ -320,7 +321,7 @@ def settings_table(results, names, corners):
             largest, lost = compare(reference["crossings"], found["crossings"])
             changed = sorted(set(reference["wrong"]) ^ set(found["wrong"]))
             share = 100 * (found["cpu_s"] / reference["cpu_s"] - 1)
-            lines.append(f"| {name} | {corner} | {found['points']} | {found['iterations']} | {found['rejected']} | {found['cpu_s']:.0f} | "
+            lines.append(f"| {name} | {corner} | {found['points']} | {found['accepted']} | {found['rejected']} | {found['iterations']} | {found['cpu_s']:.0f} | "
                          f"{share:+.1f}% | {1e12 * largest:.1f} | {len(lost)} | {len(changed)} |")
     return lines
 

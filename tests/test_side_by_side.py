@@ -48,13 +48,14 @@ CASES = pathlib.Path(__file__).resolve().parent / "cases" / "side_by_side"
 
 def test_solver_figures_known_answer():
     found = side_by_side.solver_figures((CASES / "solver.log").read_text())
-    assert found == {"points": 2113, "iterations": 9687, "accepted": 2113, "rejected": 481, "analysis_s": 512.318}
+    assert found == {"points": 2594, "iterations": 9687, "accepted": 2113, "rejected": 481, "analysis_s": 512.318}
 
 
 @pytest.mark.parametrize("old, new", [
     ("Rejected timepoints = 481\n", ""),                                                  # a count missing
     ("Transient iterations = 9687", "Transient iterations = 9687\nTransient iterations = 12"),  # a count twice
-    ("Transient timepoints = 2113", "Transient timepoints = 2l13"),                       # not a number
+    ("Transient timepoints = 2594", "Transient timepoints = 2S94"),                       # not a number
+    ("Accepted timepoints = 2113", "Accepted timepoints = 2213"),                          # counts that do not add up
     ("Total analysis time (seconds) = 512.318", "Total analysis time (seconds) ="),       # cut short
     ("Rejected timepoints = 481", "Rejected timepoints = 481\nError: timestep too small"),  # a stall
 ])
@@ -131,12 +132,12 @@ def test_compare_counts_a_lost_crossing():
 
 
 def test_settings_table_known_answer():
-    base = {"points": 2000, "iterations": 9000, "rejected": 400, "cpu_s": 600.0, "crossings": {(0, 0): 12.0e-9, (0, 1): 13.0e-9}, "wrong": []}
-    other = {"points": 1500, "iterations": 7000, "rejected": 300, "cpu_s": 450.0, "crossings": {(0, 0): 12.0e-9, (0, 1): 13.0025e-9},
+    base = {"points": 2000, "accepted": 1600, "iterations": 9000, "rejected": 400, "cpu_s": 600.0, "crossings": {(0, 0): 12.0e-9, (0, 1): 13.0e-9}, "wrong": []}
+    other = {"points": 1500, "accepted": 1200, "iterations": 7000, "rejected": 300, "cpu_s": 450.0, "crossings": {(0, 0): 12.0e-9, (0, 1): 13.0025e-9},
              "wrong": [(0, 1)]}
     lines = side_by_side.settings_table({("reference", "tt"): base, ("loose", "tt"): other}, ["reference", "loose"], ["tt"])
-    assert lines[2] == "| reference | tt | 2000 | 9000 | 400 | 600 | +0.0% | 0.0 | 0 | 0 |"
-    assert lines[3] == "| loose | tt | 1500 | 7000 | 300 | 450 | -25.0% | 2.5 | 0 | 1 |"
+    assert lines[2] == "| reference | tt | 2000 | 1600 | 400 | 9000 | 600 | +0.0% | 0.0 | 0 | 0 |"
+    assert lines[3] == "| loose | tt | 1500 | 1200 | 300 | 7000 | 450 | -25.0% | 2.5 | 0 | 1 |"
     rows = side_by_side.crossing_lines({("reference", "tt"): base, ("loose", "tt"): other}, ["reference", "loose"], "tt")
     assert rows[2:] == ["| 0 | 0 | 12.0000 | +0.0 |", "| 0 | 1 | 13.0000 | +2.5 |"]
 
