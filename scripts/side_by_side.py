@@ -288,7 +288,7 @@ def run_one(path, minutes):
     return log.read_text(errors="replace"), cpu
 
 
-def run_figures(folder, part, steps, timing, vdd):
+def run_figures(folder, part, steps, timing, vdd, vdda):
     """Solver figures, CPU seconds, crossings and wrong read bits of one finished run folder."""
     import macro
     log = folder / f"{part}.log"
@@ -306,6 +306,13 @@ def run_figures(folder, part, steps, timing, vdd):
     edges = timing.access_edges()
     result["crossings"] = dout_crossings(table, steps, edges, vdd)
     result["wrong"] = read_bits(table, steps, edges, vdd)
+    # the part's own share of the function bench's energy_pj and vssa_peak_mv
+    try:
+        supply = macro.energy(table, edges[0], edges[-1] + macro.PERIOD_NS, vdd, vdda)
+        result["energy_pj"] = 1e12 * sum(supply) / len(steps)
+        result["vssa_peak_mv"] = 1e3 * macro.peak(table, "v(xdut.vssa)", edges[0], edges[-1] + macro.PERIOD_NS)
+    except (macro.BenchError, KeyError) as error:
+        raise RunError(f"{folder}: no energy or VSSA figure: {error}") from None
     return result
 
 
@@ -313,7 +320,8 @@ def settings_table(results, names, corners):
     """Lines of the settings table; results[(name, corner)] as run_figures returns, names[0] the reference."""
     # ngspice's transient time points count the rejected ones too
     lines = ["| Setting | Corner | Time points | Accepted | Rejected | Iterations | CPU s | CPU vs reference | Largest DOUT difference ps | "
-             "Crossings lost or gained | Read bits changed |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+             "Crossings lost or gained | Read bits changed | Energy pJ | Energy difference pJ | VSSA peak difference mV |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for corner in corners:
         reference = results[(names[0], corner)]
         for name in names:
@@ -322,7 +330,8 @@ def settings_table(results, names, corners):
             changed = sorted(set(reference["wrong"]) ^ set(found["wrong"]))
             share = 100 * (found["cpu_s"] / reference["cpu_s"] - 1)
             lines.append(f"| {name} | {corner} | {found['points']} | {found['accepted']} | {found['rejected']} | {found['iterations']} | {found['cpu_s']:.0f} | "
-                         f"{share:+.1f}% | {1e12 * largest:.1f} | {len(lost)} | {len(changed)} |")
+                         f"{share:+.1f}% | {1e12 * largest:.1f} | {len(lost)} | {len(changed)} | {found['energy_pj']:.4f} | "
+                         f"{found['energy_pj'] - reference['energy_pj']:+.4f} | {found['vssa_peak_mv'] - reference['vssa_peak_mv']:+.2f} |")
     return lines
 
 
@@ -358,7 +367,8 @@ def settings(folder, corners, chosen, part, minutes, run=True, parallel=2):
             failures = [str(future.exception()) for future in done if future.exception()]
         if failures:
             raise RunError("; ".join(failures))
-    results = {key: run_figures(where, part, steps, timing, CORNERS[key[1]]["vdd"]) for key, (where, _, steps, timing) in jobs.items()}
+    results = {key: run_figures(where, part, steps, timing, CORNERS[key[1]]["vdd"], CORNERS[key[1]]["vdda"])
+               for key, (where, _, steps, timing) in jobs.items()}
     lines = [f"Part {part}, reference {chosen[0][1]}" + (f" tmax={chosen[0][2]:g}n" if chosen[0][2] else ""), ""]
     lines += settings_table(results, names, corners)
     for corner in corners:
