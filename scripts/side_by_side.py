@@ -20,6 +20,7 @@ Usage:
     python3 scripts/side_by_side.py settings FOLDER --corners tt,ss_cold \
         --setting "reference=method=gear reltol=1e-3 klu" --setting "trtol10=method=gear reltol=1e-3 klu trtol=10"
     python3 scripts/side_by_side.py report FOLDER ...      the same figures from runs already in FOLDER
+    python3 scripts/side_by_side.py settings FOLDER ... --only lean   run one more setting beside those in FOLDER
 """
 
 import argparse
@@ -388,8 +389,8 @@ def crossing_lines(results, names, corner):
     return lines
 
 
-def settings(folder, corners, chosen, part, minutes, run=True, parallel=2):
-    """Run (or only read) every setting at every corner; returns the report lines."""
+def settings(folder, corners, chosen, part, minutes, run=True, parallel=2, only=None):
+    """Run (or only read) every setting at every corner, or only the named ones; returns the report lines."""
     names = [name for name, _, _ in chosen]
     if len(set(names)) != len(names):
         raise RunError("two settings share a name")
@@ -398,16 +399,19 @@ def settings(folder, corners, chosen, part, minutes, run=True, parallel=2):
     for name, options, tmax in chosen:
         for corner in corners:
             where = folder / corner / name
-            path, steps, timing = part_deck(where, corner, options, tmax, part) if run else (where / f"{part}.sp", *part_steps(part))
-            jobs[(name, corner)] = (where, path, steps, timing)
+            runs = run and (only is None or name in only)
+            path, steps, timing = part_deck(where, corner, options, tmax, part) if runs else (where / f"{part}.sp", *part_steps(part))
+            jobs[(name, corner)] = (where, path, steps, timing, runs)
+    if only is not None and not set(only) <= set(names):
+        raise RunError(f"no setting named {', '.join(sorted(set(only) - set(names)))}")
     if run:
         with concurrent.futures.ThreadPoolExecutor(parallel) as pool:
-            done = [pool.submit(run_one, path, minutes) for _, path, _, _ in jobs.values()]
+            done = [pool.submit(run_one, path, minutes) for _, path, _, _, runs in jobs.values() if runs]
             failures = [str(future.exception()) for future in done if future.exception()]
         if failures:
             raise RunError("; ".join(failures))
     results = {key: run_figures(where, part, steps, timing, CORNERS[key[1]]["vdd"], CORNERS[key[1]]["vdda"])
-               for key, (where, _, steps, timing) in jobs.items()}
+               for key, (where, _, steps, timing, _) in jobs.items()}
     lines = [f"Part {part}, reference {chosen[0][1]}" + (f" tmax={chosen[0][2]:g}n" if chosen[0][2] else ""), ""]
     lines += settings_table(results, names, corners)
     for corner in corners:
@@ -433,12 +437,14 @@ def main(argv=None):
     parser.add_argument("--part", default="pattern0")
     parser.add_argument("--minutes", type=float, default=60.0)
     parser.add_argument("--parallel", type=int, default=2)
+    parser.add_argument("--only", help="run only these settings (comma-separated); the others' runs must be in the folder already")
     args = parser.parse_args(argv)
     if args.mode in ("settings", "report"):
         chosen = [parse_setting(text) for text in args.setting]
         if len(chosen) < 2:
             raise RunError("give the reference and at least one other setting")
-        lines = settings(args.deck.resolve(), args.corners.split(","), chosen, args.part, args.minutes, args.mode == "settings", args.parallel)
+        lines = settings(args.deck.resolve(), args.corners.split(","), chosen, args.part, args.minutes, args.mode == "settings", args.parallel,
+                         args.only.split(",") if args.only else None)
         print("\n".join(lines))
         return 0
     if args.mode == "deck":

@@ -177,3 +177,9 @@ def test_loads_setting_parse():
     assert side_by_side.parse_setting("lean=method=gear klu loads=gate") == ("lean", "method=gear klu loads=gate", None)
     with pytest.raises(side_by_side.RunError):
         side_by_side.parse_setting("lean=method=gear klu loads=cap")
+
+
+def test_only_a_setting_that_is_listed_runs(tmp_path):
+    with pytest.raises(side_by_side.RunError):
+        side_by_side.main(["settings", str(tmp_path), "--corners", "tt", "--setting", "reference=method=gear klu",
+                           "--setting", "lean=method=gear klu loads=gate", "--only", "leaner"])
