@@ -359,9 +359,10 @@ def run_figures(folder, part, steps, timing, vdd, vdda):
 def settings_table(results, names, corners):
     """Lines of the settings table; results[(name, corner)] as run_figures returns, names[0] the reference."""
     # ngspice's transient time points count the rejected ones too
-    lines = ["| Setting | Corner | Time points | Accepted | Rejected | Iterations | CPU s | CPU vs reference | Largest DOUT difference ps | "
+    lines = ["| Setting | Corner | Time points | Accepted | Rejected | Iterations | Iterations vs reference | CPU s | CPU vs reference | "
+             "Analysis ms an iteration | Largest DOUT difference ps | "
              "Crossings lost or gained | Read bits changed | Energy pJ | Energy difference pJ | VSSA peak difference mV |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for corner in corners:
         reference = results[(names[0], corner)]
         for name in names:
@@ -369,8 +370,10 @@ def settings_table(results, names, corners):
             largest, lost = compare(reference["crossings"], found["crossings"])
             changed = sorted(set(reference["wrong"]) ^ set(found["wrong"]))
             share = 100 * (found["cpu_s"] / reference["cpu_s"] - 1)
-            lines.append(f"| {name} | {corner} | {found['points']} | {found['accepted']} | {found['rejected']} | {found['iterations']} | {found['cpu_s']:.0f} | "
-                         f"{share:+.1f}% | {1e12 * largest:.1f} | {len(lost)} | {len(changed)} | {found['energy_pj']:.4f} | "
+            fewer = 100 * (found["iterations"] / reference["iterations"] - 1)
+            each = 1e3 * found["analysis_s"] / found["iterations"]
+            lines.append(f"| {name} | {corner} | {found['points']} | {found['accepted']} | {found['rejected']} | {found['iterations']} | {fewer:+.1f}% | "
+                         f"{found['cpu_s']:.0f} | {share:+.1f}% | {each:.1f} | {1e12 * largest:.1f} | {len(lost)} | {len(changed)} | {found['energy_pj']:.4f} | "
                          f"{found['energy_pj'] - reference['energy_pj']:+.4f} | {found['vssa_peak_mv'] - reference['vssa_peak_mv']:+.2f} |")
     return lines
 

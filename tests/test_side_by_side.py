@@ -132,13 +132,13 @@ def test_compare_counts_a_lost_crossing():
 
 
 def test_settings_table_known_answer():
-    base = {"points": 2000, "accepted": 1600, "iterations": 9000, "rejected": 400, "cpu_s": 600.0, "crossings": {(0, 0): 12.0e-9, (0, 1): 13.0e-9}, "wrong": [],
+    base = {"points": 2000, "accepted": 1600, "iterations": 9000, "rejected": 400, "cpu_s": 600.0, "analysis_s": 580.0, "crossings": {(0, 0): 12.0e-9, (0, 1): 13.0e-9}, "wrong": [],
             "energy_pj": 3.2612, "vssa_peak_mv": 12.5}
-    other = {"points": 1500, "accepted": 1200, "iterations": 7000, "rejected": 300, "cpu_s": 450.0, "crossings": {(0, 0): 12.0e-9, (0, 1): 13.0025e-9},
+    other = {"points": 1500, "accepted": 1200, "iterations": 7000, "rejected": 300, "cpu_s": 450.0, "analysis_s": 441.0, "crossings": {(0, 0): 12.0e-9, (0, 1): 13.0025e-9},
              "wrong": [(0, 1)], "energy_pj": 3.2599, "vssa_peak_mv": 12.75}
     lines = side_by_side.settings_table({("reference", "tt"): base, ("loose", "tt"): other}, ["reference", "loose"], ["tt"])
-    assert lines[2] == "| reference | tt | 2000 | 1600 | 400 | 9000 | 600 | +0.0% | 0.0 | 0 | 0 | 3.2612 | +0.0000 | +0.00 |"
-    assert lines[3] == "| loose | tt | 1500 | 1200 | 300 | 7000 | 450 | -25.0% | 2.5 | 0 | 1 | 3.2599 | -0.0013 | +0.25 |"
+    assert lines[2] == "| reference | tt | 2000 | 1600 | 400 | 9000 | +0.0% | 600 | +0.0% | 64.4 | 0.0 | 0 | 0 | 3.2612 | +0.0000 | +0.00 |"
+    assert lines[3] == "| loose | tt | 1500 | 1200 | 300 | 7000 | -22.2% | 450 | -25.0% | 63.0 | 2.5 | 0 | 1 | 3.2599 | -0.0013 | +0.25 |"
     rows = side_by_side.crossing_lines({("reference", "tt"): base, ("loose", "tt"): other}, ["reference", "loose"], "tt")
     assert rows[2:] == ["| 0 | 0 | 12.0000 | +0.0 |", "| 0 | 1 | 13.0000 | +2.5 |"]
 
