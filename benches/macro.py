@@ -444,6 +444,40 @@ def precharged(columns):
     return ".ic " + " ".join(f"v(xdut.{line}{column})={{vdda}}" for line in ("bl", "blb") for column in range(columns)) + " v(xdut.rblr)={vdda}"
 
 
+# The DOUT load is a kit register's D input. Its D pin gates only the input
+# NAND of D and RESET_B, so the bench keeps those four devices, copied from the
+# kit netlist, and leaves out the other 28, which a held clock leaves idle.
+REGISTER = "sg13g2_dfrbpq_1"
+REGISTER_INPUT = ("XN0", "XN1", "XP0", "XP1")
+
+
+def register_input(stdcells):
+    """The kit register's input NAND as the subcircuit register_input D RESET_B VDD VSS."""
+    try:
+        text = pathlib.Path(stdcells).read_text()
+    except OSError as error:
+        raise BenchError(f"no kit cell netlist: {error}") from error
+    body = re.search(rf"^\.subckt {REGISTER} (.*?)^\.ends", text, re.M | re.S | re.I)
+    if not body:
+        raise BenchError(f"no {REGISTER} in {stdcells}")
+    devices = [line for line in body[1].split("\n") if line.split()[:1] and line.split()[0] in REGISTER_INPUT]
+    if sorted(line.split()[0] for line in devices) != sorted(REGISTER_INPUT) or not all(" D " in line or " RESET_B " in line for line in devices):
+        raise BenchError(f"{REGISTER} in {stdcells} has no input NAND of the expected devices")
+    return [".subckt register_input D RESET_B VDD VSS", *devices, ".ends register_input"]
+
+
+def output_loads(stdcells):
+    """Every DOUT loaded by a kit register's D input and 10 fF."""
+    lines = register_input(stdcells)
+    for bit in range(BITS):
+        lines += [f"Xload{bit} DOUT{bit} vbench vbench 0 register_input", f"Cload{bit} DOUT{bit} 0 10f"]
+    return lines
+
+
+def kit_cells():
+    return pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
 INPUTS = ["CLK", "RST_N", "EN", "SLEEP", "WE"] + [f"ADDR{n}" for n in range(5)] + [f"DIN{n}" for n in range(BITS)]
 
 
@@ -457,9 +491,7 @@ def write_macro_deck(name, sources, levels, vssa, header, netlist, folder, stop_
     """
     buffers = [f"Xdrive_{pin.lower()} {pin} {pin.lower()}_src vbench 0 sg13g2_buf_1" for pin in INPUTS]
     outputs = " ".join(f"DOUT{n}" for n in range(BITS))
-    loads = []
-    for bit in range(BITS):
-        loads += [f"Xload{bit} load_q{bit} 0 DOUT{bit} vbench vbench 0 sg13g2_dfrbpq_1", f"Cload{bit} DOUT{bit} 0 10f"]
+    loads = output_loads(kit_cells())
     bitlines = precharged(16)
     # At 0 V the predecode lines would select every row and raise all 16 wordlines for the first 0.2 ns
     predecode = ".ic " + " ".join(f"v(xdut.xdecoder.{line})={{vdd}}" for line in PREDECODE_LINES)

@@ -169,9 +169,7 @@ def deck(name, header, netlist, folder):
     buffers = [f"Xdrive_{pin.lower()} {pin} {pin.lower()}_src vbench 0 sg13g2_buf_1" for pin in ["CLK", *inputs]]
     pins = "CLK RST_N EN SLEEP WE " + " ".join(f"ADDR{n}" for n in range(5)) + " " + " ".join(f"DIN{n}" for n in range(BITS))
     outputs = " ".join(f"DOUT{n}" for n in range(BITS))
-    loads = []
-    for bit in range(BITS):
-        loads += [f"Xload{bit} load_q{bit} 0 DOUT{bit} vbench vbench 0 sg13g2_dfrbpq_1", f"Cload{bit} DOUT{bit} 0 10f"]
+    loads = macro.output_loads(macro.kit_cells())
     bitlines = macro.precharged(gen_array.COLUMNS)
     saved = " ".join(probes())
     control = ["set num_threads=1", "save " + saved, f"tran 1n {timing.stop():.3f}n uic", "set wr_singlescale",

@@ -20,7 +20,7 @@ Usage:
     python3 scripts/side_by_side.py settings FOLDER --corners tt,ss_cold \
         --setting "reference=method=gear reltol=1e-3 klu" --setting "trtol10=method=gear reltol=1e-3 klu trtol=10"
     python3 scripts/side_by_side.py report FOLDER ...      the same figures from runs already in FOLDER
-    python3 scripts/side_by_side.py settings FOLDER ... --only lean   run one more setting beside those in FOLDER
+    python3 scripts/side_by_side.py settings FOLDER ... --only NAME   run one more setting beside those in FOLDER
 """
 
 import argparse
@@ -161,10 +161,9 @@ def table(rows):
 # ------------------------------------------------------------------------------
 
 def parse_setting(text):
-    """NAME=OPTIONS, where OPTIONS may hold tmax=Xn, the largest step on the tran line, and loads=gate.
+    """NAME=OPTIONS, where OPTIONS may hold tmax=Xn, the largest step on the tran line.
 
-    Returns (name, options, tmax in ns or None); loads=gate stays in the
-    options for part_deck, which takes it out.
+    Returns (name, options, tmax in ns or None).
     """
     name, _, options = text.partition("=")
     if not re.fullmatch(r"\w+", name) or not options.strip():
@@ -176,48 +175,15 @@ def parse_setting(text):
             tmax = float(match[1])
         elif word.startswith("tmax"):
             raise RunError(f"tmax is given in ns, as tmax=2n, not {word!r}")
-        elif word.startswith("loads=") and word != LEAN_LOADS:
-            raise RunError(f"the one other load is {LEAN_LOADS}, not {word!r}")
         else:
             words.append(word)
     return name, " ".join(words), tmax
-
-
-# The DOUT load is a kit register's D input. Its D pin gates only the input
-# NAND of D and RESET_B, so loads=gate keeps those four devices and drops the
-# other 28, which a held clock leaves idle.
-LEAN_LOADS = "loads=gate"
-REGISTER = "sg13g2_dfrbpq_1"
-REGISTER_INPUT = ("XN0", "XN1", "XP0", "XP1")
-
-
-def register_input(stdcells):
-    """The register's input NAND as a subcircuit, its devices copied from the kit netlist."""
-    text = pathlib.Path(stdcells).read_text()
-    body = re.search(rf"^\.subckt {REGISTER} (.*?)^\.ends", text, re.M | re.S | re.I)
-    if not body:
-        raise RunError(f"no {REGISTER} in {stdcells}")
-    devices = [line for line in body[1].split("\n") if line.split()[:1] and line.split()[0] in REGISTER_INPUT]
-    if sorted(line.split()[0] for line in devices) != sorted(REGISTER_INPUT):
-        raise RunError(f"{REGISTER} has no input NAND of the expected devices")
-    return [".subckt register_input D RESET_B VDD VSS", *devices, ".ends register_input"]
-
-
-def lean_loads(text, stdcells):
-    """The deck with each DOUT load register replaced by its input NAND."""
-    load = re.compile(rf"^Xload(\d) load_q\d 0 DOUT(\d) vbench vbench 0 {REGISTER}$", re.M)
-    if len(load.findall(text)) != 8:
-        raise RunError("the deck does not hold eight DOUT load registers")
-    text = load.sub(lambda match: f"Xload{match[1]} DOUT{match[2]} vbench vbench 0 register_input", text)
-    return text.replace("\n* output loads", "\n" + "\n".join(register_input(stdcells)) + "\n\n* output loads", 1)
 
 
 def part_deck(folder, corner, options, tmax_ns, part):
     """One whole function part at one corner under the given options, in a folder of its own."""
     import macro
     folder.mkdir(parents=True, exist_ok=True)
-    lean = LEAN_LOADS in options.split()
-    options = " ".join(word for word in options.split() if word != LEAN_LOADS)
     (folder / "header.spice").write_text(header(corner, options))
     write_cells(folder / "cells.spice")
     (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=kit() / "osdi"))
@@ -234,8 +200,6 @@ def part_deck(folder, corner, options, tmax_ns, part):
     if tmax_ns is not None:
         text = tran.sub(lambda match: f"tran {TSTEP_NS:g}n {match[1]}n 0 {tmax_ns:g}n uic", text)
     text = re.sub(r"^rusage time tranpoints traniter$", STATISTICS, text, flags=re.M)
-    if lean:
-        text = lean_loads(text, pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     path.write_text(text)
     return path, steps, timing
 

@@ -10,6 +10,8 @@ import pytest
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
 import macro  # noqa: E402
 
+CASES = pathlib.Path(__file__).resolve().parent / "cases" / "macro"
+
 
 # ------------------------------------------------------------------------------
 # Patterns
@@ -624,6 +626,7 @@ def test_a_stall_is_told_apart_from_other_failures(tmp_path, monkeypatch):
 
 def test_the_rerun_of_a_stalled_part_caps_its_step(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/nokit")
+    monkeypatch.setattr(macro, "kit_cells", lambda: CASES / "register.spice")
     steps, initial = macro.read_part()
     levels = macro.awake_levels(initial)
     plain, _ = macro.deck("plain", steps, initial, levels, None, "h.spice", "n.spice", tmp_path)
@@ -672,6 +675,7 @@ def test_retention_deck_measures_the_switch_supply(tmp_path):
 
 def test_the_wake_deck_holds_vssa_and_ref_until_before_sleep_falls(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/nokit")
+    monkeypatch.setattr(macro, "kit_cells", lambda: CASES / "register.spice")
     steps, initial = macro.wake_part()
     levels = macro.awake_levels(initial)
     path, timing = macro.deck("wake", steps, initial, levels, 0.4, "h.spice", "n.spice", tmp_path, switch={"ref": 0.3})
@@ -683,6 +687,7 @@ def test_the_wake_deck_holds_vssa_and_ref_until_before_sleep_falls(tmp_path, mon
 
 def test_an_awake_deck_has_no_start_clamp(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/nokit")
+    monkeypatch.setattr(macro, "kit_cells", lambda: CASES / "register.spice")
     steps, initial = macro.read_part()
     path, _ = macro.deck("read", steps, initial, macro.awake_levels(initial), None, "h.spice", "n.spice", tmp_path)
     assert "Sclamp" not in path.read_text()
@@ -690,6 +695,7 @@ def test_an_awake_deck_has_no_start_clamp(tmp_path, monkeypatch):
 
 def test_every_deck_starts_the_predecode_lines_idle(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/nokit")
+    monkeypatch.setattr(macro, "kit_cells", lambda: CASES / "register.spice")
     steps, initial = macro.read_part()
     path, _ = macro.deck("read", steps, initial, macro.awake_levels(initial), None, "h.spice", "n.spice", tmp_path)
     cards = [line for line in path.read_text().split("\n") if "xdecoder" in line]
@@ -791,3 +797,27 @@ def test_metered_top_rejects_a_top_level_without_its_end():
         macro.metered_top(".subckt simgard A VDD VSS\nXone A VDD VSS one\n")
     with pytest.raises(macro.BenchError):
         macro.metered_top("+ A VDD\n")
+
+
+
+def test_output_loads_keep_the_register_input_nand():
+    lines = macro.output_loads(CASES / "register.spice")
+    text = "\n".join(lines)
+    assert "sg13g2_dfrbpq_1" not in text
+    assert sum(line.endswith("vbench vbench 0 register_input") for line in lines) == 8 and "Xload7 DOUT7 vbench vbench 0 register_input" in lines
+    body = text.split(".subckt register_input", 1)[1].split(".ends register_input", 1)[0]
+    assert sorted(line.split()[0] for line in body.strip().split("\n")[1:]) == ["XN0", "XN1", "XP0", "XP1"]
+    assert sum(line.startswith("Cload") for line in lines) == 8
+
+
+def test_output_loads_need_the_whole_input_nand(tmp_path):
+    broken = tmp_path / "register.spice"
+    broken.write_text((CASES / "register.spice").read_text().replace("XN1 ", "XN9 "))
+    with pytest.raises(macro.BenchError):
+        macro.output_loads(broken)
+    with pytest.raises(macro.BenchError):
+        macro.output_loads(CASES / "missing.spice")
+    empty = tmp_path / "empty.spice"
+    empty.write_text("* no register here\n")
+    with pytest.raises(macro.BenchError):
+        macro.output_loads(empty)

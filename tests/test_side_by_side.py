@@ -47,7 +47,7 @@ CASES = pathlib.Path(__file__).resolve().parent / "cases" / "side_by_side"
 
 
 def test_solver_figures_known_answer():
-    found = side_by_side.solver_figures((CASES / "solver.log").read_text())
+    found = side_by_side.solver_figures((CASES / "solver_log.txt").read_text())
     assert found == {"points": 2594, "iterations": 9687, "accepted": 2113, "rejected": 481, "analysis_s": 512.318}
 
 
@@ -60,7 +60,7 @@ def test_solver_figures_known_answer():
     ("Rejected timepoints = 481", "Rejected timepoints = 481\nError: timestep too small"),  # a stall
 ])
 def test_a_garbled_solver_log_fails(old, new):
-    text = (CASES / "solver.log").read_text()
+    text = (CASES / "solver_log.txt").read_text()
     assert old in text
     with pytest.raises(side_by_side.RunError):
         side_by_side.solver_figures(text.replace(old, new))
@@ -148,38 +148,12 @@ def test_report_without_runs_fails(tmp_path):
         side_by_side.main(["report", str(tmp_path), "--corners", "tt", "--setting", "reference=method=gear klu", "--setting", "loose=method=gear reltol=2e-3 klu"])
 
 
-def load_deck(count=8):
-    lines = ["* deck", "* output loads: a kit register input and 10 fF"]
-    for bit in range(count):
-        lines += [f"Xload{bit} load_q{bit} 0 DOUT{bit} vbench vbench 0 sg13g2_dfrbpq_1", f"Cload{bit} DOUT{bit} 0 10f"]
-    return "\n".join(lines) + "\n"
-
-
-def test_lean_loads_keep_the_input_nand():
-    text = side_by_side.lean_loads(load_deck(), CASES / "register.spice")
-    assert "sg13g2_dfrbpq_1" not in text
-    assert text.count("vbench vbench 0 register_input\n") == 8 and "Xload7 DOUT7 vbench vbench 0 register_input" in text
-    body = text.split(".subckt register_input", 1)[1].split(".ends register_input", 1)[0]
-    assert sorted(line.split()[0] for line in body.strip().split("\n")[1:]) == ["XN0", "XN1", "XP0", "XP1"]
-    assert text.count("Cload") == 8
-
-
-def test_lean_loads_need_every_register(tmp_path):
+def test_loads_are_no_setting():
     with pytest.raises(side_by_side.RunError):
-        side_by_side.lean_loads(load_deck(7), CASES / "register.spice")
-    broken = tmp_path / "register.spice"
-    broken.write_text((CASES / "register.spice").read_text().replace("XN1 ", "XN9 "))
-    with pytest.raises(side_by_side.RunError):
-        side_by_side.lean_loads(load_deck(), broken)
-
-
-def test_loads_setting_parse():
-    assert side_by_side.parse_setting("lean=method=gear klu loads=gate") == ("lean", "method=gear klu loads=gate", None)
-    with pytest.raises(side_by_side.RunError):
-        side_by_side.parse_setting("lean=method=gear klu loads=cap")
+        side_by_side.parse_setting("lean=method=gear klu loads=gate tmax=2")
 
 
 def test_only_a_setting_that_is_listed_runs(tmp_path):
     with pytest.raises(side_by_side.RunError):
         side_by_side.main(["settings", str(tmp_path), "--corners", "tt", "--setting", "reference=method=gear klu",
-                           "--setting", "lean=method=gear klu loads=gate", "--only", "leaner"])
+                           "--setting", "loose=method=gear reltol=2e-3 klu", "--only", "looser"])

@@ -31,7 +31,7 @@ The macro is synchronous to the rising edge of CLK. Its ports are listed below.
 | CLK | input | Clock, 100 MHz; only the rising edge is used |
 | RST_N | input | Asynchronous reset of the sequencer, active low |
 | EN | input | Access enable, sampled on the rising edge |
-| SLEEP | input | Retention: no access starts, wordlines stay low, the array source rises to its bias. It must fall at least one clock period before the next enabled edge |
+| SLEEP | input | Retention: no access starts, wordlines stay low, the array source rises to its bias. It has the same set-up and hold to the rising edge of CLK as EN, may rise only after the access of an enabled edge has ended (one clock period after that edge), and must fall at least one clock period before the next enabled edge |
 | WE | input | 1 writes DIN, 0 reads |
 | ADDR[4:0] | input | Word address; ADDR[4:1] selects the row, ADDR[0] the column of each pair |
 | DIN[7:0] | input | Write data |
@@ -92,6 +92,8 @@ The stretch rows are printed and gate nothing. The spacing, model, sequencer and
 | Largest VSSA move after a strike in retention, mV | 3.2 | 3.1 | 2.3 | 2.3 | 2.2 | strike |
 
 At ff_hot the hold bench also prints VSSA 403.6 mV at the end of the retention run, 20.2 nA per bit from VDDA awake, and 3.92 uA from VDD in retention against 3.94 uA awake: the periphery has no retention state of its own. The offset bench's history_mv, the shift of the amplifier's offset between the two values that its latch can hold, is at most 0.5 mV in any sample at every corner.
+
+clamp_phase_margin is met by construction while the VSSA clamp is a source follower: the loop has no gain stage, so its phase at unity loop gain cannot approach 180 degrees. The loop bench still measures it, and stops with an error where the loop gain never crosses unity instead of printing a margin. The follower stays because an error amplifier fast enough at ff_hot needs about 70 nA, against about 25 nA that the hold row leaves (design notes, section 3.3); regstep's ringing row checks the clamp's damping.
 
 The highest VSSA at ff_hot is above the 20 mV that the plan budgets for the footer. A wider footer was tried and not kept, because its off current raised the hold leakage (design notes, section 5). SAE is timed by the replica column, but the bitline differential at the amplifiers' enable is still far above the 100 to 300 mV that the plan aims at: the replica wordline, the threshold gate and the SAE driver take longer than the bitline needs (design notes, section 8). The retention switch's four 1.6 pF MIM capacitors from VSSA to VDDA, which carry fast supply steps, take about 4,100 um2 beside the array (design notes, section 3.3).
 
