@@ -149,9 +149,15 @@ def measured(text, name):
 
 
 def phase_margin(unity_hz, phase_deg):
-    """180 degrees less the loop's phase lag at its unity crossing; no crossing gives 0, a failing value."""
-    if unity_hz is None or phase_deg is None or not math.isfinite(phase_deg):
-        return 0.0
+    """180 degrees less the loop's phase lag at its unity crossing.
+
+    A loop without a unity-gain crossing has no phase margin, so it stops
+    the bench instead of printing a number.
+    """
+    if unity_hz is None or not math.isfinite(unity_hz):
+        raise BenchError("the loop gain has no unity crossing")
+    if phase_deg is None or not math.isfinite(phase_deg):
+        raise BenchError(f"no loop phase at the unity crossing ({unity_hz / 1e3:.2f} kHz)")
     return 180.0 + phase_deg
 
 
@@ -227,13 +233,22 @@ def label(vdda):
     return f"{vdda:.2f}".replace(".", "v")
 
 
+def loop_margin(text):
+    """The unity-gain frequency and the phase margin from a loop run's log."""
+    unity, phase = measured(text, "unity_hz"), measured(text, "phase_deg")
+    return unity, phase_margin(unity, phase)
+
+
 def loop_at(folder, vdda):
     text, _ = macro.simulate(loop_deck(folder, vdda), 10)
-    unity, phase = measured(text, "unity_hz"), measured(text, "phase_deg")
     dc = macro.read_points(folder / f"loop_{vdda:g}.txt").get("gain[0]")
     if dc is None:
         raise BenchError(f"no loop gain at the lowest frequency at VDDA {vdda:g} V")
-    return dc, unity, phase_margin(unity, phase)
+    try:
+        unity, margin = loop_margin(text)
+    except BenchError as error:
+        raise BenchError(f"VDDA {vdda:g} V: {error}") from None
+    return dc, unity, margin
 
 
 def worst_margin(margins):
@@ -258,7 +273,7 @@ def loop(folder):
         dc, unity, margin = loop_at(folder, supply)
         margins[supply] = margin
         print(f"dc_loop_gain_{label(supply)} = {dc:.3f}")
-        print(f"unity_khz_{label(supply)} = {unity / 1e3:.2f}" if unity is not None else f"unity_khz_{label(supply)} = none")
+        print(f"unity_khz_{label(supply)} = {unity / 1e3:.2f}")
         print(f"phase_margin_deg_{label(supply)} = {margin:.2f}")
     print(f"phase_margin_deg = {worst_margin(margins):.2f}")
 

@@ -22,9 +22,38 @@ def test_phase_margin_from_lag():
 
 
 def test_no_unity_crossing_fails():
-    assert regulator.phase_margin(None, -60.0) == 0.0
-    assert regulator.phase_margin(1e6, None) == 0.0
-    assert regulator.phase_margin(1e6, float("nan")) == 0.0
+    for unity, phase in ((None, -60.0), (float("nan"), -60.0), (1e6, None), (1e6, float("nan"))):
+        with pytest.raises(regulator.BenchError):
+            regulator.phase_margin(unity, phase)
+
+
+# what ngspice 45 writes when the loop gain never falls through 1
+NO_CROSSING_LOG = """No. of Data Rows : 161
+
+Error: measure  unity_hz  when(WHEN) : out of interval
+
+Error: measure  phase_deg  find(FIND) : bad syntax of WHEN
+ meas ac unity_hz when gain=1 fall=1 failed!
+
+ meas ac phase_deg find phase at=unity_hz failed!
+"""
+
+
+def test_loop_log_with_a_crossing_gives_its_margin():
+    log = "unity_hz            =  6.600000e+03\nphase_deg           =  -7.690000e+01\n"
+    unity, margin = regulator.loop_margin(log)
+    assert unity == pytest.approx(6.6e3)
+    assert margin == pytest.approx(103.1)
+    _, lagging = regulator.loop_margin(log.replace("-7.690000e+01", "-1.669000e+02"))
+    assert lagging == pytest.approx(13.1)
+
+
+def test_loop_log_without_a_crossing_stops_the_bench():
+    with pytest.raises(regulator.BenchError, match="no unity crossing"):
+        regulator.loop_margin(NO_CROSSING_LOG)
+    with pytest.raises(regulator.BenchError):
+        regulator.loop_margin("unity_hz = failed\nphase_deg = failed\n")
+    assert macro.FAILED.search(NO_CROSSING_LOG)
 
 
 def test_failed_measurement_reads_as_none():
