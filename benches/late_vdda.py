@@ -24,7 +24,7 @@ VDDA_RISE_NS = 1000.0      # VDDA held at 0 V until here
 VDDA_EDGE_NS = 100.0       # then a linear edge to the corner's VDDA
 SETTLE_NS = 20.0           # the checked accesses start this long after the edge
 IDLE_MARGIN_NS = 0.5       # idle is judged this long before the deadline
-MAX_STEP_PS = 200          # largest internal step
+SPARSE_EVERY = 4           # one access in this many cycles while VDDA is at 0 V, then every cycle
 
 # access patterns
 # The checked reads start with word 30 at 0x00, so that each later read moves
@@ -50,9 +50,12 @@ def first_checked_cycle(rise_ns=VDDA_RISE_NS, edge_ns=VDDA_EDGE_NS, settle_ns=SE
 
 
 def schedule(checked_from=None):
-    """(cycle, access) for every cycle from 1: the running pattern, then the checked accesses."""
+    """(cycle, access) from cycle 1: the running pattern, one cycle in four while VDDA is at 0 V and every
+    cycle from its edge on, then the checked accesses."""
     checked_from = first_checked_cycle() if checked_from is None else checked_from
-    found = [(cycle, RUNNING[(cycle - 1) % len(RUNNING)]) for cycle in range(1, checked_from)]
+    edge = macro.Timing([]).edge
+    cycles = [cycle for cycle in range(1, checked_from) if edge(cycle) >= VDDA_RISE_NS or (cycle - 1) % SPARSE_EVERY == 0]
+    found = [(cycle, RUNNING[n % len(RUNNING)]) for n, cycle in enumerate(cycles)]
     return found + [(checked_from + n, step) for n, step in enumerate(CHECKED)]
 
 
@@ -133,7 +136,7 @@ def late_deck(text, timing):
         raise BenchError("the slice deck starts no node at VDDA")
     text = re.sub(r"^\.ic .*$", lambda found: found[0].replace("{vdda}", "0.01"), text, flags=re.M)
 
-    text = one(text, r"^tran 1n \S+n uic$", f"tran 1n {timing.stop():.3f}n 0 {MAX_STEP_PS}p uic")
+    text = one(text, r"^tran 1n \S+n uic$", f"tran 1n {timing.stop():.3f}n uic")
     text = one(text, r"^save ", "save " + " ".join(EXTRA_PROBES) + " ")
     return one(text, rf"^wrdata {NAME}\.txt ", f"wrdata {NAME}.txt " + " ".join(EXTRA_PROBES) + " ")
 

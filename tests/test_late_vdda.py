@@ -48,10 +48,14 @@ def phase_table(stop_ns, windows):
 # Schedule and deck
 # ------------------------------------------------------------------------------
 
-def test_every_cycle_is_an_access_and_the_checked_ones_come_after_vdda():
+def test_accesses_run_through_vdda_low_and_the_checked_ones_come_after_vdda():
     found = bench.schedule()
     cycles = [cycle for cycle, _ in found]
-    assert cycles == list(range(1, cycles[-1] + 1))
+    edge = macro.Timing([]).edge
+    low = [cycle for cycle in cycles if edge(cycle) < bench.VDDA_RISE_NS]
+    assert low == list(range(1, low[-1] + 1, bench.SPARSE_EVERY)) and len(low) >= 20
+    assert cycles[len(low):] == list(range(cycles[len(low)], cycles[-1] + 1))
+    assert edge(cycles[len(low)]) - bench.VDDA_RISE_NS < macro.PERIOD_NS
     assert [step for _, step in found[-len(bench.CHECKED):]] == bench.CHECKED
     first = macro.Timing([]).edge(cycles[-len(bench.CHECKED)])
     assert first >= bench.VDDA_RISE_NS + bench.VDDA_EDGE_NS + bench.SETTLE_NS > first - macro.PERIOD_NS
@@ -100,13 +104,15 @@ def test_deck_ramps_vdda_and_starts_near_zero(tmp_path, monkeypatch):
     assert "Vvdda vdda 0 PWL(0 0 1000.000n 0 1100.000n {vdda})" in text
     assert not re.search(r"^\.ic .*\{vdda\}", text, re.M)
     assert "v(xdut.rblr)=0.01" in text and "v(xdut.xcolumn.set_n7)={vdd}" in text
-    assert f"tran 1n {timing.stop():.3f}n 0 {bench.MAX_STEP_PS}p uic" in text
+    assert f"tran 1n {timing.stop():.3f}n uic" in text
     for command in ("save", f"wrdata {bench.NAME}.txt"):
         line = next(line for line in text.split("\n") if line.startswith(command + " "))
         assert all(probe in line.split() for probe in bench.EXTRA_PROBES) and "v(dout7)" in line
     assert len(re.findall(r"^V\w+_src ", text, re.M)) == 1 + 17
     enable = next(line for line in text.split("\n") if line.startswith("Ven_src"))
-    assert enable.count("{vdd*1}") == 2 and enable.count("{vdd*0}") == 3 and enable.endswith(f"{timing.edge(timing.cycles - 1) - 5 + 0.1:.3f}n {{vdd*0}})")
+    cycles = [cycle for cycle, _ in bench.schedule()]
+    runs = 1 + sum(later != earlier + 1 for earlier, later in zip(cycles, cycles[1:]))
+    assert enable.count("{vdd*1}") == 2 * runs and enable.count("{vdd*0}") == 2 * runs + 1 and enable.endswith(f"{timing.edge(timing.cycles - 1) - 5 + 0.1:.3f}n {{vdd*0}})")
 
 
 def test_deck_that_changed_shape_fails():
