@@ -1286,8 +1286,9 @@ def main(bench):
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     if bench == "retention":
         return retention(folder, 10)
+    # a meter on every stage of the sequencer and the column makes the blocks deck slower than the others
     if bench in ("read", "write", "hold", "blocks"):
-        return {"read": read, "write": write, "hold": hold, "blocks": blocks}[bench](folder, 25)
+        return {"read": read, "write": write, "hold": hold, "blocks": blocks}[bench](folder, 45 if bench == "blocks" else 25)
     minutes = float(os.environ.get("MACRO_MINUTES", "100"))
     jobs = parts(bench)
     with concurrent.futures.ThreadPoolExecutor(len(jobs)) as pool:
