@@ -117,9 +117,9 @@ Run the tests, the same command that CI calls (it installs pytest with pip if th
 
 The function bench (benches/macro.py) writes and reads the checkerboard and its inverse at 100 MHz in eight independent parts of four words each. Each part starts from cell states that hold the opposite data and from output latches that hold the complement of its first read (initial conditions), writes its words, and reads them back in an order that moves every bit of DOUT on every read; the bench prints dout_start_wrong, the bits of DOUT that are off their start value 0.5 ns before a part's first access. A ninth part starts in the settled retention state holding the checkerboard, wakes, reads words 31, 29 and 31 (the first read only sets DOUT), and at the end of the run checks all four nodes of every cell against the checkerboard, each within 10% of its rail. The parts run side by side, and no part is longer than 18 clock cycles (a reset cycle, 16 accesses and nothing after the last access's cycle), so each pattern part takes 6 to 8.5 CPU minutes on the CI machine (clean-clone CI of commit bb37128). A bit counts as right only within 20% of its rail 9 ns after the read's clock edge, and errors counts wrong read bits and wrong cell nodes together. Energy is taken from VDD and VDDA over the 128 accesses of the eight pattern parts, each access's whole cycle. The unique bench writes 32 different bytes, each word once, and reads each word once (64 accesses) in four parts of eight words, in an order where every read differs from the one before.
 
-Every whole-macro bench drives its inputs through kit buffers (sg13g2_buf_1) from the bench supply and loads each DOUT pin with a kit register's D input (sg13g2_dfrbpq_1) and 10 fF. The function and unique parts of every corner share machine-wide slots, one a core (lock files under build/part_slots), so that no more whole-macro runs go side by side than there are cores: 45 parts side by side took at least 1.7 times the CPU time of one part alone (design notes, section 6). Every transient is solved with KLU (`[spice] options`). A part that stops with 'timestep too small' is run once more with a 20 ps largest step, and the bench prints how many did as stalled_parts. Sign-off voids a run whose output holds ngspice's stall message, so a stalled part still fails the function row at its corner (design notes, section 6.1).
+Every whole-macro bench drives its inputs through kit buffers (sg13g2_buf_1) from the bench supply and loads each DOUT pin with a kit register's D input and 10 fF: the input NAND of sg13g2_dfrbpq_1, its four devices copied from the kit netlist when the deck is written, because the rest of the register sits idle with its clock held. The function and unique parts of every corner share machine-wide slots, one a core (lock files under build/part_slots), so that no more whole-macro runs go side by side than there are cores: 45 parts side by side took at least 1.7 times the CPU time of one part alone (design notes, section 6). Every transient is solved with KLU (`[spice] options`). A part that stops with 'timestep too small' is run once more with a 20 ps largest step, and the bench prints how many did as stalled_parts. Sign-off voids a run whose output holds ngspice's stall message, so a stalled part still fails the function row at its corner (design notes, section 6.1).
 
-The read bench reads the far-end words 29 and 31 (rows 14 and 15, whose bit 7 lies in column 15) in turn, after a first read that only sets DOUT, so every bit of DOUT rises and falls across a row change. The access time runs from CLK 50% to DOUT 50% at the macro's pins; a bit that never reaches its level counts as the whole 10 ns cycle. The bench also prints the least bitline differential at the 50% rise of the amplifiers' enable.
+The read bench reads the far-end words 29 and 31 (rows 14 and 15, whose bit 7 lies in column 15) in turn, after a first read that only sets DOUT, so every bit of DOUT rises and falls across a row change. The access time runs from CLK 50% to DOUT 50% at the macro's pins; a bit that never reaches its level counts as the whole 10 ns cycle. The bench also prints the least and largest bitline differential at the 50% rise of the amplifiers' enable, and for each read the three parts of the access (CLK to the word's own wordline at 50%, the wordline to the amplifiers' enable, the enable to the last DOUT), the wordline's fall after the enable and the bitline swing, the deepest fall of any of the word's bitlines below VDDA in the cycle; the latest of each part and the largest swing are printed as figures.
 
 The write bench writes the far-end cell (row 15, column 15) from 0 to 1 and back. The write time runs from the 50% rise of its wordline to the Q/QB crossing; a write that never crosses, or that the cell does not keep to the end of the cycle, counts as the whole cycle. The bench prints the S0/S1 crossing and the wordline pulse, and the project's write_pulse row holds the pulse to at least twice the slower of the two crossings.
 
@@ -131,7 +131,9 @@ The offset bench holds the selected bitlines 65 mV below VDDA with a difference 
 
 The strike bench runs the whole array with its 16 precharge leaves, 32 wordline drivers holding every wordline low, and the retention switch. Each case strikes a cell of its own, from the operating point found with `.nodeset` on every cell node: awake, the eleven strikes (the ten 25 fC cases and the 10 fC Q-S0 pair) share one transient, 4.5 ns apart; in retention each of the ten cases has its own transient from the settled retention state, because each strike lifts VSSA by a few millivolts that do not decay within a run. A node counts as recovered once it is back within 10% of its rails (VDDA and VSSA); a cell that flips reports the whole 4 ns window.
 
-The blocks bench runs the function bench's part of words 28 to 31 at tt with a supply of its own for each block, and prints each block's energy per access from VDD and VDDA. The replica bench (benches/replica.sp) runs the replica column beside one real bitline pair through a read and a write, and prints the replica bitline's delay from WLR, the real bitline's drop at the threshold, the differential at SAE and the replica's energy.
+The blocks bench runs the function bench's part of words 28 to 31 at tt with a supply of its own for each block, and prints each block's energy per access from VDD and VDDA. It splits the sequencer's and the column's VDD further by group (benches/metering.py): every stage of a cell on VDD, its MOS joined through their channels, gets a supply pin of its own and counts with the group of the net that it drives, and a stage on a net that no group names, or a group total more than 1% off its block's supply, stops the bench. The replica bench (benches/replica.sp) runs the replica column beside one real bitline pair through a read and a write, with the decoder's real-row and replica-row drivers, the kit AOI21 threshold gate, the SAE_ROW buffer and the column's SAE driver, and prints the replica bitline's delay from the replica wordline, the real bitline's drop at the threshold, the threshold gate's and the SAE path's delays, the differential at SAE, the wordline fall after SAE and the replica's energy; a 30 fC strike on RBLR during the write gives sae_write_ratio, the highest SAE over VDD in the write (row replica_strike). The decoder bench (benches/decoder.sp, written by scripts/gen_decoder_bench.py) drives the decoder with the macro's WLR load and the replica read cells' gates on RWL, pulses SAE in its reads, and prints the far wordline's delay, the replica wordline's lag behind it, the wordline fall after SAE and after WLEN, wrong wordlines and energy.
+
+The late-VDDA bench (benches/late_vdda.py) runs the bit slice with VDD up from the start and VDDA at 0 V for 1 us, then rising in 100 ns, under a running clock: one access in four cycles while VDDA is at 0 V and every cycle from its edge on, writes and reads of words 30 and 31. 20 ns after VDDA has settled it writes word 30 to 0x00 and word 31 to 0xFF and then 0x00, reading each back. hung_accesses counts the accesses after which PCH_N, READ, WLEN, WDEN or SAE is still high 0.5 ns before the next edge (rows late_vdda_hangs and late_vdda_reads at tt and ss_cold, with late_read_errors, the wrong DOUT bits of the checked reads). With the landed NAND2 threshold gate (the sequencer of commit 4a384df) the bench of commit 62ce4f3, which accessed in every cycle, counted all 116 accesses hung at tt.
 
 The lone-cell benches (cell_strike.sp, cell_strike_retention.sp, cell_hold.sp) and the retention bench (the array and the retention switch at their operating point) are described in the design notes, section 3.
 

@@ -383,3 +383,94 @@ The clean-clone CI of commit 9febcfc (2026-12-24, 109 minutes on a machine share
 | Row | Failure | Cause | Fix |
 |---|---|---|---|
 | sense_margin, commit | One ss_cold sample stalled 1.12 ns into the run | With RBLR precharged from the start, SAE no longer pulses at time zero, so the output latches, left at 0 V on both sides, resolve by mismatch alone and one sample sat there long enough to stall | The slice deck starts every output latch holding 0 with its amplifier precharged, as the whole-macro decks do. With it the sense bench ran all ten samples at ss_cold, sample 8 among them, with no stall and a least sense_margin of 301.8 mV (`signoff sim signoff/simgard.toml sense --corner ss_cold -j 8`). At tt, ff_hot, sf_hot and fs_hot a 15-minute time-out stopped the run with 72 of its 80 runs finished, none of them stalled, least sense_margin 379.1 mV at fs_hot. The next clean-clone CI runs all of them |
+
+## 9. Replica timing repairs, the third energy attempt and CI time
+
+### 9.1 SAE only in a read
+
+The threshold gate is one kit AOI21 (sg13g2_a21oi_2) with RBLR on A1, the inverted sense flag on A2 and READ, inverted by a kit inverter, on B1, so SAE = READ and (not RBLR or sensed). Outside a read SAE is held low whatever RBLR does, so a strike on RBLR in a write cannot fire the amplifiers or end the write through the window gate, and an access that starts with RBLR below the threshold (VDDA rising after VDD) no longer finds SAE already high. The sequencer's logic test holds RBLR low through a read and a write and pulses it low in a write; the landed NAND2 sequencer fails all three cases, and this one passes them. The replica bench strikes RBLR with 30 fC during its write and gives the highest SAE in the write (row replica_strike, at most 0.5 x VDD): 0.0018 to 0.0024 x VDD over the five corners (`signoff sim signoff/simgard.toml replica --corner C`, schematic, commit 0fc76a4).
+
+The sense and write flags (`sensed`, `written`) became kit latches with reset (sg13g2_dlhrq_1) with D tied high, set while their gate is high and cleared by armed, in place of edge registers; each has 20 MOS in place of 32 and no clock inside. The sequencer's phase bench passes at the ss_hot_low crossing with them (`signoff sim crossings/crossings.toml sequencer --corner ss_hot_low`).
+
+### 9.2 The replica path and the wordline fall
+
+The replica column's read cells hang on the replica row's own wordline RWL at its far end, so the decoder's own stages (predecode NAND3, NOR2, the driver's NAND2 and inverter, 96 um of wordline) stand in the replica path and nothing else. RWL still rises in writes, because the sequencer times the write window from WLR, the buffered far end of RWL. The read cells' pull-downs therefore return to a source line SRC, held at VDD outside reads by a kit inverter of READ (sg13g2_inv_4, which sinks the eight cells' read current), and their S-node capacitors have their plates on SRC so that switching SRC draws no charge through them. The twelve, now eight, off cells keep their sources on VSSA as in the array.
+
+Every wordline driver's select input is now a NOR2 of the select line's complement and SAE (dec_selgate, NMOS 3.0 um on SAE so that the select line, 28 fF and sixteen driver inputs, falls in one stage). The replica row's driver takes SAE through an inverter in the same way. A read wordline therefore falls three stages after SAE reaches the decoder, in place of nine. The drivers' PMOS went from 0.6 to 1.2 um and their inverter NMOS from 1.0 to 1.6 um, for a wordline fall of 0.09 ns at tt.
+
+The decoder bench loads WLR with the macro's 28.16 fF and RWL with the eight read cells' 32 access gates, and prints the replica wordline's lag behind the far wordline at 50%. RWL leads the far wordline by up to 55 ps at ss_cold and trails it by at most 12 ps at ff_hot, because it carries no predecode wire of its own beyond REPL_N's 28.16 fF (TABLE_DECODER).
+
+### 9.3 Differential at SAE
+
+The read bitlines fall at 1.4 to 3.1 V/ns at SAE (replica bench, bl_slope_v_per_ns), so 150 to 300 mV at SAE needs SAE within about 60 to 120 ps of the bitline's first move at tt. Four attempts were made; none reaches it.
+
+| Attempt | Change | Differential at SAE, least at tt | Where the time goes at tt |
+|---|---|---|---|
+| Landed (clean-clone CI of 4a384df) | NAND2 threshold gate, WLR gated by READ drives the replica wordline | 1054 mV (803 to 1057 mV over the corners) | replica wordline behind its NAND and inverter, gate and wire to SAE |
+| 1 | AOI21 threshold gate, four read cells on the replica row's wordline, SAE-gated select lines (read bench, commit b5b8ca2) | 1071.5 mV | RWL 50% to the threshold 147 ps, AOI21 210 ps, column SAE driver 176 ps (replica bench) |
+| 2 | Eight read cells, a full row's gate load (replica bench, working tree) | 1033 mV (replica bench) | threshold 86 ps, AOI21 184 ps into the 96 um SAE wire and three select-gate inputs, driver 174 ps |
+| 3 | The AOI21 drives only the column's SAE driver and a kit buffer (SAE_ROW) that drives the wire back to the decoder (read bench, commit 0fc76a4) | 663 mV (502 to 663 mV over the corners) | threshold 86 ps, AOI21 109 ps, driver 134 ps |
+
+The last attempt leaves about 330 ps from RWL at 50% to the amplifiers' enable at tt, 240 ps of it in the AOI21 and the column's two-stage SAE driver, which drives eight StrongARM tails and 19.2 fF of wire. Three stages into about 100 fF cannot take much less than 150 ps at tt, so the differential cannot fall to 300 mV while SAE passes through a READ-gated kit threshold gate and a driver of this load, however many replica cells there are; more than eight would also make RWL heavier than the row it stands for. The differential stays at 500 to 660 mV, well above the 150 mV that the sense margin needs (sense_margin at tt least 302.9 mV over 10 samples, `signoff sim signoff/simgard.toml sense --corner tt` on commit 0db652e), and the read bitlines still swing by 0.86 to 1.07 V, because the wordline falls 0.18 to 0.37 ns after SAE (three decoder stages behind SAE_ROW's buffer and wire). The read access fell with the earlier SAE, to 3.196 ns at ss_cold (`signoff sim signoff/simgard.toml read --corner ss_cold`, commit 0db652e), under the 3.2 ns that the plan aims at for the front end; the front end itself was not changed, and CLK to the far wordline takes 2.31 ns of it (CLK to PCH_N through the access clock gate and start register, the settle delay cell, the wordline gate and WLEN buffer, and the decoder's 0.75 ns).
+
+### 9.4 Energy, third attempt
+
+The blocks bench now splits the sequencer's and the column periphery's VDD by group. Every stage of a cell on VDD (MOS joined through their channels) gets a meter of its own and counts with the group of the block net that it drives; a register's inner stages count with its output's register group, and any other inner stage with the stage it feeds. A stage on a net that no group names, or a group total that misses its block's supply by more than 1%, stops the bench. The split below was taken before any cut, on commit 1abf4fa (`signoff sim signoff/simgard.toml blocks --corner tt`, schematic, the function bench's part of words 28 to 31), where the blocks add up to 3.457 pJ per access.
+
+| Block, supply | pJ per access at tt | | Sequencer VDD group | pJ | | Column VDD group | pJ |
+|---|---|---|---|---|---|---|---|
+| Sequencer, VDD | 1.304 | | PCH_N line and driver | 0.157 | | Write drivers | 0.255 |
+| Decoder, VDD | 0.588 | | Phase gates | 0.149 | | Amplifiers | 0.234 |
+| Column periphery, VDD | 0.841 | | Data registers | 0.136 | | Output latches | 0.121 |
+| Column periphery, VDDA | 0.511 | | Start registers | 0.134 | | SAE driver | 0.104 |
+| Array, VDDA | 0.155 | | Address registers | 0.132 | | Write enable | 0.095 |
+| Replica column, VDD and VDDA | 0.014 and 0.043 | | WLEN line and driver | 0.120 | | Select lines | 0.032 |
+| Retention switch, VDDA | 0.001 | | Clock gates | 0.113 | | | |
+| | | | Flag registers | 0.107 | | | |
+| | | | Delay cells | 0.064 | | | |
+| | | | SAE, WDEN, READ, select, address and data lines | 0.209 | | | |
+
+The split does not bear out the plan's reading that the sequencer's lines dominate: its registers and clock gates take 0.62 pJ, 48% of its share, its lines 0.47 pJ and its phase gates and delay cells 0.21 pJ. Halving every line would leave the sequencer at 1.07 pJ, against its 0.55 pJ budget. In the column the write drivers draw part of each written cell's S-node charge from VDD through the bitline they hold high, so part of the VDDA floor of Section 5.3 lands on VDD.
+
+The budget of Section 5.3 (DR45) is 1.80 pJ: the VDDA line has a floor of about 0.45 pJ before any read swing (a write's eight full-swing bitlines, 0.23 pJ averaged; the flipped cells' S-node capacitors, 0.154 pJ; the replica bitline), so each VDD line must fall under half of its landed figure. The landed VDD lines (function bench, clean-clone CI of 4a384df) add up to 2.53 pJ; at half of each, 1.27 pJ, with the VDDA line at its 0.55 pJ budget, the total is 1.82 pJ. In the split above the VDDA line is at 0.71 pJ, 0.16 pJ over its budget, because the read bitlines still swing by 0.9 to 1.1 V (section 9.3), and the VDD lines are at 2.75 pJ. The row cannot be met by trimming drives: it needs a sequencer with a fraction of its registers, a column periphery with fewer nodes that toggle in a write, and a read wordline that falls within tens of picoseconds of the bitlines' first move.
+
+| Attempt | Change | Energy at tt (function bench, schematic) |
+|---|---|---|
+| 1 | Split wordline | 3.20 pJ, from 3.61 pJ |
+| 2 | Replica column timing SAE (commit a4a6601) | 3.26 pJ |
+| 3 | SAE only in a read, replica cells on the replica row, SAE-gated select lines, eight read cells, the SAE_ROW buffer, the sense and write flags as latches (commit FINAL_COMMIT) | ENERGY_CI |
+
+The third attempt cut where the split pointed and the timing allowed: the two set and clear flags that change in every access became latches (0.107 pJ before), and the read wordline now falls at SAE. It also added the decoder's select gates, which now toggle in every read. The row stays unmet and listed with these figures.
+
+### 9.5 CI time
+
+The clean-clone CI of commit 4a384df took 77 minutes on 8 cores, 607 CPU minutes, 370 of them in the function bench. The cut was sought first in MOS, then in solver settings, without cutting a sample or a row. `python3 scripts/mos_count.py` counts the function bench's deck: before the cut it held 5,138 MOS, 4,810 in the macro (array 3,072, sequencer 712, column 526, decoder 370, replica column 108, retention switch 22) and 328 in the bench (18 input buffers, 8 DOUT load registers). Three cuts were made:
+
+- Each DOUT load is the kit register's input NAND, its four devices copied from the kit netlist, in place of the whole 32-device register, whose other devices sit idle with the clock held (224 MOS fewer). Side by side at tt with the whole register, one function part moved no DOUT crossing by more than 0.1 ps and its energy by 0.0001 pJ, and took 2.8% less CPU; at ss_cold the crossings moved by up to 2.6 ps.
+- The sense and write flags are kit latches (24 MOS fewer), section 9.1.
+- dec_rload is gone from the decoder (16 MOS fewer); the replica column gained four read cells' gate load in its place.
+
+`python3 scripts/side_by_side.py settings` runs one whole function part (pattern0, 180 ns, 64 DOUT crossings) under several solver settings at tt and ss_cold, two at a time, and prints time points, Newton iterations, rejected points, CPU seconds and every DOUT crossing against the reference setting (method=gear reltol=1e-3 klu, trtol 7, largest step 1 ns). On commit b5b8ca2:
+
+| Setting | Corner | Iterations | Largest DOUT move | Read bits changed | Energy move |
+|---|---|---|---|---|---|
+| trtol=10 | tt, ss_cold | -7.4%, -7.3% | 16.2 ps, 54.8 ps | 0 | 0.0023, 0.0032 pJ |
+| abstol=1e-10 vntol=1e-5 | tt, ss_cold | -2.1%, -2.6% | 0.3 ps, 2.3 ps | 0 | 0.0003, 0.0005 pJ |
+| reltol=2e-3 | tt, ss_cold | -21.2%, -14.3% | 33.9 ps, 57.4 ps | 0 | 0.0075, 0.0104 pJ |
+| largest step 5 ns | tt, ss_cold | -0.7%, -0.3% | 0.2 ps, 6.7 ps | 0 | 0.0003 pJ |
+
+No setting holds every DOUT crossing to the read bench's printed 0.1 ps at both corners, so the solver settings stay as they were. CPU seconds moved by about 15% between runs of the same deck with the load of other runs on the machine, so iterations are the figure to compare. On commit caca574 the same part took 14,628 iterations at tt (15,149 on b5b8ca2) and 418 CPU seconds (534 on b5b8ca2, on a machine with more other load), `python3 scripts/side_by_side.py settings /work/runs/part_now --corners tt --setting "reference=method=gear reltol=1e-3 klu" --setting "tmax5=method=gear reltol=1e-3 klu tmax=5n"`.
+
+### 9.6 Floorplan of the step capacitors and the replica column
+
+The retention switch's four 1.6 pF MIM capacitors from VSSA to VDDA take about 4,100 um2, 30% of the array's 13,500 um2. MIM sits between Metal5 and TopMetal1, above the metals that the periphery wires in, so the drawn floorplan puts two of them over the column periphery (the array's width, 97 um, by about 25 um) and two over the row decoder (the array's height, 141 um, by about 15 um), each over a solid Metal5 plate on VDDA with VSSA on TopMetal1. Beside the array they would have added a third of its area; over the periphery they add none, at the cost of keeping Metal5 and TopMetal1 out of the periphery's own wiring.
+
+The replica column is drawn beside the array as a seventeenth column at its far end from the decoder, on the cell pitch (6.0 um by 8.8 um), with the sixteen replica cells in the sixteen rows so that RBLR runs the array's height (140.8 um) and extracts with a real bitline's wire and junctions. Its eight read cells take the eight rows nearest the column periphery, and the replica row's wordline RWL runs from the decoder along the column periphery's edge of the array and up the replica column over those eight cells. The threshold gate, the SAE_ROW buffer and the column's SAE driver sit at the replica column's foot. The replica column's own 28.16 fF of bitline wire then comes out of blocks/replica.sp, as the array's do from blocks/array.sp, once the array is extracted.
+
+### 9.7 Failures on the way
+
+| Bench | Failure | Cause | Fix |
+|---|---|---|---|
+| replica at ss_cold | The threshold sweep's operating point failed ('trouble with node vssa'), so the bench printed no threshold and no row value | The DC sweep starts with no stored states, and with the SAE_ROW buffer added the Newton steps no longer found the sixteen bistable cells' solution at -40 C; `.nodeset` on the cells' nodes made the transient's operating point fail too | `rshunt=1e12` in the bench's options, about 1 pA a node; the sweep converges at every corner and the figures at tt moved by under 0.1% (`signoff sim signoff/simgard.toml replica --corner C`, commit 0fc76a4) |
+| decoder at ss_cold | wl_high_v read 0.272 V | With SAE at 3.2 ns the 0.25 ns window before it still held the far wordline's rise at ss_cold (WLEN to the far wordline 0.749 ns) | SAE at 3.4 ns in the bench's reads; wl_high_v 1.0655 V at ss_cold |
+| blocks at tt | Stopped at its 25-minute limit with about 23 CPU minutes spent, where the same bench had taken 10.4 CPU minutes a few commits before | Not found; the run shared the machine with about twelve others, and the metered deck carries a supply source on every stage | The blocks bench gets 45 minutes; it is not a row of CI |
