@@ -115,10 +115,9 @@ module sequencer #(
   end
   assign write_end = write_tap[WRITE_CELLS];
 
-  // Set and clear flags are kit latches with D high: set while their gate is
-  // high, held after it, cleared by armed, as an edge register would be, with
-  // 20 MOS in place of 32 and no clock inside.
-  (* keep *) sg13g2_dlhrq_1 write_flag (.Q(written), .D(1'b1), .GATE(write_end), .RESET_B(armed));
+  always_ff @(posedge write_end or negedge armed)
+    if (!armed) written <= 1'b0;
+    else        written <= 1'b1;
 
   // replica enable, reads only
   // Low from the edge of a write until armed falls: write is set before armed
@@ -135,7 +134,9 @@ module sequencer #(
   // the threshold, until READ falls with armed.
   logic sensed, sensed_n, read_n;
 
-  (* keep *) sg13g2_dlhrq_1 sense_flag (.Q(sensed), .D(1'b1), .GATE(SAE_ROW), .RESET_B(armed));
+  always_ff @(posedge SAE_ROW or negedge armed)
+    if (!armed) sensed <= 1'b0;
+    else        sensed <= 1'b1;
 
   assign sensed_n = ~sensed;
 
