@@ -390,7 +390,7 @@ The clean-clone CI of commit 9febcfc (2026-12-24, 109 minutes on a machine share
 
 The threshold gate is one kit AOI21 (sg13g2_a21oi_2) with RBLR on A1, the inverted sense flag on A2 and READ, inverted by a kit inverter, on B1, so SAE = READ and (not RBLR or sensed). Outside a read SAE is held low whatever RBLR does, so a strike on RBLR in a write cannot fire the amplifiers or end the write through the window gate, and an access that starts with RBLR below the threshold (VDDA rising after VDD) no longer finds SAE already high. The sequencer's logic test holds RBLR low through a read and a write and pulses it low in a write; the landed NAND2 sequencer fails all three cases, and this one passes them. The replica bench strikes RBLR with 30 fC during its write and gives the highest SAE in the write (row replica_strike, at most 0.5 x VDD): 0.0018 to 0.0024 x VDD over the five corners (`signoff sim signoff/simgard.toml replica --corner C`, schematic, commit 0fc76a4).
 
-The sense and write flags (`sensed`, `written`) became kit latches with reset (sg13g2_dlhrq_1) with D tied high, set while their gate is high and cleared by armed, in place of edge registers; each has 20 MOS in place of 32 and no clock inside. The sequencer's phase bench passes at the ss_hot_low crossing with them (`signoff sim crossings/crossings.toml sequencer --corner ss_hot_low`).
+The sense flag is now clocked by SAE_ROW, the buffered copy of SAE (section 9.2), and the window gate takes SAE_ROW too, because both sit at the sequencer's end of the SAE route. The sequencer's phase bench passes at the ss_hot_low crossing (`signoff sim crossings/crossings.toml sequencer --corner ss_hot_low`, 716 MOS with the buffer). The sense and write flags were also tried as kit latches with reset (sg13g2_dlhrq_1, D tied high, 20 MOS each in place of 32) and taken back out (section 9.7).
 
 ### 9.2 The replica path and the wordline fall
 
@@ -438,16 +438,15 @@ The budget of Section 5.3 (DR45) is 1.80 pJ: the VDDA line has a floor of about 
 |---|---|---|
 | 1 | Split wordline | 3.20 pJ, from 3.61 pJ |
 | 2 | Replica column timing SAE (commit a4a6601) | 3.26 pJ |
-| 3 | SAE only in a read, replica cells on the replica row, SAE-gated select lines, eight read cells, the SAE_ROW buffer, the sense and write flags as latches (commit FINAL_COMMIT) | ENERGY_CI |
+| 3 | SAE only in a read, replica cells on the replica row, SAE-gated select lines, eight read cells and the SAE_ROW buffer, the sense and write flags as kit latches (clean-clone CI of commit 727f206) | 3.398 pJ (VDD 2.707, VDDA 0.691) |
 
-The third attempt cut where the split pointed and the timing allowed: the two set and clear flags that change in every access became latches (0.107 pJ before), and the read wordline now falls at SAE. It also added the decoder's select gates, which now toggle in every read. The row stays unmet and listed with these figures.
+The third attempt cut where the split pointed and the timing allowed: the two set and clear flags that change in every access became latches (0.107 pJ for all four flag registers before), and the read wordline now falls three decoder stages after SAE_ROW. It also added the decoder's select gates, which now toggle in every read, and the SAE_ROW buffer and route, so the energy rose from 3.26 pJ. The latches were then taken out again (section 9.7), so the landed figure is that of the final CI in the README, without them. The row stays unmet and listed with these figures.
 
 ### 9.5 CI time
 
 The clean-clone CI of commit 4a384df took 77 minutes on 8 cores, 607 CPU minutes, 370 of them in the function bench. The cut was sought first in MOS, then in solver settings, without cutting a sample or a row. `python3 scripts/mos_count.py` counts the function bench's deck: before the cut it held 5,138 MOS, 4,810 in the macro (array 3,072, sequencer 712, column 526, decoder 370, replica column 108, retention switch 22) and 328 in the bench (18 input buffers, 8 DOUT load registers). Three cuts were made:
 
 - Each DOUT load is the kit register's input NAND, its four devices copied from the kit netlist, in place of the whole 32-device register, whose other devices sit idle with the clock held (224 MOS fewer). Side by side at tt with the whole register, one function part moved no DOUT crossing by more than 0.1 ps and its energy by 0.0001 pJ, and took 2.8% less CPU; at ss_cold the crossings moved by up to 2.6 ps.
-- The sense and write flags are kit latches (24 MOS fewer), section 9.1.
 - dec_rload is gone from the decoder (16 MOS fewer); the replica column gained four read cells' gate load in its place.
 
 `python3 scripts/side_by_side.py settings` runs one whole function part (pattern0, 180 ns, 64 DOUT crossings) under several solver settings at tt and ss_cold, two at a time, and prints time points, Newton iterations, rejected points, CPU seconds and every DOUT crossing against the reference setting (method=gear reltol=1e-3 klu, trtol 7, largest step 1 ns). On commit b5b8ca2:
@@ -473,4 +472,5 @@ The replica column is drawn beside the array as a seventeenth column at its far 
 |---|---|---|---|
 | replica at ss_cold | The threshold sweep's operating point failed ('trouble with node vssa'), so the bench printed no threshold and no row value | The DC sweep starts with no stored states, and with the SAE_ROW buffer added the Newton steps no longer found the sixteen bistable cells' solution at -40 C; `.nodeset` on the cells' nodes made the transient's operating point fail too | `rshunt=1e12` in the bench's options, about 1 pA a node; the sweep converges at every corner and the figures at tt moved by under 0.1% (`signoff sim signoff/simgard.toml replica --corner C`, commit 0fc76a4) |
 | decoder at ss_cold | wl_high_v read 0.272 V | With SAE at 3.2 ns the 0.25 ns window before it still held the far wordline's rise at ss_cold (WLEN to the far wordline 0.749 ns) | SAE at 3.4 ns in the bench's reads; wl_high_v 1.0655 V at ss_cold |
+| function at sf_hot, sense at sf_hot | One function part (pattern3, at 116.4 ns) and one slice sample (sample 7, at 26.5 ns) stopped with 'timestep too small' in the clean-clone CI of commit 727f206, which ended in SIGNOFF FAIL on the function, sense_margin and commit rows; every other row passed, in 65 minutes | The sense and write flags as kit latches (sg13g2_dlhrq_1). Both stops come about 1.4 ns after the falling clock edge after a write, as the start registers' reset is released, and the solver named the clock buffer's nodes. The slice sample with the two latches put back to edge registers, and nothing else changed, ran through with no stop; `.option rshunt=1e12` let the slice sample through but not the function part | The flags are edge registers again (git revert of commit 0db652e); the function part at sf_hot was run again by hand with them (the CI run's pattern3 deck at sf_hot with the two flags as edge registers, ngspice by hand: no stop, 13,790 iterations) |
 | blocks at tt | Stopped at its 25-minute limit with about 23 CPU minutes spent, where the same bench had taken 10.4 CPU minutes a few commits before | Not found; the run shared the machine with about twelve others, and the metered deck carries a supply source on every stage | The blocks bench gets 45 minutes; it is not a row of CI |
