@@ -180,6 +180,10 @@ def deck(name, header, netlist, folder):
               f".include {os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]
     # At the default 1 pA one mismatch sample at ss_cold stopped with 'timestep too small' in a quiet stretch of its run
     lines += ["", "* current tolerance below the default", f".option abstol={ABSTOL_A:g}"]
+    # Without it two mismatch samples (sf_hot and ss_cold at 125 C) stopped with
+    # 'timestep too small' in a quiet stretch after a write; 1 pA a volt on each
+    # node is far below every current that the slice's rows measure.
+    lines += [".option rshunt=1e12"]
     lines += ["", "* supplies", "Vvdd vdd 0 {vdd}", "Vvdda vdda 0 {vdda}", "Vbench vbench 0 {vdd}"]
     lines += ["", "* inputs through kit buffers on the bench supply", f"Vclk_src clk_src 0 {macro.clock(timing)}", *sources, *buffers]
     lines += ["", "* bit slice", f"Xdut {pins} {outputs} vdd vdda 0 simgard_slice"]

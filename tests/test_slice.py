@@ -272,3 +272,4 @@ def test_deck_tightens_the_current_tolerance_after_the_corner_header(tmp_path, m
     path, _ = bench.deck("slice", "header.spice", "cells.spice", tmp_path)
     lines = path.read_text().split("\n")
     assert lines.index(".option abstol=1e-13") > lines.index(".include header.spice")
+    assert lines.index(".option rshunt=1e12") > lines.index(".include header.spice")

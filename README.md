@@ -44,7 +44,7 @@ Bit b of a word lies in column 2b + ADDR[0] of row ADDR[4:1], so two neighbourin
 
 The whole macro runs as transistors: the array, the decoder, the column periphery, the retention switch with its VSSA clamp and the sequencer's kit cells, with estimated wire loads. The array is not drawn yet, so every figure below comes from schematic netlists. Each row of the specification that is not met or not built yet is listed with its reason in signoff/pending, which CI prints.
 
-The figures below come from the clean-clone CI run of commit 4dbb1c0 on 2026-12-24 (schematic). Since then the sense margin subtracts the offset sigma of that run, 13.51 mV instead of 13.45 mV, which lowers every margin by 0.36 mV, and the documents changed. The offset, cellread, snm and mismatch rows give their worst sample.
+The figures below come from the clean-clone CI run of commit 9e98861 on 2026-12-25 (schematic, 72 minutes on 8 cores). That run ended in SIGNOFF FAIL on one sample: sample 10 of commit_ss_hot (the bit slice at ss MOS, 1.08 V, 125 C) stopped with 'timestep too small' in a quiet stretch after a write, so sign-off voided that row; its nine other samples had no failed write. The slice deck now carries `.option rshunt=1e12` (design notes, section 9.7), which let that sample run through by hand; the whole CI has not been run on it. The offset, cellread, snm and mismatch rows give their worst sample.
 
 | Row | Corner | Value | Limit | Bench, netlist |
 |---|---|---|---|---|
@@ -60,32 +60,37 @@ The figures below come from the clean-clone CI run of commit 4dbb1c0 on 2026-12-
 | clamp_startup | every corner | 42.6 us at tt (ss_cold 42.6, ff_hot 12.8, sf_hot 18.0, fs_hot 20.4) | 120 us | regstart, from a 1 us VDDA ramp |
 | cell_recovery_retention_mismatch (project row) | ss_cold | 2.19 ns, worst of 20 samples at 920 mV | 2.5 ns | cellstrikeret, lone cell under mismatch |
 | cell_recovery_retention_mismatch_hot (project row) | sf_hot, fs_hot | 2.45 ns at fs_hot, worst of 20 samples at 840 mV | 2.5 ns | cellstrikeret, lone cell under mismatch |
-| hold_leakage | ff_hot | 2.725 nA per bit, VSSA 403.6 mV | 3.0 nA | hold, whole macro |
+| hold_leakage | ff_hot | 2.736 nA per bit, VSSA 403.6 mV | 3.0 nA | hold, whole macro |
 | cell_hold (project row) | ff_hot | 2.736 nA at the clamp's 0.917 V, unmet | 2.7 nA | cellhold, lone cell |
-| read_access | every corner | 3.657 ns at ss_cold (tt 2.201, ff_hot 1.548, sf_hot 2.699, fs_hot 2.796) | 4.0 ns | read, whole macro |
-| sense_margin, commit | every corner | least 319.6 mV at ss_cold over 10 samples (tt 452.4, ff_hot 562.3, sf_hot 427.7, fs_hot 398.2), no failed write | at least 0 mV; 0 | sense, bit slice under mismatch |
-| commit_ss_hot (project row) | ss MOS, 1.08 V, 125 C, 10 samples | no failed write | 0 | sense, bit slice under mismatch |
+| read_access | every corner | 3.222 ns at ss_cold (tt 1.938, ff_hot 1.390, sf_hot 2.392, fs_hot 2.479) | 4.0 ns | read, whole macro |
+| sense_margin, commit | every corner | least 232.8 mV at ss_cold over 10 samples (tt 303.3, ff_hot 329.5, sf_hot 250.8, fs_hot 269.5), no failed write | at least 0 mV; 0 | sense, bit slice under mismatch |
+| commit_ss_hot (project row) | ss MOS, 1.08 V, 125 C, 10 samples | no failed write in nine samples; sample 10 stopped with 'timestep too small' and gave no value | 0 | sense, bit slice under mismatch |
 | cell_recovery (project row) | every corner | 2.195 ns at fs_hot (tt 1.769, ss_cold 1.888, ff_hot 1.596, sf_hot 1.761) | 2.5 ns | cellstrike, lone cell |
 | seu_recovery, seu_qs0_stretch | every corner | 2.208 ns at fs_hot (tt 0.963, ss_cold 1.078, ff_hot 1.430, sf_hot 1.664); Q-S0 pair 1.238 ns at ss_cold | 2.5 ns | strike, array with the retention switch and clamp |
-| write_time, write_pulse | every corner | 0.204 ns at ss_cold; pulse ratio least 1.377 at sf_hot | 1.5 ns; at least 1 | write, whole macro |
+| write_time, write_pulse | every corner | 0.174 ns at ss_cold; pulse ratio least 1.529 at sf_hot | 1.5 ns; at least 1 | write, whole macro |
 | function_tt | tt | 0 wrong of 600 read bits and 0 of 1,024 cell nodes | 0 | function, whole macro |
 | function | every corner | 0 wrong at each | 0 | function, whole macro |
-| energy | tt | 3.603 pJ per access (VDD and VDDA), unmet | 2.0 pJ | function, whole macro |
-| read_access_stretch | ss_cold, sf_hot, fs_hot missed | as read_access | 2.5 ns (stretch) | read, whole macro |
+| energy | tt | 3.456 pJ per access (VDD and VDDA), unmet | 2.0 pJ | function, whole macro |
+| read_access_stretch | ss_cold missed | as read_access | 2.5 ns (stretch) | read, whole macro |
 | unique_tt (project row) | tt | 0 wrong of 256 read bits | 0 | unique, whole macro |
+| replica_strike (project row) | every corner | SAE at most 0.0024 x VDD at sf_hot (tt 0.0020, ss_cold 0.0018, ff_hot 0.0022, fs_hot 0.0019) in a write with 30 fC on RBLR | at most 0.5 x VDD | replica, replica column beside a real bitline pair |
+| late_vdda_hangs, late_vdda_reads (project rows) | tt, ss_cold | 0 hung accesses of 43, 0 wrong bits at each | 0; 0 | late_vdda, bit slice with VDDA 1 us after VDD |
 
 The stretch rows are printed and gate nothing. The spacing, model, sequencer and flow rows have no bench yet. The figures below are printed beside the rows by the same run and are not judged against a limit of the specification.
 
 | Figure | tt | ss_cold | ff_hot | sf_hot | fs_hot | Bench |
 |---|---|---|---|---|---|---|
-| Energy per access from VDD, pJ | 2.46 | 1.90 | 3.35 | 2.02 | 2.03 | function |
-| Energy per access from VDDA, pJ | 1.14 | 0.94 | 1.44 | 0.95 | 0.94 | function |
-| Highest VSSA while reading and writing, mV | 17.8 | 13.2 | 22.9 | 15.5 | 16.8 | function |
-| Least bitline differential at the amplifiers' enable, mV | 1105 | 1052 | 1045 | 893 | 979 | read |
-| Least level of the bitline held high in a write, mV | 1054 | 976 | 1148 | 973 | 934 | write |
-| S0/S1 crossing after WL 50%, the later of the two writes, ns | 0.408 | 0.639 | 0.333 | 0.593 | 0.509 | write |
-| Wordline pulse at 50%, the shorter of the two writes, ns | 1.32 | 2.16 | 0.95 | 1.63 | 1.68 | write |
-| Smaller differential at the amplifier's inputs, least of 10 samples, mV | 612 | 459 | 738 | 583 | 549 | sense |
+| Energy per access from VDD, pJ | 2.77 | 2.13 | 3.75 | 2.28 | 2.29 | function |
+| Energy per access from VDDA, pJ | 0.69 | 0.57 | 0.87 | 0.56 | 0.57 | function |
+| Highest VSSA while reading and writing, mV | 9.2 | 6.8 | 11.9 | 8.0 | 8.8 | function |
+| Least bitline differential at the amplifiers' enable, mV | 663 | 622 | 635 | 502 | 614 | read |
+| Wordline fall after the amplifiers' enable, latest, ns | 0.240 | 0.371 | 0.181 | 0.305 | 0.302 | read |
+| Read bitline swing, largest, mV | 1072 | 993 | 1075 | 857 | 964 | read |
+| CLK to wordline, wordline to enable, enable to DOUT, ns | 1.435, 0.307, 0.198 | 2.324, 0.496, 0.404 | 1.035, 0.226, 0.130 | 1.764, 0.387, 0.248 | 1.844, 0.394, 0.244 | read |
+| Least level of the bitline held high in a write, mV | 1046 | 970 | 1146 | 969 | 928 | write |
+| S0/S1 crossing after WL 50%, the later of the two writes, ns | 0.389 | 0.613 | 0.320 | 0.576 | 0.484 | write |
+| Wordline pulse at 50%, the shorter of the two writes, ns | 1.41 | 2.31 | 1.02 | 1.76 | 1.80 | write |
+| Smaller differential at the amplifier's inputs, least of 10 samples, mV | 441 | 360 | 471 | 381 | 402 | sense |
 | VSSA at the settled retention state, VDDA 1.08 V, mV | 33.4 | 4.8 | 218.4 | 190.7 | 218.6 | retention |
 | VSSA at the settled retention state, VDDA 1.32 V, mV | 55.3 | 13.2 | 402.7 | 365.6 | 331.8 | retention |
 | Array and switch current in retention with ideal bitlines, VDDA 1.32 V, nA per bit | 0.071 | 0.011 | 2.822 | 0.859 | 0.946 | retention |
@@ -95,7 +100,7 @@ At ff_hot the hold bench also prints VSSA 403.6 mV at the end of the retention r
 
 clamp_phase_margin is met by construction while the VSSA clamp is a source follower: the loop has no gain stage, so its phase at unity loop gain cannot approach 180 degrees. The loop bench still measures it, and stops with an error where the loop gain never crosses unity instead of printing a margin. The follower stays because an error amplifier fast enough at ff_hot needs about 70 nA, against about 25 nA that the hold row leaves (design notes, section 3.3); regstep's ringing row checks the clamp's damping.
 
-The highest VSSA at ff_hot is above the 20 mV that the plan budgets for the footer. A wider footer was tried and not kept, because its off current raised the hold leakage (design notes, section 5). SAE is timed by the replica column, but the bitline differential at the amplifiers' enable is still far above the 100 to 300 mV that the plan aims at: the replica wordline, the threshold gate and the SAE driver take longer than the bitline needs (design notes, section 8). The retention switch's four 1.6 pF MIM capacitors from VSSA to VDDA, which carry fast supply steps, take about 4,100 um2 beside the array (design notes, section 3.3).
+The highest VSSA at ff_hot is above the 20 mV that the plan budgets for the footer. A wider footer was tried and not kept, because its off current raised the hold leakage (design notes, section 5). SAE is timed by the replica column: eight replica read cells on the replica row's own wordline discharge RBLR, and a kit AOI21 gated by READ fires SAE. The bitline differential at the amplifiers' enable is 502 to 663 mV over the five corners, above the 150 to 300 mV that the plan aims at, because the threshold gate and the column's two-stage SAE driver take about 240 ps at tt while the read bitlines fall at 1.4 to 3.1 V/ns; the read wordline falls 0.18 to 0.37 ns after the enable, so the read bitlines still swing by 0.86 to 1.07 V (design notes, section 9.3). The retention switch's four 1.6 pF MIM capacitors from VSSA to VDDA, which carry fast supply steps, take about 4,100 um2 beside the array (design notes, section 3.3).
 
 ## 4. Set-up and use
 
@@ -139,26 +144,26 @@ The lone-cell benches (cell_strike.sp, cell_strike_retention.sp, cell_hold.sp) a
 
 The three benches of the retention bias (benches/regulator.py) run the array and the retention switch. The loop bench breaks VSSA between the array and the switch with a bench source and gives the phase margin at unity loop gain, at 1.08 V, 1.32 V and the corner's own supply, the worst of them as phase_margin_deg. The start-up bench ramps VDDA, SLEEP_N and the bitlines from 0 V in 1 us with every node from zero, raises SLEEP 5 us after the ramp starts, and gives the time from SLEEP to VSSA within 10 mV of its settled level and the least VDDA - VSSA after SLEEP. The step bench starts in the settled retention state, moves VDDA and the bitlines by 100 mV in 1 ns and back 200 us later, and gives the least VDDA - VSSA, the settling time of each edge and the ringing, the swing of VSSA back through its new level after its largest excursion. The write bench also prints the least level of the bitline that a write holds high while the wordline is up.
 
-The CPU times below come from the clean-clone CI run of commit 4dbb1c0 on 2026-12-24 (8 cores, every bench side by side). For the function, unique, read, write, hold, sense, snm, strike, regstart and regstep benches they are the ngspice CPU times that each bench prints; for the deck benches (offset, cellread, the lone-cell benches, retention, regloop), which print none, they are the summed wall time of their runs, which shared the cores with the rest and so overstate the CPU time.
+The CPU times below come from two clean-clone CI runs on 8 cores with every bench side by side: commit 4dbb1c0 on 2026-12-24 (before, 80 minutes 39 seconds), and commit 9e98861 on 2026-12-25 (after, 72 minutes). For the function, unique, read, write, hold, sense, snm, strike, regstart, regstep and late_vdda benches they are the ngspice CPU times that each bench prints; the deck benches (offset, cellread, the lone-cell benches, retention, regloop, replica) print none, and the before column gives their summed wall time, which overstates their CPU time. The clean-clone CI of commit 4a384df took 77 minutes, 607 CPU minutes, 370 of them in the function bench.
 
-| Bench | Runs per CI | CPU time per run | CPU minutes per CI |
+| Bench | Runs per CI | CPU minutes per CI, 4dbb1c0 | CPU minutes per CI, 9e98861 |
 |---|---|---|---|
-| function | 5 corners | eight pattern parts of 493 to 666 s and a wake part of 146 to 177 s | 395 |
-| unique | tt | four parts of 545 to 555 s | 37 |
-| sense | 10 samples at 5 corners and 10 at ss MOS, 1.08 V, 125 C | 58 to 100 s | 74 |
-| offset | 50 samples at 5 corners | about 15 s of wall time | at most 63 |
-| strike | 5 corners | 4 to 5 min | 23 |
-| retention | 70 runs (both supplies, 20 mismatch samples at three corners) | about 15 s of wall time | at most 18 |
-| read | 5 corners | about 3 min | 15 |
-| write | 5 corners | about 1.7 min | 9 |
-| regstart, regstep, regloop | 5 corners each | 73 to 120 s; 37 to 48 s; under 40 s of wall time | about 15 |
-| cellstrikeret, cellread, snm, hold, cellstrike, cellhold | 60, 250, 150, 1, 5 and 1 | under 10 s each, the hold run 1.4 min | about 9 |
-| fault slatch_at_minimum_width | cellstrike at 5 corners | under 10 s | under 1 |
+| function | 5 corners, eight pattern parts and a wake part each | 395 | 329 (61.8 to 70.7 a corner) |
+| unique | tt, four parts | 37 | 33 |
+| sense | 10 samples at 5 corners and 10 at ss MOS, 1.08 V, 125 C | 74 | 64 |
+| late_vdda | tt and ss_cold | (new) | 27 |
+| offset | 50 samples at 5 corners | at most 63 | not printed |
+| strike | 5 corners | 23 | 25 |
+| retention | 70 runs | at most 18 | not printed |
+| read | 5 corners | 15 | 10 |
+| write | 5 corners | 9 | 7 |
+| regstart, regstep, regloop | 5 corners each | about 15 | regstart 8; regstep and regloop not printed |
+| cellstrikeret, cellread, snm, hold, cellstrike, cellhold, replica | 60, 250, 150, 1, 5, 1 and 5 | about 9 | snm 2, hold 1; the rest not printed |
 
-The function bench's 40 pattern parts, the specification's 128 accesses at five corners, take about 350 of those CPU minutes. CI needs an 8-core machine with about 20 GB of memory, because up to eight whole-macro parts run side by side at about 400 MB each.
+The function bench's pattern parts took less CPU because each DOUT load is now the kit register's input NAND (224 MOS fewer of 5,138) and because of the machine; side by side on one machine the load change alone saved 2.8% (design notes, section 9.5). No solver setting held every DOUT crossing to 0.1 ps at tt and ss_cold, so none was kept. CI needs an 8-core machine with about 20 GB of memory, because up to eight whole-macro parts run side by side at about 400 MB each.
 
 ## 6. Continuous integration
 
-`.ci/run` checks for its tools (installing patch from apt if it is missing), installs pytest, builds every view, runs the tests, runs `signoff run` on signoff/simgard.toml, prints signoff/pending and prints its own wall time. The clean-clone run of commit dad5046 on 2026-12-24, with an empty HOME on this otherwise idle 8-core machine, took 93 minutes 32 seconds (printed as 93 min), exited 0 and ended in SIGNOFF OPEN: 27 of the 37 specification items passed, and the ten others are the rows on the pending list, with the figures of section 3 (energy 3.6105 pJ at tt). That is over the 75 minutes that this project set for CI. The earlier run of commit bb37128, whose benches and parts are the same and which differed in the read bench's crossing rounding, two shared helper functions and the documents, took 59 minutes 44 seconds on the machine of that day. The machine of this run is slower for one run alone: `make side-by-side` with one run (`--counts 1`) gave 51.6 s of analysis for the cut part, where a hand measurement of the same kind of run on the earlier machine, before the script was committed, gave 37.5 s, and the function bench's pattern parts took up to about 900 s each, where they took 331 to 501 s before. Nothing was cut from CI to bring the time back under 75 minutes. The CPU table below is from the earlier run of commit 4dbb1c0 (80 minutes 39 seconds); in the run of bb37128 the function bench took 281 CPU minutes (pattern parts 331 to 501 s) and the unique bench 31 (design notes, section 6.1).
+`.ci/run` checks for its tools (installing patch from apt if it is missing), installs pytest, builds every view, runs the tests, runs `signoff run` on signoff/simgard.toml, prints signoff/pending and prints its own wall time. The clean-clone run of commit 9e98861 on 2026-12-25, with an empty HOME on this 8-core machine, took 72 minutes (as printed) and exited 1 with SIGNOFF FAIL: 29 of the 40 specification items passed, ten others are the rows on the pending list, and commit_ss_hot was voided by one stalled slice sample (section 3). The run before it, of commit 727f206, took 65 minutes and failed on two stalled runs at sf_hot that the sense and write flags as kit latches caused (design notes, section 9.7). The slice's shunt option was added after the run of 9e98861, and no clean-clone CI has run on it.
 
 `make crossings` runs the blocks' shortest benches at the crossings of the operating ranges (crossings/crossings.toml, about two CPU hours). CI does not run it; its results are in the design notes, section 7.
