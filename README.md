@@ -44,7 +44,7 @@ Bit b of a word lies in column 2b + ADDR[0] of row ADDR[4:1], so two neighbourin
 
 The whole macro runs as transistors: the array, the decoder, the column periphery, the retention switch with its VSSA clamp and the sequencer's kit cells, with estimated wire loads. The array is not drawn yet, so every figure below comes from schematic netlists. Each row of the specification that is not met or not built yet is listed with its reason in signoff/pending, which CI prints.
 
-The figures below come from the clean-clone CI run of commit 9e98861 on 2026-12-25 (schematic, 72 minutes on 8 cores). That run ended in SIGNOFF FAIL on one sample: sample 10 of commit_ss_hot (the bit slice at ss MOS, 1.08 V, 125 C) stopped with 'timestep too small' in a quiet stretch after a write, so sign-off voided that row; its nine other samples had no failed write. The slice deck now carries `.option rshunt=1e12` (design notes, section 9.7), which let that sample run through by hand; the whole CI has not been run on it. The offset, cellread, snm and mismatch rows give their worst sample.
+The figures below come from the clean-clone CI run of commit 9e98861 on 2026-12-25 (schematic, 72 minutes on 8 cores). That run ended in SIGNOFF FAIL on one sample: sample 10 of commit_ss_hot (the bit slice at ss MOS, 1.08 V, 125 C) stopped with 'timestep too small' in a quiet stretch after a write, so sign-off voided that row; its nine other samples had no failed write. The slice deck now carries `.option rshunt=1e12` (design notes, section 9.7); with it the sense bench at tt and ss_cold ran all 40 runs with no stop and no failed write (least sense_margin 229.9 mV at ss_cold), and the whole CI has not been run on it. The offset, cellread, snm and mismatch rows give their worst sample.
 
 | Row | Corner | Value | Limit | Bench, netlist |
 |---|---|---|---|---|
