@@ -398,7 +398,14 @@ The replica column's read cells hang on the replica row's own wordline RWL at it
 
 Every wordline driver's select input is now a NOR2 of the select line's complement and SAE (dec_selgate, NMOS 3.0 um on SAE so that the select line, 28 fF and sixteen driver inputs, falls in one stage). The replica row's driver takes SAE through an inverter in the same way. A read wordline therefore falls three stages after SAE reaches the decoder, in place of nine. The drivers' PMOS went from 0.6 to 1.2 um and their inverter NMOS from 1.0 to 1.6 um, for a wordline fall of 0.09 ns at tt.
 
-The decoder bench loads WLR with the macro's 28.16 fF and RWL with the eight read cells' 32 access gates, and prints the replica wordline's lag behind the far wordline at 50%. RWL leads the far wordline by up to 55 ps at ss_cold and trails it by at most 12 ps at ff_hot, because it carries no predecode wire of its own beyond REPL_N's 28.16 fF (TABLE_DECODER).
+The decoder bench loads WLR with the macro's 28.16 fF and RWL with the eight read cells' 32 access gates, and prints the replica wordline's lag behind the far wordline at 50%. RWL leads the far wordline by up to 55 ps at ss_cold and trails it by at most 12 ps at ff_hot, because it carries no predecode wire of its own beyond REPL_N's 28.16 fF. The decoder bench has no row, so CI does not run it; the figures below are from `signoff sim signoff/simgard.toml decoder --corner C` on the sources of commit 0fc76a4 (schematic).
+
+| Figure | tt | ss_cold | ff_hot | sf_hot | fs_hot |
+|---|---|---|---|---|---|
+| WLEN to the far wordline at 50%, ns | 0.455 | 0.749 | 0.326 | 0.565 | 0.585 |
+| SAE to the far wordline's fall at 50%, ns | 0.247 | 0.380 | 0.185 | 0.309 | 0.309 |
+| Replica wordline behind the far wordline at 50%, ps | -27 to 4 | -55 to -9 | -13 to 12 | -33 to 10 | -34 to 8 |
+| Wrong wordlines above VDD/2 | 0 | 0 | 0 | 0 | 0 |
 
 ### 9.3 Differential at SAE
 
