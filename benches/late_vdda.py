@@ -85,13 +85,7 @@ def stimulus(timing):
     levels = {"RST_N": [0] + [1] * (cycles - 1), "EN": [0] * cycles, "SLEEP": [0] * cycles, "WE": [None] * cycles}
     levels |= {f"ADDR{n}": [None] * cycles for n in range(5)} | {f"DIN{n}": [None] * cycles for n in range(BITS)}
     for cycle, step in timing.schedule:
-        levels["EN"][cycle] = 1
-        levels["WE"][cycle] = int(step["write"])
-        for bit in range(5):
-            levels[f"ADDR{bit}"][cycle] = step["word"] >> bit & 1
-        if step["write"]:
-            for bit in range(BITS):
-                levels[f"DIN{bit}"][cycle] = step["data"] >> bit & 1
+        macro.enable_access(levels, cycle, step)
     for name in levels:
         held = 0
         for cycle, value in enumerate(levels[name]):

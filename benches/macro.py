@@ -228,6 +228,17 @@ def pwl(levels, timing, high):
     return f"PWL({text})"
 
 
+def enable_access(levels, cycle, step):
+    """Set EN, WE, ADDR and, for a write, DIN in the per-cycle levels for one access."""
+    levels["EN"][cycle] = 1
+    levels["WE"][cycle] = int(step["write"])
+    for bit in range(5):
+        levels[f"ADDR{bit}"][cycle] = step["word"] >> bit & 1
+    if step["write"]:
+        for bit in range(BITS):
+            levels[f"DIN{bit}"][cycle] = step["data"] >> bit & 1
+
+
 def stimulus(timing, sleep_start):
     """Per-cycle input levels: RST_N, EN, SLEEP, WE, ADDR0..4, DIN0..7."""
     cycles = timing.cycles
@@ -237,13 +248,7 @@ def stimulus(timing, sleep_start):
         levels["SLEEP"] = [1] * (timing.first - 1) + [0] * (cycles - timing.first + 1)
     for n, step in enumerate(timing.steps):
         cycle = timing.first + n
-        levels["EN"][cycle] = 1
-        levels["WE"][cycle] = int(step["write"])
-        for bit in range(5):
-            levels[f"ADDR{bit}"][cycle] = step["word"] >> bit & 1
-        if step["write"]:
-            for bit in range(BITS):
-                levels[f"DIN{bit}"][cycle] = step["data"] >> bit & 1
+        enable_access(levels, cycle, step)
         # Hold address and data after the access so that nothing moves needlessly
         for name in levels:
             if name not in ("RST_N", "EN", "SLEEP") and cycle + 1 < cycles:
