@@ -2,7 +2,7 @@
 Simgard design review
 =====================
 
-The plan was read against the specification and the locked rows, with no simulation, and each fault below was fixed in the plan. DR11 to DR21 come from a second reading after the first cell runs, which also used lone-device operating points and lone-cell probes. DR22 to DR31 come from a third reading of the landed macro and its benches, DR32 to DR36 from a fourth, and DR37 to DR46 from a fifth and a sixth, which read the split wordline and the replica column with one replica run at sf_hot and the bit slice's waveform at tt, and corrected three of the fifth reading's fixes. The table gives the failing case, its severity, the fix and the test or run that covers it. A run named here that does not exist yet is marked as not built.
+The plan was read against the specification and the locked rows, with no simulation, and each fault below was fixed in the plan. DR11 to DR21 come from a second reading after the first cell runs, which also used lone-device operating points and lone-cell probes. DR22 to DR31 come from a third reading of the landed macro and its benches, DR32 to DR36 from a fourth, and DR37 to DR46 from a fifth and a sixth, which read the split wordline and the replica column with one replica run at sf_hot and the bit slice's waveform at tt, and corrected three of the fifth reading's fixes. DR47 and DR48 come from a seventh reading, of the README's ports table and results against the specification's supply range and hold row. The table gives the failing case, its severity, the fix and the test or run that covers it. A run named here that does not exist yet is marked as not built.
 
 +------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
 | ID   | Severity | Failing case                               | Fix                                        | Test or run                                   |
@@ -233,4 +233,16 @@ The plan was read against the specification and the locked rows, with no simulat
 |      |          | ss_cold is 6 mV; the replica bitline is a  | seventeenth column beside the array        | extracted read, not built                     |
 |      |          | lumped load outside the array.             | (design notes, section 9); the             |                                               |
 |      |          |                                            | differential at SAE stays above 150 mV.    |                                               |
++------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
+| DR47 | major    | The ports table names no relation between  | The ports table says that VDD and VDDA are | README, ports and section 3; sign-off's       |
+|      |          | VDD and VDDA; two rails each inside 1.08   | at the same voltage, awake and in          | corner table holds VDDA at VDD; no bench runs |
+|      |          | to 1.32 V, VDD the higher, drive the       | retention, with VDDA allowed to reach it   | them apart                                    |
+|      |          | wordline above the cell's supply and lower | late at power-up; section 3 says every     |                                               |
+|      |          | the read static noise margin, which no     | figure is taken with them equal.           |                                               |
+|      |          | bench runs.                                |                                            |                                               |
++------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+
+| DR48 | minor    | The hold_leakage row gave a figure without | The row names the VDDA current in          | README, section 3; hold bench prints all four |
+|      |          | its supply or mode; idled awake, or        | retention (SLEEP high) over 256 bits; the  | currents                                      |
+|      |          | counted from both supplies, the macro      | sentence below the table keeps the awake   |                                               |
+|      |          | draws more than the row.                   | VDDA and the VDD figures.                  |                                               |
 +------+----------+--------------------------------------------+--------------------------------------------+-----------------------------------------------+

@@ -36,7 +36,7 @@ The macro is synchronous to the rising edge of CLK. Its ports are listed below.
 | ADDR[4:0] | input | Word address; ADDR[4:1] selects the row, ADDR[0] the column of each pair |
 | DIN[7:0] | input | Write data |
 | DOUT[7:0] | output | Read data, held until the next read |
-| VDD, VDDA, VSS | supply | Periphery supply, array supply, ground |
+| VDD, VDDA, VSS | supply | Periphery supply, array supply, ground. VDD and VDDA are at the same voltage, within 1.08 to 1.32 V, awake and in retention: two pins, one rail. The wordlines swing to VDD and the cells run on VDDA, so VDD above VDDA strengthens the access devices against the cells and lowers the read static noise margin; no bench of the project runs them apart, so no figure holds for that use. At power-up VDDA may reach the supply after VDD, as the late-VDDA bench runs it (1 us late) |
 
 Bit b of a word lies in column 2b + ADDR[0] of row ADDR[4:1], so two neighbouring cells of a row always belong to different words.
 
@@ -45,6 +45,8 @@ Bit b of a word lies in column 2b + ADDR[0] of row ADDR[4:1], so two neighbourin
 The whole macro runs as transistors: the array, the decoder, the column periphery, the retention switch with its VSSA clamp and the sequencer's kit cells, with estimated wire loads. The array is not drawn yet, so every figure below comes from schematic netlists. Each row of the specification that is not met or not built yet is listed with its reason in signoff/pending, which CI prints.
 
 The figures below come from the clean-clone CI run of commit 9e98861 on 2026-12-25 (schematic, 72 minutes on 8 cores). That run ended in SIGNOFF FAIL on one sample: sample 10 of commit_ss_hot (the bit slice at ss MOS, 1.08 V, 125 C) stopped with 'timestep too small' in a quiet stretch after a write, so sign-off voided that row; its nine other samples had no failed write. The slice deck now carries `.option rshunt=1e12` (design notes, section 9.7); with it the sense bench at tt and ss_cold ran all 40 runs with no stop and no failed write (least sense_margin 229.9 mV at ss_cold), and the whole CI has not been run on it. The offset, cellread, snm and mismatch rows give their worst sample.
+
+Every figure is taken with VDD and VDDA equal, at the corner's supply (sign-off's corner table holds VDDA at VDD). Two kinds of run differ only where VDD is absent or not yet up: the retention, regloop, regstart and regstep benches run the array and the retention switch, which have no VDD pin, on VDDA alone, and the late-VDDA bench holds VDDA at 0 V for its first microsecond.
 
 | Row | Corner | Value | Limit | Bench, netlist |
 |---|---|---|---|---|
@@ -60,7 +62,7 @@ The figures below come from the clean-clone CI run of commit 9e98861 on 2026-12-
 | clamp_startup | every corner | 42.6 us at tt (ss_cold 42.6, ff_hot 12.8, sf_hot 18.0, fs_hot 20.4) | 120 us | regstart, from a 1 us VDDA ramp |
 | cell_recovery_retention_mismatch (project row) | ss_cold | 2.19 ns, worst of 20 samples at 920 mV | 2.5 ns | cellstrikeret, lone cell under mismatch |
 | cell_recovery_retention_mismatch_hot (project row) | sf_hot, fs_hot | 2.45 ns at fs_hot, worst of 20 samples at 840 mV | 2.5 ns | cellstrikeret, lone cell under mismatch |
-| hold_leakage | ff_hot | 2.736 nA per bit, VSSA 403.6 mV | 3.0 nA | hold, whole macro |
+| hold_leakage | ff_hot | 2.736 nA per bit, the VDDA current in retention (SLEEP high) over 256 bits; VSSA 403.6 mV | 3.0 nA | hold, whole macro |
 | cell_hold (project row) | ff_hot | 2.736 nA at the clamp's 0.917 V, unmet | 2.7 nA | cellhold, lone cell |
 | read_access | every corner | 3.222 ns at ss_cold (tt 1.938, ff_hot 1.390, sf_hot 2.392, fs_hot 2.479) | 4.0 ns | read, whole macro |
 | sense_margin, commit | every corner | least 232.8 mV at ss_cold over 10 samples (tt 303.3, ff_hot 329.5, sf_hot 250.8, fs_hot 269.5), no failed write | at least 0 mV; 0 | sense, bit slice under mismatch |
