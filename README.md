@@ -44,7 +44,7 @@ Bit b of a word lies in column 2b + ADDR[0] of row ADDR[4:1], so two neighbourin
 
 The whole macro runs as transistors: the array, the decoder, the column periphery, the retention switch with its VSSA clamp and the sequencer's kit cells, with estimated wire loads. The array is not drawn yet, so every figure below comes from schematic netlists. Each row of the specification that is not met or not built yet is listed with its reason in signoff/pending, which CI prints.
 
-The figures below come from the clean-clone CI run of commit 9e98861 on 2026-12-25 (schematic, 72 minutes on 8 cores). That run ended in SIGNOFF FAIL on one sample: sample 10 of commit_ss_hot (the bit slice at ss MOS, 1.08 V, 125 C) stopped with 'timestep too small' in a quiet stretch after a write, so sign-off voided that row; its nine other samples had no failed write. The slice deck now carries `.option rshunt=1e12` (design notes, section 9.7); with it the sense bench at tt and ss_cold ran all 40 runs with no stop and no failed write (least sense_margin 229.9 mV at ss_cold), and the whole CI has not been run on it. The offset, cellread, snm and mismatch rows give their worst sample.
+The figures below come from the clean-clone CI run of commit 48ec2fb on 2026-12-25 (schematic, 108 minutes on 8 cores). That run exited 0 and ended in SIGNOFF OPEN: 30 of the 40 specification items passed, and the ten others are the rows on the pending list. It is the first whole run with the slice deck's `.option rshunt=1e12` (design notes, section 9.7): all ten commit_ss_hot samples (the bit slice at ss MOS, 1.08 V, 125 C) ran to the end with no failed write, where in the run of commit 9e98861 sample 10 stopped with 'timestep too small'. The offset, cellread, snm and mismatch rows give their worst sample.
 
 Every figure is taken with VDD and VDDA equal, at the corner's supply (sign-off's corner table holds VDDA at VDD). Two kinds of run differ only where VDD is absent or not yet up: the retention, regloop, regstart and regstep benches run the array and the retention switch, which have no VDD pin, on VDDA alone, and the late-VDDA bench holds VDDA at 0 V for its first microsecond.
 
@@ -65,12 +65,12 @@ Every figure is taken with VDD and VDDA equal, at the corner's supply (sign-off'
 | hold_leakage | ff_hot | 2.736 nA per bit, the VDDA current in retention (SLEEP high) over 256 bits; VSSA 403.6 mV | 3.0 nA | hold, whole macro |
 | cell_hold (project row) | ff_hot | 2.736 nA at the clamp's 0.917 V, unmet | 2.7 nA | cellhold, lone cell |
 | read_access | every corner | 3.222 ns at ss_cold (tt 1.938, ff_hot 1.390, sf_hot 2.392, fs_hot 2.479) | 4.0 ns | read, whole macro |
-| sense_margin, commit | every corner | least 232.8 mV at ss_cold over 10 samples (tt 303.3, ff_hot 329.5, sf_hot 250.8, fs_hot 269.5), no failed write | at least 0 mV; 0 | sense, bit slice under mismatch |
-| commit_ss_hot (project row) | ss MOS, 1.08 V, 125 C, 10 samples | no failed write in nine samples; sample 10 stopped with 'timestep too small' and gave no value | 0 | sense, bit slice under mismatch |
+| sense_margin, commit | every corner | least 229.9 mV at ss_cold over 10 samples (tt 303.3, ff_hot 329.5, sf_hot 250.8, fs_hot 269.5), no failed write | at least 0 mV; 0 | sense, bit slice under mismatch |
+| commit_ss_hot (project row) | ss MOS, 1.08 V, 125 C, 10 samples | no failed write in 10 samples; least sense margin 246.4 mV | 0 | sense, bit slice under mismatch |
 | cell_recovery (project row) | every corner | 2.195 ns at fs_hot (tt 1.769, ss_cold 1.888, ff_hot 1.596, sf_hot 1.761) | 2.5 ns | cellstrike, lone cell |
-| seu_recovery, seu_qs0_stretch | every corner | 2.208 ns at fs_hot (tt 0.963, ss_cold 1.078, ff_hot 1.430, sf_hot 1.664); Q-S0 pair 1.238 ns at ss_cold | 2.5 ns | strike, array with the retention switch and clamp |
+| seu_recovery, seu_qs0_stretch | every corner | 2.208 ns at fs_hot (tt 0.963, ss_cold 1.078, ff_hot 1.430, sf_hot 1.664); Q-S0 pair 1.227 ns at ss_cold | 2.5 ns | strike, array with the retention switch and clamp |
 | write_time, write_pulse | every corner | 0.174 ns at ss_cold; pulse ratio least 1.529 at sf_hot | 1.5 ns; at least 1 | write, whole macro |
-| function_tt | tt | 0 wrong of 600 read bits and 0 of 1,024 cell nodes | 0 | function, whole macro |
+| function_tt | tt | 0 wrong of 536 read bits and 0 of 1,024 cell nodes | 0 | function, whole macro |
 | function | every corner | 0 wrong at each | 0 | function, whole macro |
 | energy | tt | 3.456 pJ per access (VDD and VDDA), unmet | 2.0 pJ | function, whole macro |
 | read_access_stretch | ss_cold missed | as read_access | 2.5 ns (stretch) | read, whole macro |
@@ -146,26 +146,26 @@ The lone-cell benches (cell_strike.sp, cell_strike_retention.sp, cell_hold.sp) a
 
 The three benches of the retention bias (benches/regulator.py) run the array and the retention switch. The loop bench breaks VSSA between the array and the switch with a bench source and gives the phase margin at unity loop gain, at 1.08 V, 1.32 V and the corner's own supply, the worst of them as phase_margin_deg. The start-up bench ramps VDDA, SLEEP_N and the bitlines from 0 V in 1 us with every node from zero, raises SLEEP 5 us after the ramp starts, and gives the time from SLEEP to VSSA within 10 mV of its settled level and the least VDDA - VSSA after SLEEP. The step bench starts in the settled retention state, moves VDDA and the bitlines by 100 mV in 1 ns and back 200 us later, and gives the least VDDA - VSSA, the settling time of each edge and the ringing, the swing of VSSA back through its new level after its largest excursion. The write bench also prints the least level of the bitline that a write holds high while the wordline is up.
 
-The CPU times below come from two clean-clone CI runs on 8 cores with every bench side by side: commit 4dbb1c0 on 2026-12-24 (before, 80 minutes 39 seconds), and commit 9e98861 on 2026-12-25 (after, 72 minutes). For the function, unique, read, write, hold, sense, snm, strike, regstart, regstep and late_vdda benches they are the ngspice CPU times that each bench prints; the deck benches (offset, cellread, the lone-cell benches, retention, regloop, replica) print none, and the before column gives their summed wall time, which overstates their CPU time. The clean-clone CI of commit 4a384df took 77 minutes, 607 CPU minutes, 370 of them in the function bench.
+The CPU times below come from three clean-clone CI runs on 8 cores with every bench side by side: commit 4dbb1c0 on 2026-12-24 (before, 80 minutes 39 seconds), commit 9e98861 on 2026-12-25 (after, 72 minutes), and commit 48ec2fb later that day on a machine with 8 cores at 2.0 GHz (108 minutes). Between the last two, only the slice deck (sense and late_vdda) gained its shunt option; the function, unique, strike, read and write benches ran the same decks and took 1.42 to 1.53 times the CPU on the later machine, so that part of the longer run is the machine's. For the function, unique, read, write, hold, sense, snm, strike, regstart, regstep and late_vdda benches they are the ngspice CPU times that each bench prints; the deck benches (offset, cellread, the lone-cell benches, retention, regloop, replica) print none, and the before column gives their summed wall time, which overstates their CPU time. The clean-clone CI of commit 4a384df took 77 minutes, 607 CPU minutes, 370 of them in the function bench.
 
-| Bench | Runs per CI | CPU minutes per CI, 4dbb1c0 | CPU minutes per CI, 9e98861 |
-|---|---|---|---|
-| function | 5 corners, eight pattern parts and a wake part each | 395 | 329 (61.8 to 70.7 a corner) |
-| unique | tt, four parts | 37 | 33 |
-| sense | 10 samples at 5 corners and 10 at ss MOS, 1.08 V, 125 C | 74 | 64 |
-| late_vdda | tt and ss_cold | (new) | 27 |
-| offset | 50 samples at 5 corners | at most 63 | not printed |
-| strike | 5 corners | 23 | 25 |
-| retention | 70 runs | at most 18 | not printed |
-| read | 5 corners | 15 | 10 |
-| write | 5 corners | 9 | 7 |
-| regstart, regstep, regloop | 5 corners each | about 15 | regstart 8; regstep and regloop not printed |
-| cellstrikeret, cellread, snm, hold, cellstrike, cellhold, replica | 60, 250, 150, 1, 5, 1 and 5 | about 9 | snm 2, hold 1; the rest not printed |
+| Bench | Runs per CI | CPU minutes per CI, 4dbb1c0 | CPU minutes per CI, 9e98861 | CPU minutes per CI, 48ec2fb |
+|---|---|---|---|---|
+| function | 5 corners, eight pattern parts and a wake part each | 395 | 329 (61.8 to 70.7 a corner) | 480 (90.0 to 105.8 a corner) |
+| unique | tt, four parts | 37 | 33 | 46.9 |
+| sense | 10 samples at 5 corners and 10 at ss MOS, 1.08 V, 125 C | 74 | 64 | 97.3 |
+| late_vdda | tt and ss_cold | (new) | 27 | 40.6 |
+| offset | 50 samples at 5 corners | at most 63 | not printed | not printed |
+| strike | 5 corners | 23 | 25 | 36.4 |
+| retention | 70 runs | at most 18 | not printed | not printed |
+| read | 5 corners | 15 | 10 | 15.3 |
+| write | 5 corners | 9 | 7 | 10.3 |
+| regstart, regstep, regloop | 5 corners each | about 15 | regstart 8; regstep and regloop not printed | regstart 10.2, regstep 6.1; regloop not printed |
+| cellstrikeret, cellread, snm, hold, cellstrike, cellhold, replica | 60, 250, 150, 1, 5, 1 and 5 | about 9 | snm 2, hold 1; the rest not printed | snm 2.2, hold 2.1; the rest not printed |
 
 The function bench's pattern parts took less CPU because each DOUT load is now the kit register's input NAND (224 MOS fewer of 5,138) and because of the machine; side by side on one machine the load change alone saved 2.8% (design notes, section 9.5). No solver setting held every DOUT crossing to 0.1 ps at tt and ss_cold, so none was kept. CI needs an 8-core machine with about 20 GB of memory, because up to eight whole-macro parts run side by side at about 400 MB each.
 
 ## 6. Continuous integration
 
-`.ci/run` checks for its tools (installing patch from apt if it is missing), installs pytest, builds every view, runs the tests, runs `signoff run` on signoff/simgard.toml, prints signoff/pending and prints its own wall time. The clean-clone run of commit 9e98861 on 2026-12-25, with an empty HOME on this 8-core machine, took 72 minutes (as printed) and exited 1 with SIGNOFF FAIL: 29 of the 40 specification items passed, ten others are the rows on the pending list, and commit_ss_hot was voided by one stalled slice sample (section 3). The run before it, of commit 727f206, took 65 minutes and failed on two stalled runs at sf_hot that the sense and write flags as kit latches caused (design notes, section 9.7). The slice's shunt option was added after the run of 9e98861, and no clean-clone CI has run on it.
+`.ci/run` checks for its tools (installing patch from apt if it is missing), installs pytest, builds every view, runs the tests, runs `signoff run` on signoff/simgard.toml, prints signoff/pending and prints its own wall time. The clean-clone run of commit 48ec2fb on 2026-12-25, with an empty HOME on an 8-core machine at 2.0 GHz, took 108 minutes (as printed; 6,489 s in `signoff run`) and exited 0 with SIGNOFF OPEN: 30 of the 40 specification items passed, and the ten others are the rows on the pending list. That is within CI's 120-minute limit and well above the specification's 30-minute aim. The same benches took 72 minutes in the run of commit 9e98861, on a machine where they used about two thirds of this run's CPU (section 5), which ended in SIGNOFF FAIL because one slice sample of commit_ss_hot stopped with 'timestep too small'; the slice's shunt option mended that (section 3). The run before it, of commit 727f206, took 65 minutes and failed on two stalled runs at sf_hot that the sense and write flags as kit latches caused (design notes, section 9.7). The commit after 48ec2fb changes only the README, and no CI has run on it.
 
 `make crossings` runs the blocks' shortest benches at the crossings of the operating ranges (crossings/crossings.toml, about two CPU hours). CI does not run it; its results are in the design notes, section 7.

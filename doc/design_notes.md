@@ -480,5 +480,5 @@ The replica column is drawn beside the array as a seventeenth column at its far 
 | replica at ss_cold | The threshold sweep's operating point failed ('trouble with node vssa'), so the bench printed no threshold and no row value | The DC sweep starts with no stored states, and with the SAE_ROW buffer added the Newton steps no longer found the sixteen bistable cells' solution at -40 C; `.nodeset` on the cells' nodes made the transient's operating point fail too | `rshunt=1e12` in the bench's options, about 1 pA a node; the sweep converges at every corner and the figures at tt moved by under 0.1% (`signoff sim signoff/simgard.toml replica --corner C`, commit 0fc76a4) |
 | decoder at ss_cold | wl_high_v read 0.272 V | With SAE at 3.2 ns the 0.25 ns window before it still held the far wordline's rise at ss_cold (WLEN to the far wordline 0.749 ns) | SAE at 3.4 ns in the bench's reads; wl_high_v 1.0655 V at ss_cold |
 | function at sf_hot, sense at sf_hot | One function part (pattern3, at 116.4 ns) and one slice sample (sample 7, at 26.5 ns) stopped with 'timestep too small' in the clean-clone CI of commit 727f206, which ended in SIGNOFF FAIL on the function, sense_margin and commit rows; every other row passed, in 65 minutes | The sense and write flags as kit latches (sg13g2_dlhrq_1). Both stops come about 1.4 ns after the falling clock edge after a write, as the start registers' reset is released, and the solver named the clock buffer's nodes. The slice sample with the two latches put back to edge registers, and nothing else changed, ran through with no stop; `.option rshunt=1e12` let the slice sample through but not the function part | The flags are edge registers again (git revert of commit 0db652e); the function part at sf_hot was run again by hand with them (the CI run's pattern3 deck at sf_hot with the two flags as edge registers, ngspice by hand: no stop, 13,790 iterations) |
-| sense at ss MOS, 1.08 V, 125 C | Sample 10 of commit_ss_hot stopped with 'timestep too small' at 28.4 ns in the clean-clone CI of commit 9e98861 (72 minutes), with the flags as edge registers, so sign-off voided the row; every other row passed | The same quiet stretch after a write as the sf_hot sample above, so the latches were not its only trigger | The slice deck carries `.option rshunt=1e12`, 1 pA a volt on every node; with it the CI's deck of that sample ran through by hand (4,001 iterations). The sense bench at tt and ss_cold was run again with it on commit d3f31ec (`signoff sim signoff/simgard.toml sense --corner tt`, and `ss_cold`): all 40 runs finished, least sense_margin 229.9 mV at ss_cold (232.8 mV without the shunt; of the 21 samples compared with that CI, 17 moved by under 0.05 mV and four by 0.45 to 6.0 mV), no failed write, sample 10 at 125 C 253.3 mV. The late-VDDA bench, which writes the slice deck too, gave 0 hung accesses and 0 wrong bits at tt and ss_cold with it. The whole CI has not been run on it |
+| sense at ss MOS, 1.08 V, 125 C | Sample 10 of commit_ss_hot stopped with 'timestep too small' at 28.4 ns in the clean-clone CI of commit 9e98861 (72 minutes), with the flags as edge registers, so sign-off voided the row; every other row passed | The same quiet stretch after a write as the sf_hot sample above, so the latches were not its only trigger | The slice deck carries `.option rshunt=1e12`, 1 pA a volt on every node; with it the CI's deck of that sample ran through by hand (4,001 iterations). The sense bench at tt and ss_cold was run again with it on commit d3f31ec (`signoff sim signoff/simgard.toml sense --corner tt`, and `ss_cold`): all 40 runs finished, least sense_margin 229.9 mV at ss_cold (232.8 mV without the shunt; of the 21 samples compared with that CI, 17 moved by under 0.05 mV and four by 0.45 to 6.0 mV), no failed write, sample 10 at 125 C 253.3 mV. The late-VDDA bench, which writes the slice deck too, gave 0 hung accesses and 0 wrong bits at tt and ss_cold with it. The clean-clone CI of commit 48ec2fb (108 minutes, SIGNOFF OPEN) then ran all 60 sense runs and both late-VDDA corners with it to the end: no failed write, least sense_margin 229.9 mV at ss_cold, least margin at 125 C 246.4 mV |
 | blocks at tt | Stopped at its 25-minute limit with about 23 CPU minutes spent, where the same bench had taken 10.4 CPU minutes a few commits before | Not found; the run shared the machine with about twelve others, and the metered deck carries a supply source on every stage | The blocks bench gets 45 minutes; it is not a row of CI |
