@@ -31,7 +31,7 @@ build/sequencer/sequencer.spice: rtl/sequencer.sv syn/sequencer.tcl syn/kit_cell
 	    --raw $(@D)/sequencer_raw.spice --rtl rtl/sequencer.sv --out $@
 
 # pytest is the one package the tests import; a fresh machine lacks it
-test:
+test: all
 	python3 -m pytest --version >/dev/null 2>&1 || \
 	    python3 -m pip install --quiet --disable-pip-version-check pytest
 	python3 -m pytest -q tests

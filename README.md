@@ -114,7 +114,7 @@ Build the macro and run the function bench at typical:
 
 It exits non-zero while a row that it judges is missed: at typical the energy row (listed in signoff/pending) is missed, so `make function` fails until that row is met, and its last lines give every figure.
 
-Run the tests, the same command that CI calls (it installs pytest with pip if the machine lacks it):
+Run the tests, the same command that CI calls (it first builds the netlists that the tests read, as `make all` does, and installs pytest with pip if the machine lacks it):
 
     make test
 
@@ -166,6 +166,6 @@ The function bench's pattern parts took less CPU because each DOUT load is now t
 
 ## 6. Continuous integration
 
-`.ci/run` checks for its tools (installing patch from apt if it is missing), installs pytest, builds every view, runs the tests, runs `signoff run` on signoff/simgard.toml, prints signoff/pending and prints its own wall time. The clean-clone run of commit 48ec2fb on 2026-12-25, with an empty HOME on an 8-core machine at 2.0 GHz, took 108 minutes (as printed; 6,489 s in `signoff run`) and exited 0 with SIGNOFF OPEN: 30 of the 40 specification items passed, and the ten others are the rows on the pending list. That is within CI's 120-minute limit and well above the specification's 30-minute aim. The same benches took 72 minutes in the run of commit 9e98861, on a machine where they used about two thirds of this run's CPU (section 5), which ended in SIGNOFF FAIL because one slice sample of commit_ss_hot stopped with 'timestep too small'; the slice's shunt option mended that (section 3). The run before it, of commit 727f206, took 65 minutes and failed on two stalled runs at sf_hot that the sense and write flags as kit latches caused (design notes, section 9.7). The commit after 48ec2fb changes only the README, and no CI has run on it.
+`.ci/run` checks for its tools (installing patch from apt if it is missing), installs pytest, builds every view, runs the tests, runs `signoff run` on signoff/simgard.toml, prints signoff/pending and prints its own wall time. The clean-clone run of commit 48ec2fb on 2026-12-25, with an empty HOME on an 8-core machine at 2.0 GHz, took 108 minutes (as printed; 6,489 s in `signoff run`) and exited 0 with SIGNOFF OPEN: 30 of the 40 specification items passed, and the ten others are the rows on the pending list. That is within CI's 120-minute limit and well above the specification's 30-minute aim. The same benches took 72 minutes in the run of commit 9e98861, on a machine where they used about two thirds of this run's CPU (section 5), which ended in SIGNOFF FAIL because one slice sample of commit_ss_hot stopped with 'timestep too small'; the slice's shunt option mended that (section 3). The run before it, of commit 727f206, took 65 minutes and failed on two stalled runs at sf_hot that the sense and write flags as kit latches caused (design notes, section 9.7). The commits after 48ec2fb change the README and design notes, and make `make test` build the netlists first (on a fresh clone it failed the metering test, which reads the sequencer netlist, before the test that builds it had run); the tests pass on a fresh clone with that change, and no whole CI has run on them.
 
 `make crossings` runs the blocks' shortest benches at the crossings of the operating ranges (crossings/crossings.toml, about two CPU hours). CI does not run it; its results are in the design notes, section 7.
